@@ -1,0 +1,14 @@
+"""The werom check command: one subcommand a check."""
+
+import importlib
+
+CHECK_MODULES = [
+    "werom.checks.tables",
+]
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("check", help="run one of werom's own checks")
+    checks = parser.add_subparsers(dest="check", required=True)
+    for module_name in CHECK_MODULES:
+        importlib.import_module(module_name).register(checks)
