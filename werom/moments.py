@@ -1,0 +1,140 @@
+"""The moment check of a reduced model, in three parts."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+RELATION_TOLERANCE = 1e-10
+MOMENT_TOLERANCE = 1e-8
+WEIGHT_FLOOR = 1e-6
+
+
+@dataclass
+class MomentCheck:
+    passed: bool
+    failures: list = field(default_factory=list)
+    relations: dict = field(default_factory=dict)
+    compared: list = field(default_factory=list)
+    kept: int = 0
+    last_error: float | None = None
+
+    def summary(self):
+        if self.passed:
+            return f"pass: {self.kept} moments kept, m0..m{self.compared[-1]['j'] if self.compared else -1} compared"
+        return "fail: " + "; ".join(self.failures)
+
+
+def _relative(difference, reference):
+    size = np.linalg.norm(reference)
+    return np.linalg.norm(difference) / size if size > 0 else np.linalg.norm(difference)
+
+
+def check_relations(operator, result, check):
+    """Part 1: biorthogonality, the projected matrix and the full recurrences."""
+    V, W, T = result.V, result.W, result.T
+    n = T.shape[0]
+    D = W.T @ V
+    diagonal = np.diag(np.diag(D))
+    off = _relative(D - diagonal, diagonal)
+    check.relations["biorthogonality"] = off
+    if off > RELATION_TOLERANCE:
+        check.failures.append(f"W^T V is not diagonal ({off:.3g})")
+
+    AV = np.column_stack([operator.apply(V[:, j]) for j in range(n)])
+    projected = W.T @ AV
+    error = _relative(projected - diagonal @ T, diagonal @ T)
+    check.relations["projection"] = error
+    if error > RELATION_TOLERANCE:
+        check.failures.append(f"W^T A V differs from D T ({error:.3g})")
+
+    # the projection alone does not show that V and W span the Krylov spaces
+    if n > 1:
+        error = _relative(AV[:, : n - 1] - V @ T[:, : n - 1], AV[:, : n - 1])
+        check.relations["right recurrence"] = error
+        if error > RELATION_TOLERANCE:
+            check.failures.append(f"right recurrence: A V(n-1) differs from V T(:, 1..n-1) ({error:.3g})")
+        T_left = np.diag(1.0 / np.diag(D)) @ T.T @ D
+        ATW = np.column_stack([operator.apply_transpose(W[:, j]) for j in range(n - 1)])
+        error = _relative(ATW - W @ T_left[:, : n - 1], ATW)
+        check.relations["left recurrence"] = error
+        if error > RELATION_TOLERANCE:
+            check.failures.append(f"left recurrence: A^T W(n-1) differs from W T~(:, 1..n-1) ({error:.3g})")
+
+    for name, vector, start in (("v1", V[:, 0], result.r), ("w1", W[:, 0], result.l)):
+        cosine = abs(vector @ start) / (np.linalg.norm(vector) * np.linalg.norm(start))
+        check.relations[f"{name} parallel"] = 1.0 - cosine
+        if 1.0 - cosine > RELATION_TOLERANCE:
+            check.failures.append(f"{name} is not parallel to its start vector (1 - cos = {1.0 - cosine:.3g})")
+
+
+def check_structure(T, T_hat, moved, check):
+    """Part 2: T is unreduced tridiagonal and the update sits in the last m rows of the last column."""
+    n = T.shape[0]
+    size = np.max(np.abs(T)) if T.size else 0.0
+    band = np.triu(np.tril(T, 1), -1)
+    if np.max(np.abs(T - band), initial=0.0) > 0.0:
+        check.failures.append("T is not tridiagonal")
+    for k in range(n - 1):
+        if abs(T[k + 1, k]) <= RELATION_TOLERANCE * size or abs(T[k, k + 1]) <= RELATION_TOLERANCE * size:
+            check.failures.append(f"T is reduced at column {k + 1}")
+            break
+    change = T_hat - T
+    allowed = np.zeros_like(change, dtype=bool)
+    if moved:
+        allowed[n - moved :, n - 1] = True
+    outside = np.max(np.abs(change[~allowed]), initial=0.0)
+    if outside > 0.0:
+        check.failures.append(f"the update changes T outside the last {moved} rows of its last column ({outside:.3g})")
+
+
+def check_moments(operator, result, T_hat, moved, check):
+    """Part 3: explicit moments for the low j where the fastest kept pole still weighs in."""
+    n = T_hat.shape[0]
+    kept = 2 * n - moved
+    check.kept = kept
+
+    eigenvalues, S = np.linalg.eig(T_hat)
+    weights = S[0, :] * np.linalg.inv(S)[:, 0]
+    nonzero = np.abs(eigenvalues) > 1e-12 * np.linalg.norm(T_hat, 2)
+
+    vector = result.r.copy()
+    power = np.zeros(n)
+    power[0] = 1.0
+    for j in range(kept):
+        if j > 0:
+            vector = operator.apply(vector)
+            power = T_hat @ power
+        exact = result.l @ vector
+        model = result.scale * power[0]
+        terms = np.abs(weights * eigenvalues**j)
+        if j > 0 and np.any(nonzero):
+            smallest = np.argmin(np.where(nonzero, np.abs(eigenvalues), np.inf))
+            share = terms[smallest] / np.sum(terms)
+            if share < WEIGHT_FLOOR and j > 1:
+                break
+        error = abs(exact - model) / max(abs(exact), 1e-300)
+        check.compared.append({"j": j, "exact": float(exact), "model": float(model), "error": float(error)})
+        if error > MOMENT_TOLERANCE:
+            check.failures.append(f"moment m{j} differs by {error:.3g} relative")
+
+    # e_(2n-m), for information
+    vector = result.r.copy()
+    power = np.zeros(n)
+    power[0] = 1.0
+    for _ in range(kept):
+        vector = operator.apply(vector)
+        power = T_hat @ power
+    exact = result.l @ vector
+    check.last_error = float(abs(exact - result.scale * power[0]) / max(abs(exact), 1e-300))
+
+
+def moment_check(operator, result, T_hat=None, moved=0):
+    """All three parts on a Lanczos result and its updated matrix."""
+    check = MomentCheck(passed=False)
+    if T_hat is None:
+        T_hat = result.T
+    check_relations(operator, result, check)
+    check_structure(result.T, T_hat, moved, check)
+    check_moments(operator, result, T_hat, moved, check)
+    check.passed = not check.failures
+    return check
