@@ -3,7 +3,7 @@
 import importlib
 
 CHECK_MODULES = [
-    "werom.checks.tables",
+    "werom.checks.pending",
 ]
 
 

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and each finding came with a failing case. A second round of cases arrived later from a reading of the plan and the specification. Both are kept here with the fix we made and the test or run that covers it. Where the covering work belongs to a later part of the project, the row names that part, and the part stands in signoff/pending until it is built.
+
+Severity is high where the fault would ship a wrong model or a wrong figure without any check failing, and medium where it costs time or precision.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 4-node RC line asked for n = 4 leaves a vector of norm 1e-35 and a cosine of 1e-35, which the plain process calls a serious breakdown or turns into a pole near +3.6e16/ps. A 100-segment line stops at step 18 although order 17 already matches.
+     - high
+     - The vectors are normalised and biorthogonalised again at each step, and the three ends are told apart: exact (a vector keeps less than 1e-10 of its norm), converged (small cosine and agreement with the previous order to 1e-6), and serious breakdown, which is an error naming the step.
+     - tests/test_lanczos.py: four-node line at n = 6 ends exact at order 4, and the 100-segment line at n = 30 ends without a breakdown and matches direct solves to 1e-10.
+   * - R2
+     - A lumped net gives T = [0]. Dropping the zero eigenvalue leaves H = 0 and loses the driver node's capacitance from the driving-point function, and round-off can turn it into a pole near +4.5e15/ps.
+     - high
+     - An eigenvalue with \|λ\| ≤ 1e-12·\|T\| is a pole at infinity and its weight a direct term D. Lumped nets are written as H = 1 and one capacitor without a Lanczos run.
+     - tests/test_pade.py (direct term and its threshold on both sides), tests/test_reduce.py (one-node and two-node nets against the total and the driver-node capacitance).
+   * - R3
+     - Reducing Ŷ from the start vector A·r at s0 > 0 gives (Y(s) − Y(s0))/(s − s0), half the true Ŷ for R = C = 1 and s0 = 1.
+     - high
+     - Superseded by case S2 below: we reduce Ŷ = (Y − Y(0))/s at every s0 with its own start vector, which is right at every s0.
+     - tests/test_reduce.py: Ŷ at s0 = 0 and s0 = 1 against direct solves of (G + sC).
+   * - R4
+     - A marginal pole −5e-7 + 1i/ps reflected naively lands at +5e-7 + 1i. Algorithm 2 as written rechecked only the other poles, and a pole with Re p = 0 was never moved.
+     - high
+     - Re p ≥ 0 is unstable. The prescription is −max(\|Re p\|, 1e-4·\|p\|) + i·Im p. Every pole is checked again after the update, the prescribed ones included, and a written pole must have Re p ≤ −0.5e-4·\|p\|.
+     - tests/test_partial_pade.py: pole on the axis, marginal pair, unstable pair. The PEEC-like case joins the step sample with the RLC cases (werom:unbuilt:rlc-cases).
+   * - R5
+     - The moment check as planned could not fail. On a 200-segment line a model with its fastest pole moved by 43% matched every explicit moment to 3e-18.
+     - high
+     - Three parts: the Lanczos relations, the structure of the update, and explicit moments only while the fastest kept pole still weighs in.
+     - tests/test_moments.py (each part, a wrong T, an order n − 1 model), tests/test_paper_circuit.py (the order-1 pole of the section 2.4 circuit is reflected, m0 is kept and m1 turns into −m1).
+   * - R6
+     - The update allowed condition numbers to 1e12 but asked x to be real to 1e-10, so systems between 1e6 and 1e12 were allowed by one limit and refused by another.
+     - medium
+     - Conjugate pairs are solved in real 2×2 form, so x is real by construction. Rows are scaled to unit norm and one condition limit of 1e7 holds.
+     - tests/test_partial_pade.py: near-axis pair, and a system found by bisection just over and just under the limit.
+   * - R7
+     - Magic's .res.ext node capacitances hold only the coupling part, about 0.59 of OpenRCX's total on the probe's nets.
+     - high
+     - Substrate capacitance from the .ext node record, spread over the resistor nodes, checked per net to 0.1%, and compared with OpenRCX.
+     - The extraction part (werom:unbuilt:extraction).
+   * - R8
+     - One effective capacitance and a straight ramp give a sink slew 23% to 27% fast on a 1 mm Metal2 net driven by sg13g2_inv_4.
+     - high
+     - A Thevenin driver fitted at two effective capacitances drives the full reduced Ŷ.
+     - The SDF part (werom:unbuilt:sdf). The 1 mm net is already in the embedded sample.
+   * - R9
+     - Characterisation and sign-off were planned at 45 minutes of CI and came to 58.
+     - medium
+     - One ngspice process per table, transient windows sized from the slew and load, stage times measured on two cores and printed by CI.
+     - .ci/run prints each stage's time; the figures of each landing are in its closing note.
+   * - R10
+     - The layout stage was sized from a design whose filler and decap cells made most of Magic's work.
+     - medium
+     - Test layouts without filler and decap cells, stage budget of 8 minutes measured.
+     - The layout part (werom:unbuilt:layout).
+   * - R11
+     - Uniform RC lines converge near order 18 in double precision, so equal-order comparisons at orders 60 and 80 cannot run on RC nets.
+     - medium
+     - High orders only on the RLC cases. RC comparisons go up to the converged order, which the study's tables state.
+     - The reference study (werom:unbuilt:reference-study). tests/test_lanczos.py shows the early exact end on RC lines.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No check held the Liberty tables to 5% or 2 ps at points the fit never saw. A 7 ps miss midway between grid points could ship while the kit median stays under 10%.
+     - high
+     - werom check tables simulates the centre of every grid cell of every written table in ngspice and fails on the worst error over max(5%, 2 ps). The characterisation adds grid points where the interpolation between points needs them.
+     - tests/test_check_tables.py, and the check's run in CI.
+   * - S2
+     - At s0 > 0 the plan reduced Y itself, which has no term in s. A driver-node capacitor alone gives a false unstable pole at order 1 and a defective double eigenvalue at order 2.
+     - high
+     - Ŷ = (Y − Y(0))/s is reduced at every s0 with the start vector −(G + s0·C)^-1·C·G^-1·b, so the driver-node capacitance becomes the direct term, and Y(0) is kept as a conductance.
+     - tests/test_reduce.py: capacitor alone at s0 = 1 gives the direct term and no pole, and Ŷ against direct solves at s0 = 0 and s0 = 1.
+   * - S3
+     - Reflecting a pole pair can create a right-half-plane zero (T = [[1,−6,0],[1,−1.6,3.48],[0,1,−2.3]] gets a zero near +9) that nothing checked.
+     - high
+     - After each update of a driving-point function its zeros are recomputed, any right-half-plane zero is prescribed too, and the update is redone.
+     - tests/test_partial_pade.py: the case itself, with the zero moved in a second round, and a transfer function that keeps its zero.
+   * - S4
+     - The projected relations do not show that V and W span the Krylov spaces. Wrong second vectors passed parts 1 and 2, and part 3 compared only m0 and m1.
+     - high
+     - Part 1 also checks the full recurrences A·V(n−1) = V·T(:, 1..n−1) and its transpose for W to 1e-10, and that v1 and w1 are parallel to r and l.
+     - tests/test_moments.py: the case itself, and a start vector that is not parallel.
+   * - S5
+     - A symmetric two-sink net has w^T v = 0 at step 3 although its order-2 model is exact, and the plan called it a serious breakdown.
+     - high
+     - On a small cosine the model is compared with direct solves of the full function over the band, and reported exact when they agree to 1e-9.
+     - tests/test_lanczos.py: the case itself, the same with a wrong reference (still a breakdown), and without one.

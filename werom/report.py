@@ -1,0 +1,95 @@
+"""Model report of reduced nets, as JSON and as a text table."""
+
+import json
+
+import numpy as np
+
+
+def _complex_list(values):
+    return [[float(np.real(v)), float(np.imag(v))] for v in values]
+
+
+def function_record(function):
+    model = function.model
+    record = {
+        "name": function.name,
+        "kind": function.kind,
+        "order_asked": function.order_asked,
+        "order": function.order,
+        "end": function.end,
+        "s0_per_ps": function.s0,
+        "scale": function.scale,
+        "T": np.asarray(function.T).tolist(),
+        "T_hat": np.asarray(function.T_hat).tolist(),
+        "poles_per_ps": _complex_list(model.poles),
+        "residues": _complex_list(model.residues),
+        "direct": model.direct,
+        "zeros_per_ps": _complex_list(model.zeros),
+        "pole_classes": list(model.pole_classes),
+        "moved_poles": [{"from": _complex_list([a])[0], "to": _complex_list([b])[0]} for a, b in function.moved_poles],
+        "moved_zeros": [{"from": _complex_list([a])[0], "to": _complex_list([b])[0]} for a, b in function.moved_zeros],
+    }
+    if function.kind == "driving_point":
+        record["conductance_mS"] = function.conductance
+    if function.check is not None:
+        record["moment_check"] = {
+            "passed": function.check.passed,
+            "kept": function.check.kept,
+            "failures": function.check.failures,
+            "relations": {key: float(value) for key, value in function.check.relations.items()},
+            "compared": function.check.compared,
+            "last_error": function.check.last_error,
+        }
+    return record
+
+
+def net_record(net):
+    return {
+        "net": net.name,
+        "driver": net.driver,
+        "sinks": net.sinks,
+        "lumped": net.lumped,
+        "total_capacitance_fF": net.total_capacitance,
+        "functions": [function_record(function) for function in net.functions],
+    }
+
+
+def write_json(path, nets, source):
+    document = {
+        "units": {"time": "ps", "capacitance": "fF", "resistance": "kOhm", "conductance": "mS"},
+        "source": str(source),
+        "nets": [net_record(net) for net in nets],
+    }
+    with open(path, "w") as handle:
+        json.dump(document, handle, indent=1)
+
+
+def _moment_text(function):
+    if function.check is None:
+        return "-"
+    if function.check.passed:
+        return f"pass ({function.check.kept})"
+    return "FAIL"
+
+
+def _dominant(function):
+    poles = function.model.poles
+    if poles.size == 0:
+        return "-"
+    pole = poles[np.argmin(np.abs(poles))]
+    if abs(pole.imag) > 0:
+        return f"{pole.real:.4g}{pole.imag:+.4g}i"
+    return f"{pole.real:.4g}"
+
+
+def text_table(nets):
+    header = f"{'net':<24} {'function':<20} {'order':>9} {'end':<9} {'moved':>5} {'dominant pole /ps':>20} {'moments':<10}"
+    lines = [header, "-" * len(header)]
+    for net in nets:
+        for function in net.functions:
+            order = f"{function.order}/{function.order_asked}"
+            moved = len(function.moved_poles) + len(function.moved_zeros)
+            lines.append(
+                f"{net.name:<24.24} {function.name:<20.20} {order:>9} {function.end:<9} {moved:>5} {_dominant(function):>20} {_moment_text(function):<10}"
+            )
+    return "\n".join(lines) + "\n"
