@@ -1,0 +1,526 @@
+"""SPEF reader (IEEE 1481) for the nets that werom reduces."""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from werom import units
+from werom.circuit import Capacitor, Circuit, Inductor, Resistor
+from werom.errors import SpefError, WeromError
+
+# header units, as factors to kOhm, fF, nH and ps
+UNITS = {
+    "*T_UNIT": ("time", {"NS": units.NS, "PS": units.PS}),
+    "*C_UNIT": ("capacitance", {"PF": units.PF, "FF": units.FF}),
+    "*R_UNIT": ("resistance", {"OHM": units.OHM, "KOHM": units.KOHM}),
+    "*L_UNIT": (
+        "inductance",
+        {
+            "HENRY": units.HENRY,
+            "MH": units.HENRY * 1e-3,
+            "UH": units.HENRY * 1e-6,
+            "NH": units.NH,
+            "PH": units.NH * 1e-3,
+        },
+    ),
+}
+
+TEXT_KEYWORDS = {"*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION"}
+CHARACTER_KEYWORDS = {"*DIVIDER", "*DELIMITER"}
+HEADER_KEYWORDS = (
+    TEXT_KEYWORDS | CHARACTER_KEYWORDS | {"*DESIGN_FLOW", "*BUS_DELIMITER"} | set(UNITS)
+)
+
+# legal SPEF that we do not read
+UNSUPPORTED = {
+    "*POWER_NETS", "*GROUND_NETS", "*DEFINE", "*PDEFINE", "*VARIATION_PARAMETERS",
+    "*R_NET", "*D_PNET", "*R_PNET",
+}
+
+ELEMENT_SECTIONS = {"*CAP": "capacitors", "*RES": "resistors", "*INDUC": "inductors"}
+DIRECTIONS = {"I", "O", "B"}
+
+TOTAL_CAP_TOLERANCE = 1e-3
+
+TOKEN = re.compile(
+    r'(?P<quoted>"[^"]*")|(?P<comment>//.*)|(?P<word>(?:[^\s"/]|/(?!/))+)|(?P<bad>\S)'
+)
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+NAME_REFERENCE = re.compile(r"\*(\d+)(.*)")
+KEYWORD = re.compile(r"\*[A-Z_]+")
+
+
+@dataclass
+class Pin:
+    """A *CONN entry: a port (kind P) or an instance pin (kind I)."""
+
+    name: str
+    kind: str
+    direction: str
+    line: int
+    coordinates: tuple[float, float] | None = None
+    load: float | None = None
+    cell: str | None = None
+
+
+@dataclass
+class Element:
+    """A *CAP, *RES or *INDUC entry, value in internal units.
+
+    node2 is None for a grounded capacitor. For a coupling capacitor node1 is
+    on this net and node2 is on the other net (coupled is True).
+    """
+
+    name: str
+    node1: str
+    node2: str | None
+    value: float
+    line: int
+    coupled: bool = False
+
+
+@dataclass
+class Net:
+    name: str
+    total_capacitance: float
+    line: int
+    pins: list[Pin] = field(default_factory=list)
+    capacitors: list[Element] = field(default_factory=list)
+    resistors: list[Element] = field(default_factory=list)
+    inductors: list[Element] = field(default_factory=list)
+    driver: Pin | None = None
+
+    @property
+    def sinks(self):
+        return [pin for pin in self.pins if pin is not self.driver]
+
+    def is_lumped(self):
+        return not self.resistors and not self.inductors
+
+
+@dataclass
+class Spef:
+    path: str
+    header: dict
+    units: dict
+    name_map: dict[int, str]
+    ports: dict[str, str]
+    nets: dict[str, Net]
+
+    def net(self, name):
+        if name not in self.nets:
+            raise WeromError(f"{self.path}: no net {name}")
+        return self.nets[name]
+
+    def circuit(self, net_name, pin_caps=None):
+        """The net as a Circuit, coupling capacitors grounded at the far end.
+
+        pin_caps maps sink pin names to receiver capacitance in fF. A sink
+        that is not in it gets none; missing_pin_caps() lists those sinks.
+        """
+        net = self.net(net_name)
+        pin_caps = pin_caps or {}
+
+        capacitors = []
+        for element in net.capacitors:
+            node2 = None if element.coupled else element.node2
+            capacitors.append(Capacitor(f"C{element.name}", element.node1, node2, element.value))
+
+        for sink in net.sinks:
+            if sink.name not in pin_caps:
+                continue
+            value = float(pin_caps[sink.name])
+            if not math.isfinite(value) or value < 0:
+                raise WeromError(f"pin capacitance of {sink.name} is {value} fF")
+            capacitors.append(Capacitor(f"Cpin:{sink.name}", sink.name, None, value))
+
+        return Circuit(
+            name=net.name,
+            driver=net.driver.name,
+            sinks=[sink.name for sink in net.sinks],
+            resistors=[
+                Resistor(f"R{element.name}", element.node1, element.node2, element.value)
+                for element in net.resistors
+            ],
+            capacitors=capacitors,
+            inductors=[
+                Inductor(f"L{element.name}", element.node1, element.node2, element.value)
+                for element in net.inductors
+            ],
+        )
+
+    def missing_pin_caps(self, net_name, pin_caps=None):
+        pin_caps = pin_caps or {}
+        return [sink.name for sink in self.net(net_name).sinks if sink.name not in pin_caps]
+
+
+def read_spef(path):
+    path = str(path)
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise WeromError(f"{path}: cannot read: {error.strerror}") from None
+
+    reader = _Reader(path)
+    for number, raw in enumerate(data.splitlines(), 1):
+        try:
+            text = raw.decode("utf-8")
+        except UnicodeDecodeError:
+            raise SpefError(path, number, "not UTF-8 text") from None
+        reader.read_line(number, text)
+    return reader.finish()
+
+
+def split_line(text):
+    """Tokens of one line, or None if a stray quote leaves it unreadable."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        if match.group("comment"):
+            break
+        if match.group("bad"):
+            return None
+        tokens.append(match.group("quoted") or match.group("word"))
+    return tokens
+
+
+class _Reader:
+    def __init__(self, path):
+        self.path = path
+        self.header = {}
+        self.units = {}
+        self.name_map = {}
+        self.ports = {}
+        self.nets = {}
+        self.state = "start"
+        self.net = None
+        self.delimiter = None
+        self.sections = set()
+        self.element_ids = set()
+        self.pin_names = set()
+        self.line = 0
+
+    def error(self, message, line=None):
+        return SpefError(self.path, self.line if line is None else line, message)
+
+    # line dispatch
+
+    def read_line(self, number, text):
+        self.line = number
+        tokens = split_line(text)
+        if tokens is None:
+            raise self.error(f"cannot parse line: {text.strip()}")
+        if not tokens:
+            return
+
+        head = tokens[0]
+        if self.state == "start" and head != "*SPEF":
+            raise self.error("file does not start with *SPEF")
+
+        if self.state == "conn" and head in ("*P", "*I"):
+            self.read_conn(tokens)
+        elif KEYWORD.fullmatch(head):
+            self.read_keyword(head, tokens)
+        elif self.state == "name_map":
+            self.read_name(tokens)
+        elif self.state == "ports":
+            self.read_port(tokens)
+        elif self.state in ELEMENT_SECTIONS:
+            self.read_element(tokens)
+        else:
+            raise self.error(f"cannot parse line: {text.strip()}")
+
+    def read_keyword(self, keyword, tokens):
+        if keyword in HEADER_KEYWORDS:
+            if self.state not in ("start", "header"):
+                raise self.error(f"{keyword} after the header")
+            self.read_header(keyword, tokens)
+            self.state = "header"
+            return
+
+        if keyword in UNSUPPORTED:
+            raise self.error(f"{keyword} is not supported")
+        if keyword in ("*NAME_MAP", "*PORTS"):
+            self.read_section_start(keyword, tokens)
+        elif keyword == "*D_NET":
+            self.read_net_start(tokens)
+        elif keyword in ("*CONN", "*CAP", "*RES", "*INDUC"):
+            self.read_net_section(keyword, tokens)
+        elif keyword == "*END":
+            self.read_net_end(tokens)
+        else:
+            raise self.error(f"unknown keyword {keyword}")
+
+    # header
+
+    def read_header(self, keyword, tokens):
+        if keyword in self.header:
+            raise self.error(f"second {keyword}")
+        arguments = tokens[1:]
+
+        if keyword in UNITS:
+            quantity, factors = UNITS[keyword]
+            if len(arguments) != 2:
+                raise self.error(f"cannot parse {keyword}")
+            multiplier = self.number(arguments[0])
+            unit = arguments[1].upper()
+            if unit not in factors or multiplier <= 0:
+                raise self.error(f"cannot convert unit {arguments[0]} {arguments[1]}")
+            self.units[quantity] = multiplier * factors[unit]
+            self.header[keyword] = f"{arguments[0]} {arguments[1]}"
+        elif keyword in TEXT_KEYWORDS:
+            if len(arguments) != 1 or not arguments[0].startswith('"'):
+                raise self.error(f"{keyword} needs one quoted string")
+            self.header[keyword] = arguments[0].strip('"')
+        elif keyword == "*DESIGN_FLOW":
+            if not arguments or not all(argument.startswith('"') for argument in arguments):
+                raise self.error("*DESIGN_FLOW needs quoted strings")
+            self.header[keyword] = [argument.strip('"') for argument in arguments]
+        elif keyword in CHARACTER_KEYWORDS:
+            if len(arguments) != 1 or len(arguments[0]) != 1:
+                raise self.error(f"{keyword} needs one character")
+            self.header[keyword] = arguments[0]
+        else:
+            if len(arguments) not in (1, 2):
+                raise self.error("cannot parse *BUS_DELIMITER")
+            self.header[keyword] = "".join(arguments)
+
+    def close_header(self):
+        if self.state != "header":
+            return
+        for keyword in ("*DIVIDER", "*DELIMITER", *UNITS):
+            if keyword not in self.header:
+                raise self.error(f"header has no {keyword}")
+        self.delimiter = self.header["*DELIMITER"]
+
+    # name map and ports
+
+    def read_section_start(self, keyword, tokens):
+        if len(tokens) != 1:
+            raise self.error(f"cannot parse {keyword} line")
+        allowed = ("header",) if keyword == "*NAME_MAP" else ("header", "name_map")
+        if self.state not in allowed:
+            raise self.error(f"{keyword} out of place")
+        self.close_header()
+        self.state = "name_map" if keyword == "*NAME_MAP" else "ports"
+
+    def read_name(self, tokens):
+        match = NAME_REFERENCE.fullmatch(tokens[0])
+        if len(tokens) != 2 or not match or match.group(2):
+            raise self.error("cannot parse *NAME_MAP entry")
+        index = int(match.group(1))
+        if index in self.name_map:
+            raise self.error(f"*{index} mapped twice")
+        self.name_map[index] = tokens[1]
+
+    def read_port(self, tokens):
+        if len(tokens) < 2 or tokens[1] not in DIRECTIONS:
+            raise self.error("cannot parse *PORTS entry")
+        name = self.expand(tokens[0])
+        if name in self.ports:
+            raise self.error(f"port {name} listed twice")
+        self.read_attributes(tokens[2:])
+        self.ports[name] = tokens[1]
+
+    def expand(self, token):
+        if not token.startswith("*"):
+            return token
+        match = NAME_REFERENCE.fullmatch(token)
+        if not match:
+            raise self.error(f"cannot parse name {token}")
+        index = int(match.group(1))
+        if index not in self.name_map:
+            raise self.error(f"*{index} is not in *NAME_MAP")
+        return self.name_map[index] + match.group(2)
+
+    # nets
+
+    def read_net_start(self, tokens):
+        if self.net is not None:
+            raise self.error(f"*D_NET inside net {self.net.name}, *END missing")
+        if self.state == "start":
+            raise self.error("*D_NET before the header")
+        self.close_header()
+        if len(tokens) != 3:
+            raise self.error("cannot parse *D_NET line")
+
+        name = self.expand(tokens[1])
+        if name in self.nets:
+            raise self.error(f"second *D_NET {name}")
+        total = self.number(tokens[2]) * self.units["capacitance"]
+        self.net = Net(name, total, self.line)
+        self.state = "net"
+        self.sections = set()
+        self.element_ids = set()
+        self.pin_names = set()
+
+    def read_net_section(self, keyword, tokens):
+        if self.net is None:
+            raise self.error(f"{keyword} outside a *D_NET")
+        if len(tokens) != 1:
+            raise self.error(f"cannot parse {keyword} line")
+        if keyword in self.sections:
+            raise self.error(f"second {keyword} in net {self.net.name}")
+        if keyword != "*CONN" and "*CONN" not in self.sections:
+            raise self.error(f"{keyword} before *CONN in net {self.net.name}")
+        self.sections.add(keyword)
+        self.state = "conn" if keyword == "*CONN" else keyword
+        self.element_ids = set()
+
+    def read_conn(self, tokens):
+        if len(tokens) < 3 or tokens[2] not in DIRECTIONS:
+            raise self.error("cannot parse *CONN entry")
+        name = self.expand(tokens[1])
+        if name in self.pin_names:
+            raise self.error(f"pin {name} listed twice")
+        self.pin_names.add(name)
+        pin = Pin(name, tokens[0][1], tokens[2], self.line)
+        pin.coordinates, pin.load, pin.cell = self.read_attributes(tokens[3:])
+        self.net.pins.append(pin)
+
+    def read_attributes(self, tokens):
+        coordinates = load = cell = None
+        position = 0
+        while position < len(tokens):
+            keyword = tokens[position]
+            if keyword == "*C" and position + 2 < len(tokens):
+                coordinates = (self.number(tokens[position + 1]), self.number(tokens[position + 2]))
+                position += 3
+            elif keyword == "*L" and position + 1 < len(tokens):
+                load = self.number(tokens[position + 1]) * self.units["capacitance"]
+                position += 2
+            elif keyword == "*D" and position + 1 < len(tokens):
+                cell = tokens[position + 1]
+                position += 2
+            elif keyword in ("*C", "*L", "*D"):
+                raise self.error(f"{keyword} without its value")
+            elif KEYWORD.fullmatch(keyword):
+                raise self.error(f"unknown pin attribute {keyword}")
+            else:
+                raise self.error(f"cannot parse pin attributes at {keyword}")
+        return coordinates, load, cell
+
+    def read_element(self, tokens):
+        section = self.state
+        if section == "*CAP" and len(tokens) == 3:
+            name, node1, value = tokens
+            node2 = None
+        elif len(tokens) == 4:
+            name, node1, node2, value = tokens
+        else:
+            raise self.error(f"cannot parse {section} entry")
+
+        if name in self.element_ids:
+            raise self.error(f"{section} entry {name} listed twice")
+        self.element_ids.add(name)
+
+        quantity = {"*CAP": "capacitance", "*RES": "resistance", "*INDUC": "inductance"}[section]
+        value = self.number(value) * self.units[quantity]
+        if value < 0 or (value == 0 and section != "*CAP"):
+            raise self.error(f"{section} entry {name} has value {value:g}")
+
+        node1 = self.expand(node1)
+        node2 = None if node2 is None else self.expand(node2)
+        if node1 == node2 and section != "*CAP":
+            raise self.error(f"{section} entry {name} has both ends on {node1}")
+        element = Element(name, node1, node2, value, self.line)
+        getattr(self.net, ELEMENT_SECTIONS[section]).append(element)
+
+    def read_net_end(self, tokens):
+        if self.net is None:
+            raise self.error("*END outside a *D_NET")
+        if len(tokens) != 1:
+            raise self.error("cannot parse *END line")
+        if "*CONN" not in self.sections:
+            raise self.error(f"net {self.net.name} has no *CONN")
+        self.close_net(self.net)
+        self.nets[self.net.name] = self.net
+        self.net = None
+        self.state = "nets"
+
+    def close_net(self, net):
+        wired = set()
+        for element in net.resistors + net.inductors:
+            wired.update((element.node1, element.node2))
+        own = {pin.name for pin in net.pins} | wired | {net.name}
+        prefix = net.name + self.delimiter
+
+        # orient coupling capacitors, our end first
+        for capacitor in net.capacitors:
+            if capacitor.node2 is None:
+                if capacitor.node1 not in own and not capacitor.node1.startswith(prefix):
+                    raise self.error(
+                        f"capacitor {capacitor.name} node {capacitor.node1} is not on net {net.name}",
+                        capacitor.line,
+                    )
+                continue
+            ends = (capacitor.node1 in own, capacitor.node2 in own)
+            if not any(ends):
+                ends = (capacitor.node1.startswith(prefix), capacitor.node2.startswith(prefix))
+            if all(ends):
+                continue
+            if not any(ends):
+                raise self.error(
+                    f"capacitor {capacitor.name} touches no node of net {net.name}", capacitor.line
+                )
+            if ends[1]:
+                capacitor.node1, capacitor.node2 = capacitor.node2, capacitor.node1
+            capacitor.coupled = True
+
+        # every node on a wire
+        if not net.is_lumped():
+            for pin in net.pins:
+                if pin.name not in wired:
+                    raise self.error(
+                        f"pin {pin.name} of net {net.name} is on no resistor or inductor", pin.line
+                    )
+            for capacitor in net.capacitors:
+                nodes = [capacitor.node1]
+                if capacitor.node2 is not None and not capacitor.coupled:
+                    nodes.append(capacitor.node2)
+                for node in nodes:
+                    if node not in wired:
+                        raise self.error(
+                            f"node {node} of net {net.name} is on no resistor or inductor",
+                            capacitor.line,
+                        )
+
+        # driver
+        drivers = [
+            pin
+            for pin in net.pins
+            if (pin.kind == "I" and pin.direction == "O") or (pin.kind == "P" and pin.direction == "I")
+        ]
+        if not drivers:
+            drivers = [pin for pin in net.pins if pin.direction == "B"]
+        if not drivers:
+            raise self.error(f"net {net.name} has no driver", net.line)
+        if len(drivers) > 1:
+            raise self.error(
+                f"net {net.name} has two drivers, {drivers[0].name} and {drivers[1].name}",
+                drivers[1].line,
+            )
+        net.driver = drivers[0]
+
+        # total capacitance
+        total = sum(capacitor.value for capacitor in net.capacitors)
+        if abs(total - net.total_capacitance) > TOTAL_CAP_TOLERANCE * abs(net.total_capacitance):
+            raise self.error(
+                f"net {net.name} total capacitance {net.total_capacitance:.6g} fF"
+                f" but its capacitors add up to {total:.6g} fF",
+                net.line,
+            )
+
+    def number(self, token):
+        if not NUMBER.fullmatch(token):
+            raise self.error(f"cannot read a number from {token}")
+        return float(token)
+
+    def finish(self):
+        if self.state == "start":
+            raise self.error("empty file, no *SPEF header")
+        if self.net is not None:
+            raise self.error(f"file ends inside net {self.net.name}, *END missing")
+        if not self.nets:
+            raise self.error("file has no *D_NET")
+        return Spef(self.path, self.header, self.units, self.name_map, self.ports, self.nets)
