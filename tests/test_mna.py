@@ -4,7 +4,7 @@ from scipy.sparse.linalg import splu
 
 from werom.circuit import Capacitor, Circuit, Inductor, Mutual, Resistor
 from werom.errors import WeromError
-from werom.mna import assemble, driving_point, tableau, transfer
+from werom.mna import assemble, driving_point, solve_output, tableau, transfer
 
 POINTS = [0.01j, 0.3 + 0.2j, 2.0j, 1.5 - 0.7j]
 
@@ -215,6 +215,14 @@ def test_driving_point_adds_back_a_dc_path():
     for s in [0.05, 1.0, 1.0 + 0.02j]:
         direct = (transfer(system, s, system.l_y) - y0) / s
         assert transfer(system, s, system.l_y, b_hat) == pytest.approx(direct, rel=1e-11)
+
+
+def test_solve_output_is_transfer_with_a_source():
+    system = assemble(rc_tree())
+    b_hat, _ = driving_point(system)
+    s = 0.2 + 0.1j
+    assert solve_output(system, s, b_hat, system.l_y) == transfer(system, s, system.l_y, b_hat)
+    assert solve_output(system, s, system.b, system.outputs["s2"]) == transfer(system, s, "s2")
 
 
 def test_transfer_takes_an_array():

@@ -86,7 +86,7 @@ def expect_error(tmp_path, text, line, message):
 
 def test_base_reads(tmp_path):
     spef = read_spef(write(tmp_path, BASE))
-    circuit = spef.circuit("net_a")
+    circuit, _ = spef.circuit("net_a")
     assert circuit.driver == "u1:Y"
     assert circuit.sinks == ["u2:A", "u3:A"]
     assert [resistor.value for resistor in circuit.resistors] == [0.01, 0.2, 0.005, 0.1]
@@ -265,7 +265,7 @@ def test_missing_file(tmp_path):
 
 def test_bidirectional_pin_drives_when_alone(tmp_path):
     text = edit(BASE, "*I *2:Y O", "*I *2:Y B")
-    assert read_spef(write(tmp_path, text)).circuit("net_a").driver == "u1:Y"
+    assert read_spef(write(tmp_path, text)).circuit("net_a")[0].driver == "u1:Y"
 
 
 @pytest.mark.parametrize("bidirectional_first", [True, False])
@@ -275,14 +275,14 @@ def test_bidirectional_pin_is_a_sink_beside_a_driver(tmp_path, bidirectional_fir
     if bidirectional_first:
         text = edit(text, driver, "")
         text = edit(text, "*I *4:A B *D sg13g2_buf_1\n", "*I *4:A B *D sg13g2_buf_1\n" + driver)
-    circuit = read_spef(write(tmp_path, text)).circuit("net_a")
+    circuit, _ = read_spef(write(tmp_path, text)).circuit("net_a")
     assert circuit.driver == "u1:Y"
     assert sorted(circuit.sinks) == ["u2:A", "u3:A"]
 
 
 def test_output_port_is_a_sink(tmp_path):
     text = edit(BASE, "*I *4:A I *D sg13g2_buf_1", "*P *4:A O")
-    circuit = read_spef(write(tmp_path, text)).circuit("net_a")
+    circuit, _ = read_spef(write(tmp_path, text)).circuit("net_a")
     assert circuit.driver == "u1:Y"
     assert circuit.sinks == ["u2:A", "u3:A"]
 
@@ -293,12 +293,25 @@ def test_output_port_is_a_sink(tmp_path):
 def test_pin_caps_and_the_sinks_without_one(tmp_path):
     spef = read_spef(write(tmp_path, BASE))
     pin_caps = {"u2:A": 1.25, "u9:A": 3.0}
-    circuit = spef.circuit("net_a", pin_caps)
+    circuit, missing = spef.circuit("net_a", pin_caps)
     assert circuit.total_capacitance() == pytest.approx(11.25)
     added = [capacitor for capacitor in circuit.capacitors if capacitor.node1 == "u2:A"]
     assert [(capacitor.node2, capacitor.value) for capacitor in added] == [(None, 1.25)]
-    assert spef.missing_pin_caps("net_a", pin_caps) == ["u3:A"]
-    assert spef.missing_pin_caps("net_a") == ["u2:A", "u3:A"]
+    assert missing == ["u3:A"]
+    assert spef.circuit("net_a")[1] == ["u2:A", "u3:A"]
+
+
+@pytest.mark.parametrize("pin_first", [True, False])
+def test_pin_cap_by_cell_and_pin(tmp_path, pin_first):
+    spef = read_spef(write(tmp_path, BASE))
+    pin_caps = {"sg13g2_inv_1/A": 2.5, "sg13g2_buf_1/A": 3.5, "u3:A": 0.75}
+    if not pin_first:
+        pin_caps = dict(reversed(pin_caps.items()))
+    circuit, missing = spef.circuit("net_a", pin_caps)
+    assert missing == []
+    added = {capacitor.node1: capacitor.value for capacitor in circuit.capacitors if capacitor.name.startswith("Cpin")}
+    # the pin's own entry wins over its cell's
+    assert added == {"u2:A": 2.5, "u3:A": 0.75}
 
 
 @pytest.mark.parametrize("value", [-0.1, float("nan")])
@@ -321,7 +334,7 @@ def test_rc_tree():
     spef = read_spef(CASES / "rc_tree.spef")
     assert list(spef.nets) == ["n1", "n9"]
     assert spef.header["*DESIGN"] == "rc_tree"
-    circuit = spef.circuit("n1")
+    circuit, _ = spef.circuit("n1")
     assert circuit.driver == "u0:X"
     assert circuit.sinks == ["u1:A", "u2:A", "u3:B"]
     assert not circuit.is_lumped()
@@ -331,7 +344,7 @@ def test_rc_tree():
     grounded = {capacitor.name: (capacitor.node1, capacitor.node2) for capacitor in circuit.capacitors}
     assert grounded["C6"] == ("n1:2", None)
     assert grounded["C7"] == ("n1:5", None)
-    other = {capacitor.name: capacitor.node1 for capacitor in spef.circuit("n9").capacitors}
+    other = {capacitor.name: capacitor.node1 for capacitor in spef.circuit("n9")[0].capacitors}
     assert other["C3"] == "n9:4"
     assert other["C4"] == "n9:7"
 
@@ -339,8 +352,8 @@ def test_rc_tree():
 def test_rc_tree_elmore_delays_by_hand():
     spef = read_spef(CASES / "rc_tree.spef")
     pin_caps = {"u1:A": 1.0, "u2:A": 2.0}
-    circuit = spef.circuit("n1", pin_caps)
-    assert spef.missing_pin_caps("n1", pin_caps) == ["u3:B"]
+    circuit, missing = spef.circuit("n1", pin_caps)
+    assert missing == ["u3:B"]
 
     system = assemble(circuit)
     b_hat, y0 = driving_point(system)
@@ -358,7 +371,7 @@ def test_rc_tree_elmore_delays_by_hand():
 
 def test_lumped():
     spef = read_spef(CASES / "lumped.spef")
-    circuit = spef.circuit("n2")
+    circuit, _ = spef.circuit("n2")
     assert circuit.is_lumped()
     assert circuit.driver == "u6:X"
     assert circuit.sinks == ["u7:A", "u8:B"]
@@ -368,7 +381,7 @@ def test_lumped():
 def test_inductance():
     spef = read_spef(CASES / "induc.spef")
     assert spef.ports == {"in1": "I"}
-    circuit = spef.circuit("in1")
+    circuit, _ = spef.circuit("in1")
     assert circuit.driver == "in1"
     assert circuit.sinks == ["u9:A"]
     assert [(inductor.node1, inductor.node2, inductor.value) for inductor in circuit.inductors] == [
@@ -382,7 +395,7 @@ def test_name_map():
     spef = read_spef(CASES / "name_map.spef")
     assert list(spef.nets) == ["data_in[3]", "_017_"]
     assert spef.ports == {"data_in[3]": "I"}
-    circuit = spef.circuit("data_in[3]")
+    circuit, _ = spef.circuit("data_in[3]")
     assert circuit.driver == "data_in[3]"
     assert circuit.sinks == ["u_core/_231_:A"]
     assert circuit.resistors[0].node1 == "data_in[3]"
@@ -401,7 +414,7 @@ def test_units_give_the_same_circuit():
     assert second.nets["w1"].total_capacitance == pytest.approx(23.0, rel=1e-12)
     assert [pin.load for pin in first.nets["w1"].pins] == pytest.approx([None, 1.7, 2.3])
 
-    circuits = [first.circuit("w1"), second.circuit("w1")]
+    circuits = [first.circuit("w1")[0], second.circuit("w1")[0]]
     assert circuits[0].inductors[0].value == pytest.approx(0.25, rel=1e-12)
     for kind in ("resistors", "capacitors", "inductors"):
         pairs = zip(getattr(circuits[0], kind), getattr(circuits[1], kind), strict=True)
@@ -442,5 +455,6 @@ def test_sample_nets():
     assert sum(segments) == pytest.approx(0.44, rel=1e-9)
     assert net.total_capacitance == pytest.approx(169.0, rel=0.01)
 
-    for name in spef.nets:
-        assemble(spef.circuit(name))
+    assert spef.net_names() == list(spef.nets)
+    for name in spef.net_names():
+        assemble(spef.circuit(name)[0])

@@ -129,6 +129,11 @@ def transfer(system, s, which, source=None):
     return values[0] if np.ndim(s) == 0 else values
 
 
+def solve_output(system, s, source, output):
+    """output . (G + sC)^-1 source at one s."""
+    return transfer(system, s, output, source)
+
+
 def tableau(circuit):
     """Sparse tableau form of the same net, for small circuits.
 

@@ -113,11 +113,15 @@ class Spef:
             raise WeromError(f"{self.path}: no net {name}")
         return self.nets[name]
 
+    def net_names(self):
+        return list(self.nets)
+
     def circuit(self, net_name, pin_caps=None):
         """The net as a Circuit, coupling capacitors grounded at the far end.
 
-        pin_caps maps sink pin names to receiver capacitance in fF. A sink
-        that is not in it gets none; missing_pin_caps() lists those sinks.
+        pin_caps gives receiver capacitance in fF by pin name (u1:A) or by
+        cell and pin (sg13g2_inv_1/A, with the cell from *D). Returns the
+        circuit and the sinks that got none, which have 0 fF.
         """
         net = self.net(net_name)
         pin_caps = pin_caps or {}
@@ -127,15 +131,17 @@ class Spef:
             node2 = None if element.coupled else element.node2
             capacitors.append(Capacitor(f"C{element.name}", element.node1, node2, element.value))
 
+        missing = []
         for sink in net.sinks:
-            if sink.name not in pin_caps:
+            value = self.pin_cap(sink, pin_caps)
+            if value is None:
+                missing.append(sink.name)
                 continue
-            value = float(pin_caps[sink.name])
             if not math.isfinite(value) or value < 0:
                 raise WeromError(f"pin capacitance of {sink.name} is {value} fF")
             capacitors.append(Capacitor(f"Cpin:{sink.name}", sink.name, None, value))
 
-        return Circuit(
+        circuit = Circuit(
             name=net.name,
             driver=net.driver.name,
             sinks=[sink.name for sink in net.sinks],
@@ -149,10 +155,17 @@ class Spef:
                 for element in net.inductors
             ],
         )
+        return circuit, missing
 
-    def missing_pin_caps(self, net_name, pin_caps=None):
-        pin_caps = pin_caps or {}
-        return [sink.name for sink in self.net(net_name).sinks if sink.name not in pin_caps]
+    def pin_cap(self, pin, pin_caps):
+        if pin.name in pin_caps:
+            return float(pin_caps[pin.name])
+        if pin.kind == "I" and pin.cell is not None:
+            delimiter = self.header["*DELIMITER"]
+            key = f"{pin.cell}/{pin.name.rpartition(delimiter)[2]}"
+            if key in pin_caps:
+                return float(pin_caps[key])
+        return None
 
 
 def read_spef(path):
