@@ -110,3 +110,38 @@ Second round
      - high
      - On a small cosine the model is compared with direct solves of the full function over the band, and reported exact when they agree to 1e-9.
      - tests/test_lanczos.py: the case itself, the same with a wrong reference (still a breakdown), and without one.
+
+Review of the changed plan
+--------------------------
+
+The changes above were reviewed again by a reviewer who saw only the requirements and doc/design.rst. Each case was worked with a short numpy script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At order 1 with one pole moved only m0 is kept, yet the plan's text compared m0 and m1 always, so a correct update would fail.
+     - medium
+     - Explicit moments are compared only below 2n − m. The code already did so, and the text now says it.
+     - tests/test_paper_circuit.py: the order-1 update keeps one moment and passes the check.
+   * - T2
+     - A balanced clock-like tree (trunk, three binary levels, two sections a branch) has cosines near 1e-11. The exhaustion test on the biorthogonalised vector never fired, an order-10 request shipped ghost poles, and the recurrence check missed 1e-10 on a model that matched the full function to 8e-13.
+     - medium
+     - Exhaustion is measured against orthonormal bases of V and W. The recurrence bound is the larger of 1e-10 and 100·eps/min \|cos\|, the round-off that rebiorthogonalisation leaves.
+     - tests/test_lanczos.py: the balanced tree at n = 10 and 14 ends exact below order 10, matches direct solves to 1e-10 and passes the moment check. tests/test_reduce.py: a five-node tree whose full-size T had a defective zero eigenvalue now ends exact.
+   * - T3
+     - A nearly real unstable pair scaled as one complex row gives condition numbers of 2e8 at Im p/Re p = 1e-5, over the limit, while the result meets the eigenvalue test. In the same case a free pole can be reflected next to the moved pair, and the redo then has condition 4.7e8.
+     - medium
+     - The real and imaginary rows are scaled to unit norm each, as the code did. Reflected targets that fall next to each other are not spread yet.
+     - The first part by tests/test_partial_pade.py. The clustering of targets stays open as werom:miss:update-target-cluster in signoff/pending.
+   * - T4
+     - The reflection −max(\|Re p\|, δ·\|p\|) of a near-axis pole lands a hair inside the marginal class, because the new pole is larger than the old. A marginal pole moved on request stayed marginal.
+     - medium
+     - The real part is raised to δ·\|Im p̂\|/√(1 − δ²) where needed, for both rules.
+     - tests/test_pade.py: near-axis poles reflected by both rules are stable.

@@ -79,3 +79,55 @@ def run_line(segments, order, s0=0.0):
     operator = ShiftedOperator(G, C, s0)
     r = operator.solve(b)
     return operator, pvl(operator, r, c, order, reference=lambda sigma: direct_response(G, C, b, c, s0 + sigma)), (G, C, b, c)
+
+
+def balanced_tree(depth=3, sections=2, trunk=(0.2, 1.0), branch=(0.5, 2.0), pin_cap=1.0):
+    """Clock-like binary tree in nodal form, driven through its trunk by an ideal 1 V source.
+
+    Returns G, C, b and the output vector of the first leaf.
+    """
+    resistors, caps, leaves = [], {}, []
+    count = [0]
+
+    def new_node():
+        count[0] += 1
+        return count[0]
+
+    root = new_node()
+    resistors.append((0, root, trunk[0]))
+    caps[root] = trunk[1]
+
+    def grow(node, level):
+        if level == 0:
+            leaves.append(node)
+            caps[node] = caps.get(node, 0.0) + pin_cap
+            return
+        for _ in range(2):
+            previous = node
+            for _ in range(sections):
+                nxt = new_node()
+                resistors.append((previous, nxt, branch[0]))
+                caps[nxt] = branch[1]
+                previous = nxt
+            grow(previous, level - 1)
+
+    grow(root, depth)
+    size = count[0]
+    G = np.zeros((size, size))
+    C = np.zeros((size, size))
+    b = np.zeros(size)
+    for n1, n2, value in resistors:
+        g = 1.0 / value
+        for a, other in ((n1, n2), (n2, n1)):
+            if a == 0:
+                continue
+            G[a - 1, a - 1] += g
+            if other == 0:
+                b[a - 1] += g
+            else:
+                G[a - 1, other - 1] -= g
+    for node, value in caps.items():
+        C[node - 1, node - 1] += value
+    c = np.zeros(size)
+    c[leaves[0] - 1] = 1.0
+    return sparse.csc_matrix(G), sparse.csc_matrix(C), b, c

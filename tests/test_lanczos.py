@@ -103,3 +103,21 @@ def test_singular_shift_is_reported():
     G = sparse.csc_matrix(np.zeros((3, 3)))
     with pytest.raises(Exception, match="singular"):
         ShiftedOperator(G, C, 0.0)
+
+
+@pytest.mark.parametrize("order", [10, 14])
+def test_balanced_tree_ends_exact_and_passes_the_moment_check(order):
+    # symmetric trees give cosines near 1e-11, which hid the exhausted Krylov space
+    from helpers import balanced_tree
+    from werom.moments import moment_check
+
+    G, C, b, c = balanced_tree()
+    operator = ShiftedOperator(G, C, 0.0)
+    result = pvl(operator, operator.solve(b), c, order, reference=lambda sigma: direct_response(G, C, b, c, sigma))
+    assert result.end == "exact"
+    assert result.order < 10
+    model = pade_model(result.T, result.scale, 0.0)
+    exact = direct_response(G, C, b, c, BAND)
+    assert np.max(np.abs(model(BAND) - exact)) / np.max(np.abs(exact)) < 1e-10
+    check = moment_check(operator, result)
+    assert check.passed, check.failures

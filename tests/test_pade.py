@@ -21,17 +21,23 @@ def test_classes_at_their_bounds():
 def test_reflection_of_a_marginal_pole_lands_inside():
     pole = complex(-5e-7, 1.0)
     moved = reflect(pole)
-    assert moved.real == pytest.approx(-DELTA * abs(pole), rel=1e-12)
+    assert moved.real == pytest.approx(-DELTA * abs(pole), rel=1e-6)
     assert moved.imag == 1.0
-    assert moved.real <= -0.5 * DELTA * abs(moved)
-    assert classify(moved) != UNSTABLE
+    assert classify(moved) == STABLE
+
+
+def test_reflection_of_a_stable_near_axis_pole_is_stable():
+    for pole in (complex(-4e-5, 0.5), complex(1e-9, 0.5), complex(-2e-5, 0.5)):
+        assert classify(reflect(pole)) == STABLE
+        assert classify(reflect(pole, rule="package")) == STABLE
 
 
 def test_reflection_keeps_a_far_pole_mirrored():
     assert reflect(complex(0.3, 2.0)) == complex(-0.3, 2.0)
     assert reflect(complex(0.0, 2.0)).real == pytest.approx(-2.0 * DELTA)
     package = reflect(complex(0.3, 2.0), rule="package")
-    assert package == complex(-max(0.03, DELTA * abs(complex(0.3, 2.0))), 20.0)
+    assert package.imag == 20.0
+    assert package.real == pytest.approx(-0.03, rel=1e-12)
     with pytest.raises(ValueError):
         reflect(1.0, rule="nokit")
 

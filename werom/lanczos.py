@@ -111,11 +111,22 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
     T = np.zeros((order, order))
     end = "full"
     step = None
+    right_basis = [V[0]]
+    left_basis = [W[0]]
     for j in range(order):
         Av = operator.apply(V[j])
         Atw = operator.apply_transpose(W[j])
-        norm_v_before = np.linalg.norm(Av)
-        norm_w_before = np.linalg.norm(Atw)
+
+        # exhaustion is measured against orthonormal bases, because the oblique
+        # projection divides by small cosines and hides it
+        if j < order - 1 and (_outside(Av, right_basis) <= EXACT_TOLERANCE or _outside(Atw, left_basis) <= EXACT_TOLERANCE):
+            end = "exact"
+            step = j + 2
+            T[j, j] = float(W[j] @ Av) / deltas[j]
+            if j > 0:
+                T[j - 1, j] = float(W[j - 1] @ Av) / deltas[j - 1]
+            T = T[: j + 1, : j + 1]
+            break
 
         # three-term recurrence
         alpha = float(W[j] @ Av) / deltas[j]
@@ -141,12 +152,6 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
 
         rho = np.linalg.norm(v_next)
         xi = np.linalg.norm(w_next)
-        if rho <= EXACT_TOLERANCE * norm_v_before or xi <= EXACT_TOLERANCE * norm_w_before:
-            end = "exact"
-            step = j + 2
-            T = T[: j + 1, : j + 1]
-            break
-
         v_next /= rho
         w_next /= xi
         delta = float(w_next @ v_next)
@@ -161,6 +166,8 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         V.append(v_next)
         W.append(w_next)
         deltas.append(delta)
+        right_basis.append(_orthonormal(v_next, right_basis))
+        left_basis.append(_orthonormal(w_next, left_basis))
 
     size = T.shape[0]
     return LanczosResult(
@@ -175,6 +182,26 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         end=end,
         step=step,
     )
+
+
+def _orthonormal(vector, basis):
+    vector = vector.copy()
+    for _ in range(2):
+        for q in basis:
+            vector -= (q @ vector) * q
+    return vector / np.linalg.norm(vector)
+
+
+def _outside(vector, basis):
+    """Share of a vector's norm outside the span of an orthonormal basis."""
+    size = np.linalg.norm(vector)
+    if size == 0.0:
+        return 0.0
+    rest = vector.copy()
+    for _ in range(2):
+        for q in basis:
+            rest -= (q @ rest) * q
+    return np.linalg.norm(rest) / size
 
 
 def _small_cosine_end(T, scale, reference, step, cosine):

@@ -7,6 +7,7 @@ import numpy as np
 RELATION_TOLERANCE = 1e-10
 MOMENT_TOLERANCE = 1e-8
 WEIGHT_FLOOR = 1e-6
+ROUNDOFF_FACTOR = 100.0
 
 
 @dataclass
@@ -47,17 +48,22 @@ def check_relations(operator, result, check):
     if error > RELATION_TOLERANCE:
         check.failures.append(f"W^T A V differs from D T ({error:.3g})")
 
-    # the projection alone does not show that V and W span the Krylov spaces
+    # the projection alone does not show that V and W span the Krylov spaces.
+    # Rebiorthogonalisation leaves the recurrences off by about eps/|cosine|,
+    # so small cosines (symmetric trees) set the bound there.
     if n > 1:
+        cosines = np.abs(np.diag(D)) / (np.linalg.norm(V, axis=0) * np.linalg.norm(W, axis=0))
+        bound = max(RELATION_TOLERANCE, ROUNDOFF_FACTOR * np.finfo(float).eps / np.min(cosines))
+        check.relations["recurrence bound"] = bound
         error = _relative(AV[:, : n - 1] - V @ T[:, : n - 1], AV[:, : n - 1])
         check.relations["right recurrence"] = error
-        if error > RELATION_TOLERANCE:
+        if error > bound:
             check.failures.append(f"right recurrence: A V(n-1) differs from V T(:, 1..n-1) ({error:.3g})")
         T_left = np.diag(1.0 / np.diag(D)) @ T.T @ D
         ATW = np.column_stack([operator.apply_transpose(W[:, j]) for j in range(n - 1)])
         error = _relative(ATW - W @ T_left[:, : n - 1], ATW)
         check.relations["left recurrence"] = error
-        if error > RELATION_TOLERANCE:
+        if error > bound:
             check.failures.append(f"left recurrence: A^T W(n-1) differs from W T~(:, 1..n-1) ({error:.3g})")
 
     for name, vector, start in (("v1", V[:, 0], result.r), ("w1", W[:, 0], result.l)):

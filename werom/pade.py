@@ -32,10 +32,15 @@ def reflect(value, delta=DELTA, rule="reflect"):
     value = complex(value)
     size = abs(value)
     if rule == "reflect":
-        return complex(-max(abs(value.real), delta * size), value.imag)
-    if rule == "package":
-        return complex(-max(0.1 * abs(value.real), delta * size), 10.0 * value.imag)
-    raise ValueError(f"unknown prescription rule {rule!r}")
+        real, imag = max(abs(value.real), delta * size), value.imag
+    elif rule == "package":
+        real, imag = max(0.1 * abs(value.real), delta * size), 10.0 * value.imag
+    else:
+        raise ValueError(f"unknown prescription rule {rule!r}")
+
+    # delta*|p| of the old pole leaves the new one a hair short of the stable class
+    real = max(real, (1.0 + 1e-9) * delta * abs(imag) / np.sqrt(1.0 - delta**2))
+    return complex(-real, imag)
 
 
 def infinity_mask(eigenvalues, T):

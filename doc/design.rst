@@ -1,0 +1,95 @@
+Design of the reduction
+=======================
+
+A net goes from SPEF to sparse matrices, through PVL to a tridiagonal matrix per transfer function, through the partial Padé update when a pole or zero is misplaced, and out as poles, residues and a direct term. The method is the one of "Stable and Passive Reduced-Order Models Based on Partial Padé Approximation Via the Lanczos Process", sections 2 to 4. This note gives the decisions that the paper leaves open and the places where we changed the first plan after its review (doc/design_review.rst).
+
+Units
+-----
+
+Inside werom every quantity is in kΩ, fF, nH, ps, mS, mA and V. R·C and L/R then come out in ps, and the matrices of an on-chip net hold numbers near one. Poles are in 1/ps.
+
+Step 1: assembly
+----------------
+
+werom/spef.py reads a net and werom/mna.py writes its modified nodal equations. The unknowns are the node voltages, the inductor currents and the current of an ideal voltage source at the driver pin. Coupling capacitors are grounded at their far end, and each sink gets its receiver's pin capacitance.
+
+Each sink k has the transfer function H_k(s) = V_k/V_drv. The driving-point function is reduced as
+
+    Ŷ(s) = (Y(s) − Y(0))/s = −l_y^T (G + sC)^-1 C G^-1 b
+
+at every expansion point s0, with the start vector r = −(G + s0·C)^-1·C·G^-1·b. On an RC net Y(0) = 0 and Ŷ is the charge drawn per volt, whose value at s = 0 is the total capacitance. The capacitance of the driver node itself becomes the direct term of Ŷ, so it stays a capacitor at any s0. Y(0) is kept beside the model as a conductance. The first plan reduced Y itself at s0 > 0, which cannot hold a term in s (review case S2).
+
+A net whose pins all sit on one node is lumped. It is written as H_k = 1 and a single capacitor, with no Lanczos run.
+
+Step 2: PVL
+-----------
+
+We use the trivial factorisation: A = −(G + s0·C)^-1·C, r = (G + s0·C)^-1·b and l = c, with one sparse LU per net. The two-sided Lanczos process keeps v_j and w_j at unit norm and biorthogonalises each new pair twice against every earlier pair. The recurrence coefficients form T_n, and
+
+    H_n(s0 + σ) = (l^T r)·e1^T (I − σ·T_n)^-1 e1.
+
+The process ends in one of four ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - Test at the step that would give v_(j+1)
+     - Result
+   * - full
+     - the order asked is reached
+     - model of the order asked
+   * - exact
+     - A·v_j or A^T·w_j has less than 1e-10 of its norm outside the span of the vectors so far, or the cosine of w and v is below 1e-13 and the model agrees with direct solves of the full function to 1e-9 of its largest value over the band
+     - exact model of order j
+   * - converged
+     - the cosine is below 1e-13 and the order j model agrees with order j − 1 to 1e-6
+     - model of order j, with the order asked beside it
+   * - serious breakdown
+     - the cosine is below 1e-13 without either agreement
+     - an error naming the step
+
+The agreement is measured at s0 and at 13 points on the imaginary axis over six decades around the slowest pole of the model, relative to the largest value there. The comparison with direct solves was added for the symmetric two-sink net of review case S5, whose order 2 model is exact while w^T v vanishes at step 3. The exhaustion of a Krylov space is measured against orthonormal bases of V and W, kept beside them. On a balanced tree the cosines fall to about 1e-11, and the oblique projection then amplifies round-off so much that the old test on the biorthogonalised vector never fired (review case T2).
+
+Step 3: poles, zeros and residues
+---------------------------------
+
+With T_n = S·diag(λ_j)·S^-1 the poles are p_j = s0 + 1/λ_j and the residues k_j = −(l^T r)·(e1^T s_j)(ŝ_j e1)/λ_j. An eigenvalue with \|λ_j\| ≤ 1e-12·\|T_n\| is a pole at infinity and adds its weight to the direct term D, so H = D + Σ k_j/(s − p_j). The zeros are s0 + 1/λ' over the eigenvalues λ' of T_n without its first row and column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Test (δ = 1e-4)
+     - Handling
+   * - unstable
+     - Re p ≥ 0
+     - always moved
+   * - marginal
+     - −δ·\|p\| < Re p < 0
+     - moved on request, and always when Re p > −δ·\|p\|/2
+   * - stable
+     - Re p ≤ −δ·\|p\|
+     - kept
+
+Right-half-plane zeros are moved only for the driving-point function. A sink's transfer function may have them without harm, so they are reported and left.
+
+Step 4: the partial Padé update
+-------------------------------
+
+Algorithm 1 finds x with T̂ = T + x·e_n^T holding the prescribed poles and T̂' = T' + x'·e_(n−1)^T the prescribed zeros, x being nonzero only in its last m places. Each prescribed value gives the row e_n^T (θI − T)^-1, scaled to unit norm, which tends to the left eigenvector as θ nears an eigenvalue of T. A conjugate pair gives the real and imaginary parts of one complex row, so x is real by construction. The condition number of the scaled system must stay below 1e7, or the update fails with the number printed.
+
+The default prescription reflects a pole to −max(\|Re p\|, δ·\|p\|) + i·Im p. The package rule of the paper's section 5.2 can be chosen instead. Either real part is then raised, where needed, to δ·\|Im p̂\|/√(1 − δ²), so that the new pole lands in the stable class and not a hair short of it (review case T4).
+
+Algorithm 2 then checks every pole of T̂, the prescribed ones included, and for a driving-point function every zero too. Each prescribed value must be an eigenvalue of T̂ to 1e-8 relative. A pole with Re p > −δ·\|p\|/2, or a right-half-plane zero of Ŷ, that was not prescribed yet is added to the prescribed set, and the update is redone from the original T with the whole set, at most five times. The zero recheck was added for review case S3, where reflecting a pole pair created a zero near +9.
+
+Step 5: the moment check
+------------------------
+
+The model must match the first 2n − m moments about s0. Explicit moments cannot show this at high j, so the check has three parts.
+
+1. W^T V is diagonal and W^T A V = D·T, the recurrences A·V(:, 1..n−1) = V·T(:, 1..n−1) and A^T·W(:, 1..n−1) = W·D^-1 T^T D(:, 1..n−1) hold, and v1 and w1 are parallel to r and l, all to 1e-10. The recurrences were added for review case S4, where wrong Krylov vectors passed the projected relations. Rebiorthogonalisation leaves them off by about eps/\|cos\| of the smallest cosine between v_j and w_j, so their bound is the larger of 1e-10 and 100·eps/min \|cos\| (review case T2).
+2. T is unreduced tridiagonal, and T̂ − T is zero outside rows n − m + 1 to n of its last column.
+3. The explicit moments l^T A^j r and (l^T r)·e1^T T̂^j e1 agree to 1e-8 for every j below 2n − m with j ≤ 1, and for higher j below 2n − m while the fastest pole still holds more than 1e-6 of the moment.
+
+The report prints e_(2n−m) for information. werom reduce fails when the check fails for any function.
