@@ -149,3 +149,11 @@ def test_all_poles_prescribed():
     x, _ = update_vector(T, targets, [])
     values = np.sort(np.linalg.eigvals(T + np.outer(x, np.eye(3)[-1])).real)
     assert values == pytest.approx(np.sort(targets), rel=1e-10)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss werom:miss:update-target-cluster: a free pole reflected next to a prescribed pair makes the redo ill-conditioned")
+def test_free_pole_reflected_next_to_a_moved_pair():
+    # design review case T3: after the pair near 0.2 is moved, a free pole settles near +0.2
+    result = tridiagonal_with_poles([-1.0, -3.0, 0.2 + 0.0002j], seed=1)
+    update = partial_pade(result.T, result.scale, 0.0)
+    assert _gate(update.model)
