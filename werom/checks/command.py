@@ -5,6 +5,7 @@ import importlib
 CHECK_MODULES = [
     "werom.checks.pending",
     "werom.checks.tables",
+    "werom.checks.yosys",
 ]
 
 
