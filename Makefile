@@ -15,7 +15,7 @@ $(BIN)/werom: pyproject.toml
 venv: $(BIN)/werom
 
 run: venv
-	$(BIN)/werom run tests/cases/sample.spef --out build/run
+	$(BIN)/werom run tests/cases/sample.spef --liberty liberty/werom_sg13g2_typ.lib --out build/run
 
 test: venv
 	$(BIN)/python -m pytest -q

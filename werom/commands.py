@@ -18,7 +18,8 @@ def register(subparsers):
         parser.add_argument("--order", type=int, default=8, help="Pade order asked for (default 8)")
         parser.add_argument("--s0", type=float, default=0.0, help="expansion point in 1/ps (default 0)")
         parser.add_argument("--net", action="append", default=[], help="reduce only this net (repeatable)")
-        parser.add_argument("--pin-cap", action="append", default=[], metavar="PIN=FF", help="receiver pin capacitance in fF, by pin name or CELL/PIN")
+        parser.add_argument("--liberty", action="append", default=[], help="our Liberty, for receiver pin capacitances")
+        parser.add_argument("--pin-cap", action="append", default=[], metavar="PIN=FF", help="receiver pin capacitance in fF, by pin name or CELL/PIN; wins over --liberty")
         parser.add_argument("--move-marginal", action="store_true", help="also move marginal poles")
         parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="worker processes")
         parser.add_argument("--out", default="build/run" if name == "run" else None, help="folder for the report")
@@ -36,6 +37,19 @@ def parse_pin_caps(items):
     return caps
 
 
+def liberty_pin_caps(paths):
+    """CELL/PIN -> fF of every input pin of our libraries."""
+    from werom.characterise import liberty
+
+    caps = {}
+    for path in paths:
+        for cell in liberty.read(path).cells:
+            for pin in cell.pins:
+                if pin.direction == "input":
+                    caps[f"{cell.name}/{pin.name}"] = pin.capacitance
+    return caps
+
+
 def _reduce(job):
     circuit, order, s0, move_marginal = job
     return reduce_net(circuit, order, s0, move_marginal)
@@ -45,7 +59,8 @@ def run_command(args):
     start = time.monotonic()
     parsed = spef.read_spef(args.spef)
     names = args.net or parsed.net_names()
-    pin_caps = parse_pin_caps(args.pin_cap)
+    pin_caps = liberty_pin_caps(args.liberty)
+    pin_caps.update(parse_pin_caps(args.pin_cap))
     circuits = []
     missing = []
     for name in names:
