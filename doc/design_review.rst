@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and each finding came with a failing case. A second round of cases arrived later from a reading of the plan and the specification. Both are kept here with the fix we made and the test or run that covers it. Where the covering work belongs to a later part of the project, the row names that part, and the part stands in signoff/pending until it is built.
+The plan went through a review before design work, in which each finding was worked from the requirements and the plan alone and came with a failing case. A second round of cases arrived later from a reading of the plan and the specification. Both are kept here with the fix we made and the test or run that covers it. Where the covering work belongs to a later part of the project, the row names that part, and the part stands in signoff/pending until it is built.
 
 Severity is high where the fault would ship a wrong model or a wrong figure without any check failing, and medium where it costs time or precision.
 
@@ -114,7 +114,7 @@ Second round
 Review of the changed plan
 --------------------------
 
-The changes above were reviewed again by a reviewer who saw only the requirements and doc/design.rst. Each case was worked with a short numpy script.
+The changes above went through the same kind of review again, working only from the requirements and doc/design.rst. Each case was worked with a short numpy script.
 
 .. list-table::
    :header-rows: 1
