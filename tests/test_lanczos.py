@@ -121,3 +121,72 @@ def test_balanced_tree_ends_exact_and_passes_the_moment_check(order):
     assert np.max(np.abs(model(BAND) - exact)) / np.max(np.abs(exact)) < 1e-10
     check = moment_check(operator, result)
     assert check.passed, check.failures
+
+
+# limits of the ends, each just inside and just past
+
+@pytest.mark.parametrize("share, end, order", [(0.9e-10, "exact", 1), (1.1e-10, "full", 2)])
+def test_exhaustion_limit(share, end, order):
+    A = np.array([[1.0, 0.0], [share, 2.0]])
+    result = pvl(DenseOperator(A), np.array([1.0, 0.0]), np.array([1.0, 1.0]), 2)
+    assert (result.end, result.order) == (end, order)
+
+
+def test_cosine_limit():
+    def run(cosine):
+        # first column of A is e2, its first row (0, cosine, 1), so w2^T v2 is the cosine
+        A = np.array([[0.0, cosine, 1.0], [1.0, 0.0, 0.0], [0.0, 0.0, 0.0]])
+        return pvl(DenseOperator(A), np.array([1.0, 0.0, 0.0]), np.array([1.0, 0.0, 0.0]), 3)
+
+    with pytest.raises(BreakdownError, match="step 2"):
+        run(0.9e-13)
+    assert run(1.1e-13).order == 2
+
+
+def _coupled(coupling):
+    return np.array([[-1.0, coupling], [1.0, -3.0]])
+
+
+def _coupling_for(target):
+    from werom.lanczos import agreement, band_points
+
+    def disagreement(coupling):
+        T = _coupled(coupling)
+        points = band_points(T)
+        return agreement(tridiagonal_response(T[:1, :1], 1.0, points), tridiagonal_response(T, 1.0, points))
+
+    low, high = 1e-12, 1e-2
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if disagreement(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+def test_converged_limit():
+    from werom.lanczos import CONVERGED_TOLERANCE, _small_cosine_end
+
+    below, _ = _coupling_for(0.98 * CONVERGED_TOLERANCE)
+    _, above = _coupling_for(1.02 * CONVERGED_TOLERANCE)
+    assert _small_cosine_end(_coupled(below), 1.0, None, 3, 1e-15) == "converged"
+    with pytest.raises(BreakdownError, match="step 3"):
+        _small_cosine_end(_coupled(above), 1.0, None, 3, 1e-15)
+
+
+@pytest.mark.parametrize("factor, exact", [(0.9, True), (1.1, False)])
+def test_reference_limit(factor, exact):
+    from werom.lanczos import REFERENCE_TOLERANCE, _small_cosine_end
+
+    T = _coupled(0.5)
+
+    def reference(sigma):
+        values = tridiagonal_response(T, 1.0, sigma)
+        return values + factor * REFERENCE_TOLERANCE * np.max(np.abs(values))
+
+    if exact:
+        assert _small_cosine_end(T, 1.0, reference, 3, 1e-15) == "exact"
+    else:
+        with pytest.raises(BreakdownError):
+            _small_cosine_end(T, 1.0, reference, 3, 1e-15)

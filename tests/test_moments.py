@@ -94,3 +94,39 @@ def test_last_moment_error_is_reported():
     check = moment_check(operator, result)
     assert check.last_error is not None
     assert check.last_error > 0.0
+
+
+@pytest.mark.parametrize("factor, passes", [(0.9, True), (1.1, False)])
+def test_moment_tolerance(factor, passes):
+    from werom.moments import MOMENT_TOLERANCE, MomentCheck, check_moments
+
+    operator, result, _ = run_line(30, 4)
+    wrong = result.T.copy()
+    # m1 = (l^T r) T[0, 0], so this moves m1 by the factor times the tolerance;
+    # with 2n - 2 moved only m0 and m1 are kept
+    wrong[0, 0] *= 1.0 + factor * MOMENT_TOLERANCE
+    check = MomentCheck(passed=False)
+    check_moments(operator, result, wrong, 6, check)
+    assert [entry["j"] for entry in check.compared] == [0, 1]
+    assert (not check.failures) == passes
+    if not passes:
+        assert check.failures[0].startswith("moment m1")
+
+
+@pytest.mark.parametrize("factor, passes", [(0.9, True), (1.1, False)])
+def test_start_vector_tolerance(factor, passes):
+    from werom.moments import RELATION_TOLERANCE
+
+    A = block_matrix([-1.0, -2.0, -3.0])
+    operator = DenseOperator(A)
+    r = np.array([1.0, 0.8, 1.2])
+    l = np.array([0.9, 1.1, 1.0])
+    result = pvl(operator, r, l, 2)
+    # turn r by an angle whose 1 - cos is the factor times the tolerance
+    angle = np.arccos(1.0 - factor * RELATION_TOLERANCE)
+    normal = np.cross(r, [0.0, 0.0, 1.0])
+    normal /= np.linalg.norm(normal)
+    unit = r / np.linalg.norm(r)
+    result.r = np.linalg.norm(r) * (np.cos(angle) * unit + np.sin(angle) * normal)
+    check = moment_check(operator, result)
+    assert (not any("parallel" in failure for failure in check.failures)) == passes
