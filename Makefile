@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib check-tables check-yosys signoff clean
+.PHONY: all venv run test lib check-tables check-power check-yosys signoff clean
 
 all: test
 
@@ -25,6 +25,9 @@ lib: venv
 
 check-tables: venv
 	$(BIN)/werom check tables --corner typ --out build
+
+check-power: venv
+	$(BIN)/werom check power --corner typ --out build
 
 check-yosys: venv
 	$(BIN)/werom check yosys --out build

@@ -4,6 +4,7 @@ import importlib
 
 CHECK_MODULES = [
     "werom.checks.pending",
+    "werom.checks.power",
     "werom.checks.tables",
     "werom.checks.yosys",
 ]

@@ -1,0 +1,456 @@
+"""werom check power: leakage, pin capacitance and internal energy of our Liberty against a second ngspice run."""
+
+import os
+import re
+import shutil
+import string
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from werom.characterise import decks, kit, liberty, runner
+from werom.characterise.cells import EDGES
+from werom.characterise.corners import CORNERS, corner as find_corner
+from werom.checks.tables import cell_from_liberty
+from werom.errors import SimulationError, WeromError
+from werom.tools import ngspice
+
+# bounds in percent of the simulated value
+LEAKAGE_BOUND = 2.0
+CAPACITANCE_BOUND = 2.0
+ENERGY_BOUND = 5.0
+
+# The energy tables are checked at this (row, column), input transition by load.
+ENERGY_POINT = (3, 3)
+
+# the second run against characterisation's: a slower pin ramp, longer windows, finer steps
+CAPACITANCE_RAMP = 10.0
+WINDOW_TIMES = 2.0
+STEPS = 1000
+OPTIONS = "klu method=trap reltol=1e-6 abstol=1e-14 chgtol=1e-18"
+
+PS = decks.PS
+FF = decks.FF
+PW = 1e-9
+
+HEAD = """.lib ${models} ${section}
+.include ${netlist}
+.temp ${temp}
+.option ${options}
+
+xdut ${ports} ${cell}
+${supplies}
+"""
+
+LEAKAGE_DECK = string.Template("* werom check power: ${cell} leakage when ${when}, ${corner}\n" + HEAD + """${inputs}
+.op
+
+.control
+set num_threads=1
+run
+let supply = -i(vvdd)
+print supply
+quit
+.endc
+.end
+""")
+
+# The input holds one level for the first op, then pulses there and back in one transient.
+CAPACITANCE_DECK = string.Template("* werom check power: ${cell} pin ${pin}, charge over a slow pulse, ${corner}\n" + HEAD + """vin ${input} 0 pwl(0 ${v_high} 1 ${v_high})
+${side_inputs}
+${output_loads}
+
+.control
+set num_threads=1
+op
+let standing_high = i(vin)
+print standing_high
+destroy all
+alter @vin[pwl] = [ ${pulse} ]
+op
+let standing_low = i(vin)
+print standing_low
+destroy all
+save i(vin)
+tran ${t_step} ${t_stop} 0 ${t_max}
+meas tran charge_rise integ i(vin) from=0 to=${t_half}
+meas tran charge_fall integ i(vin) from=${t_half} to=${t_end}
+quit
+.endc
+.end
+""")
+
+ENERGY_DECK = string.Template("* werom check power: ${cell} ${related} to ${pin}, output rise then fall, ${corner}\n" + HEAD + """vin ${input} 0 pwl(0 ${v_middle} 1 ${v_middle})
+${side_inputs}
+cload ${output} 0 ${load}
+
+.control
+set num_threads=1
+op
+let supply_middle = -i(vvdd)
+let ground_middle = i(vvss)
+print supply_middle
+print ground_middle
+destroy all
+alter @vin[pwl] = [ ${pulse} ]
+op
+let supply_start = -i(vvdd)
+let ground_start = i(vvss)
+print supply_start
+print ground_start
+destroy all
+save i(vvdd) i(vvss)
+tran ${t_step} ${t_stop} 0 ${t_max}
+meas tran given_rise integ i(vvdd) from=0 to=${t_half}
+meas tran taken_rise integ i(vvss) from=0 to=${t_half}
+meas tran given_fall integ i(vvdd) from=${t_half} to=${t_end}
+meas tran taken_fall integ i(vvss) from=${t_half} to=${t_end}
+quit
+.endc
+.end
+""")
+
+
+@dataclass
+class Figure:
+    cell: str
+    name: str
+    unit: str
+    written: float
+    simulated: float
+    bound: float
+
+    @property
+    def error(self):
+        """Percent of the simulated value."""
+        if self.simulated == 0:
+            return 0.0 if self.written == 0 else float("inf")
+        return 100 * (self.written - self.simulated) / abs(self.simulated)
+
+    @property
+    def ratio(self):
+        return abs(self.error) / self.bound
+
+    @property
+    def passed(self):
+        return self.ratio <= 1.0
+
+    def line(self, width=40):
+        shown = round(self.error, 3) + 0.0
+        text = (f"{self.cell:<14} {self.name:<{width}} {self.written:>12.6g} {self.simulated:>12.6g} {self.unit:<3} "
+                f"{shown:>+8.3f}% {self.bound:>4g}%")
+        return text if self.passed else text + "  MISS"
+
+
+def worst(figures):
+    """The figure that uses up most of its bound; the first of equals."""
+    found = None
+    for figure in figures:
+        if found is None or figure.ratio > found.ratio:
+            found = figure
+    return found
+
+
+# decks
+
+def _deck(template, values, where):
+    try:
+        return template.substitute(values)
+    except (KeyError, ValueError) as error:
+        raise WeromError(f"{where}: no value for {error}") from None
+
+
+def _common(setup):
+    return setup.common() | {"options": OPTIONS}
+
+
+def _pulse(setup, slew, first_edge, windows):
+    """Times in seconds and PWL of an input edge, its window, then the way back with its own window."""
+    second_edge = "fall" if first_edge == "rise" else "rise"
+    start, middle = setup.edge_volts(first_edge)
+    first = setup.ramp(slew, first_edge)
+    second = setup.ramp(slew, second_edge)
+    half = decks.LEAD_PS + first + windows[0]
+    end = half + decks.LEAD_PS + second + windows[1]
+    corners = [(0, start), (decks.LEAD_PS, start), (decks.LEAD_PS + first, middle),
+               (half + decks.LEAD_PS, middle), (half + decks.LEAD_PS + second, start)]
+    step = min(half, end - half) / STEPS
+    return {
+        "pulse": " ".join(f"{at * PS:.12g} {volts:g}" for at, volts in corners),
+        "v_middle": f"{middle:g}",
+        "t_half": f"{half * PS:.12g}", "t_end": f"{end * PS:.12g}", "t_stop": f"{(end + step) * PS:.12g}",
+        "t_max": f"{step * PS:.12g}", "t_step": f"{step / 10 * PS:.12g}",
+    }, (half, end - half)
+
+
+def sensitising(cell, arc):
+    """Side input levels that let the related pin through to the output."""
+    for levels in cell.states():
+        low, high = dict(levels, **{arc.related: 0}), dict(levels, **{arc.related: 1})
+        if cell.evaluate(arc.pin, low) != cell.evaluate(arc.pin, high):
+            return levels
+    raise WeromError(f"{cell.name}: no state lets {arc.related} through to {arc.pin}")
+
+
+def simulate_leakage(setup, levels, root, name):
+    """Power in mW drawn from the supply with the inputs held at levels {pin: 0 or 1}."""
+    vdd = setup.corner.vdd
+    inputs = "\n".join(f"vin_{setup.node(pin)} {setup.node(pin)} 0 dc {vdd * levels[pin]:g}" for pin in setup.cell.inputs)
+    deck = _deck(LEAKAGE_DECK, _common(setup) | {"inputs": inputs, "when": setup.cell.when(levels)}, name)
+    return ngspice.run(deck, root, name, ["supply"])["supply"] * vdd * 1e3
+
+
+def simulate_capacitance(setup, pin, slew, load, windows, root, name):
+    """(rise, fall) capacitance of an input pin in fF from one pulse; windows in ps after each ramp."""
+    vdd = setup.corner.vdd
+    levels = next(state for state in setup.cell.states() if state[pin] == 0)
+    times, (first, second) = _pulse(setup, slew, "rise", windows)
+    values = _common(setup) | times | {
+        "pin": pin, "input": setup.node(pin), "v_high": f"{vdd:g}",
+        "side_inputs": setup.side_inputs(pin, levels),
+        "output_loads": "\n".join(f"cload_{setup.node(out)} {setup.node(out)} 0 {load * FF:.12g}" for out in setup.cell.outputs),
+    }
+    found = ngspice.run(_deck(CAPACITANCE_DECK, values, name), root, name,
+                        ["standing_high", "standing_low", "charge_rise", "charge_fall"])
+    return pin_capacitances(found, first * PS, second * PS, vdd)
+
+
+def pin_capacitances(found, first, second, vdd):
+    """(rise, fall) in fF from the source's charges and standing currents; ngspice counts a source's current into its + node."""
+    rise = -(found["charge_rise"] - found["standing_high"] * first) / vdd
+    fall = (found["charge_fall"] - found["standing_low"] * second) / vdd
+    return rise / FF, fall / FF
+
+
+def simulate_energy(setup, arc, slew, load, windows, root, name):
+    """{rise, fall, supply} in fJ at one point: output rise, then fall, windows in ps after each ramp."""
+    vdd = setup.corner.vdd
+    levels = sensitising(setup.cell, arc)
+    times, (first, second) = _pulse(setup, slew, arc.input_edge("rise"), windows)
+    values = _common(setup) | times | {
+        "related": arc.related, "pin": arc.pin,
+        "input": setup.node(arc.related), "output": setup.node(arc.pin),
+        "side_inputs": setup.side_inputs(arc.related, levels), "load": f"{load * FF:.12g}",
+    }
+    expected = ["supply_middle", "ground_middle", "supply_start", "ground_start", "given_rise", "taken_rise", "given_fall", "taken_fall"]
+    found = ngspice.run(_deck(ENERGY_DECK, values, name), root, name, expected)
+    return edge_energies(found, first * PS, second * PS, vdd, load * FF)
+
+
+def edge_energies(found, first, second, vdd, load):
+    """{rise, fall, supply} in fJ from the rail charges of the two halves, as characterisation defines them.
+
+    An edge's internal energy is the mean of what the supply gives and what ground takes, times
+    vdd, less the leakage of the state it ends in and half the load's CV^2. The supply alone over
+    both edges gives the internal energy of both plus the load's CV^2.
+    """
+    given_rise = -found["given_rise"] - found["supply_middle"] * first
+    taken_rise = found["taken_rise"] - found["ground_middle"] * first
+    given_fall = -found["given_fall"] - found["supply_start"] * second
+    taken_fall = found["taken_fall"] - found["ground_start"] * second
+    swing = load * vdd ** 2
+    return {
+        "rise": (vdd * (given_rise + taken_rise) / 2 - swing / 2) / FF,
+        "fall": (vdd * (given_fall + taken_fall) / 2 - swing / 2) / FF,
+        "supply": (vdd * (given_rise + given_fall) - swing) / FF,
+    }
+
+
+# work
+
+@dataclass(frozen=True)
+class Task:
+    """One ngspice run of the check; arguments follow the setup in the simulate_ function of the kind."""
+
+    kind: str
+    cell: object
+    netlist: str
+    ports: tuple
+    thresholds: object
+    corner: str
+    arguments: tuple
+    root: str
+    name: str
+
+
+def simulate(task):
+    setup = decks.Setup(task.cell, find_corner(task.corner), Path(task.netlist), list(task.ports), task.thresholds)
+    kinds = {"leakage": simulate_leakage, "capacitance": simulate_capacitance, "energy": simulate_energy}
+    return kinds[task.kind](setup, *task.arguments, task.root, task.name)
+
+
+def read_when(when, inputs, where):
+    """Input levels {pin: 0 or 1} of a when that names every input once."""
+    levels = {}
+    for term in (part.strip() for part in when.split("&")):
+        match = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", term)
+        if not match or match[2] not in inputs or match[2] in levels:
+            raise WeromError(f"{where}: when {when!r} is not one state of the inputs {', '.join(inputs)}")
+        levels[match[2]] = 0 if match[1] else 1
+    if set(levels) != set(inputs):
+        raise WeromError(f"{where}: when {when!r} leaves out an input of {', '.join(inputs)}")
+    return {pin: levels[pin] for pin in inputs}
+
+
+def written_capacitances(path):
+    """{(cell, pin): capacitance in fF} of the plain capacitance attribute, which liberty.read leaves out."""
+    source = str(path)
+    library = next(group for group in liberty.parse(Path(path).read_text(errors="replace"), source) if group.kind == "library")
+    _, load, _ = liberty.header_units(library, source)
+    found = {}
+    for cell in library.all("cell"):
+        for pin in cell.all("pin"):
+            text = pin.attributes.get("capacitance")
+            if text is None:
+                continue
+            try:
+                found[(cell.name, pin.name)] = float(text) * load
+            except ValueError:
+                raise WeromError(f"{source}:{pin.line}: capacitance of pin {pin.name} is {text!r}, not a number") from None
+    return found
+
+
+def settling(arc, edge, where):
+    """Settling time by load at the smallest input transition, as calibration measures it, from the written tables."""
+    delay, transition = arc.tables.get(f"cell_{edge}"), arc.tables.get(f"{edge}_transition")
+    if delay is None or transition is None:
+        raise WeromError(f"{where}: no cell_{edge} and {edge}_transition to size the windows")
+    slew = delay.index_1[0]
+    light, heavy = delay.index_2[0], delay.index_2[-1]
+    settle = [abs(delay.at(slew, load)) + transition.at(slew, load) for load in (light, heavy)]
+    return runner.Settling(light, heavy, *settle)
+
+
+def energy_point(table, where):
+    row, column = ENERGY_POINT
+    if not (0 < row < len(table.index_1) - 1 and 0 < column < len(table.index_2) - 1):
+        raise WeromError(f"{where}: the table of {len(table.index_1)}x{len(table.index_2)} has no interior point {ENERGY_POINT}")
+    return table.index_1[row], table.index_2[column], row, column
+
+
+def plan(library, capacitances, out, corner):
+    """[(Task, [(figure name, unit, written, bound, pick)])]; pick takes a figure's value from the task's result."""
+    root = str(Path(out) / "check-power" / corner.name)
+    work = []
+    for cell in library.cells:
+        spec = cell_from_liberty(cell)
+        netlist = runner.netlist_path(out, cell.name)
+        ports = tuple(kit.netlist_ports(netlist, cell.name))
+        common = (spec, str(netlist.resolve()), ports, library.thresholds, corner.name)
+        if not spec.inputs:
+            raise WeromError(f"{cell.name} has no input pin")
+
+        # leakage
+        written = {}
+        for when, value in cell.leakage:
+            levels = read_when(when, spec.inputs, f"{cell.name} leakage_power")
+            written[tuple(levels.values())] = (when, value)
+        for levels in spec.states():
+            key = tuple(levels.values())
+            if key not in written:
+                raise WeromError(f"{cell.name} has no leakage_power when {spec.when(levels)}")
+            when, value = written[key]
+            work.append((Task("leakage", *common, (levels,), root, f"{cell.name}.leakage.{'_'.join(map(str, key))}"),
+                         [(f"leakage_power when {when}", "pW", value / PW, LEAKAGE_BOUND, lambda result: result / PW)]))
+
+        # pin capacitance
+        for pin in (pin for pin in cell.pins if pin.direction == "input"):
+            related = [arc for arc in cell.arcs if arc.related == pin.name]
+            if not related:
+                raise WeromError(f"{cell.name} pin {pin.name} has no timing arc to size its window")
+            if (cell.name, pin.name) not in capacitances:
+                raise WeromError(f"{cell.name} pin {pin.name} has no capacitance")
+            settle = max(settling(arc, edge, f"{cell.name} {arc.related}->{arc.pin}").light for arc in related for edge in EDGES)
+            delays = [arc.tables[f"cell_{edge}"] for arc in related for edge in EDGES]
+            slew = min(table.index_1[0] for table in delays)
+            load = min(table.index_2[0] for table in delays)
+            window = WINDOW_TIMES * (runner.ENERGY_WINDOW * settle + runner.WINDOW_FLOOR_PS)
+            figures = [(f"{pin.name} rise_capacitance", "fF", pin.rise_capacitance, CAPACITANCE_BOUND, lambda result: result[0]),
+                       (f"{pin.name} fall_capacitance", "fF", pin.fall_capacitance, CAPACITANCE_BOUND, lambda result: result[1]),
+                       (f"{pin.name} capacitance", "fF", capacitances[(cell.name, pin.name)], CAPACITANCE_BOUND,
+                        lambda result: (result[0] + result[1]) / 2)]
+            arguments = (pin.name, CAPACITANCE_RAMP * slew, load, (window, window))
+            work.append((Task("capacitance", *common, arguments, root, f"{cell.name}.{pin.name}.capacitance"), figures))
+
+        # internal energy
+        for at, arc in enumerate(cell.arcs):
+            where = f"{cell.name} {arc.related}->{arc.pin}"
+            rise, fall = arc.energy.get("rise_power"), arc.energy.get("fall_power")
+            if rise is None or fall is None:
+                raise WeromError(f"{where} has no rise_power and fall_power")
+            if (rise.index_1, rise.index_2) != (fall.index_1, fall.index_2):
+                raise WeromError(f"{where}: rise_power and fall_power have different grids")
+            slew, load, row, column = energy_point(rise, where)
+            windows = tuple(WINDOW_TIMES * settling(arc, edge, where).window(runner.ENERGY_WINDOW)(slew, load) for edge in EDGES)
+            label = f"{arc.related}->{arc.pin} %s ({slew:g} ps, {load:g} fF)"
+            figures = [(label % "rise_power", "fJ", rise.values[row][column], ENERGY_BOUND, lambda result: result["rise"]),
+                       (label % "fall_power", "fJ", fall.values[row][column], ENERGY_BOUND, lambda result: result["fall"]),
+                       (label % "rise+fall supply", "fJ", rise.values[row][column] + fall.values[row][column], ENERGY_BOUND,
+                        lambda result: result["supply"])]
+            arguments = (spec.arcs[at], slew, load, windows)
+            work.append((Task("energy", *common, arguments, root, f"{cell.name}.{arc.related}{arc.pin}.energy"), figures))
+    return work
+
+
+def check(library, capacitances, out, corner, jobs, simulate=simulate):
+    """[Figure] of every cell of the library."""
+    work = plan(library, capacitances, out, corner)
+    figures = []
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
+        futures = [(task, named, pool.submit(simulate, task)) for task, named in work]
+        for task, named, future in futures:
+            result = future.result()
+            for name, unit, written, bound, pick in named:
+                figures.append(Figure(task.cell.name, name, unit, written, pick(result), bound))
+    return figures
+
+
+def register(check_subparsers):
+    parser = check_subparsers.add_parser("power", help="simulate leakage, pin capacitance and internal energy of the Liberty again")
+    parser.add_argument("--corner", default="typ", choices=list(CORNERS), help="corner (default typ)")
+    parser.add_argument("--out", default="build", help="build folder (default build)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
+    parser.set_defaults(handler=run)
+
+
+def run(args, simulate=simulate):
+    corner = find_corner(args.corner)
+    if args.jobs < 1:
+        raise WeromError("--jobs must be 1 or more")
+    started = time.monotonic()
+    folder = Path(args.out) / "lib" / corner.name
+    paths = sorted(folder.glob("*.lib"))
+    if not paths:
+        raise WeromError(f"no Liberty in {folder}; run werom characterise --corner {corner.name} first")
+    root = Path(args.out) / "check-power" / corner.name
+    if root.exists():
+        shutil.rmtree(root)
+
+    figures = []
+    for path in paths:
+        library = liberty.read(path)
+        if abs(library.voltage - corner.vdd) > 1e-9 or abs(library.temperature - corner.temp) > 1e-9:
+            raise WeromError(f"{path} is for {library.voltage:g} V and {library.temperature:g} C, not corner {corner.name}")
+        figures += check(library, written_capacitances(path), args.out, corner, args.jobs, simulate=simulate)
+    if not figures:
+        raise SimulationError(f"{', '.join(map(str, paths))} gave no figure to check")
+
+    cells = list(dict.fromkeys(figure.cell for figure in figures))
+    for cell in cells:
+        found = worst(figure for figure in figures if figure.cell == cell)
+        print(f"werom: {cell}: worst {found.name}, written {found.written:.6g} {found.unit}, ngspice {found.simulated:.6g} {found.unit}, "
+              f"error {found.error:+.3f}% of {found.bound:g}%" + ("" if found.passed else ", MISS"))
+    failed = [figure for figure in figures if not figure.passed]
+    summary = f"{len(figures)} figures of {len(cells)} cells: " + (f"{len(failed)} miss their bound" if failed else "all within their bounds")
+
+    report = Path(args.out) / "reports" / f"power_{corner.name}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    width = max(len(figure.name) for figure in figures)
+    header = f"{'cell':<14} {'figure':<{width}} {'written':>12} {'ngspice':>12} {'':<3} {'error':>9} {'bound':>5}"
+    lines = [f"werom check power --corner {corner.name}: leakage, pin capacitance and internal energy against ngspice",
+             *(f"library {path}" for path in paths), "", header,
+             *(figure.line(width) for figure in figures), "", summary, f"{time.monotonic() - started:.1f} s"]
+    report.write_text("\n".join(lines) + "\n")
+    print(f"werom: {summary}; report in {report}")
+    return 1 if failed else 0
