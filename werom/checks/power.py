@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import string
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -13,6 +12,7 @@ from werom.characterise import decks, kit, liberty, runner
 from werom.characterise.cells import EDGES
 from werom.characterise.corners import CORNERS, corner as find_corner
 from werom.checks.tables import cell_from_liberty
+from werom.checks.corner import corner_libraries
 from werom.errors import SimulationError, WeromError
 from werom.tools import ngspice
 
@@ -415,23 +415,12 @@ def register(check_subparsers):
 
 
 def run(args, simulate=simulate):
-    corner = find_corner(args.corner)
-    if args.jobs < 1:
-        raise WeromError("--jobs must be 1 or more")
     started = time.monotonic()
-    folder = Path(args.out) / "lib" / corner.name
-    paths = sorted(folder.glob("*.lib"))
-    if not paths:
-        raise WeromError(f"no Liberty in {folder}; run werom characterise --corner {corner.name} first")
-    root = Path(args.out) / "check-power" / corner.name
-    if root.exists():
-        shutil.rmtree(root)
+    corner, libraries = corner_libraries(args, "check-power")
+    paths = [path for path, _ in libraries]
 
     figures = []
-    for path in paths:
-        library = liberty.read(path)
-        if abs(library.voltage - corner.vdd) > 1e-9 or abs(library.temperature - corner.temp) > 1e-9:
-            raise WeromError(f"{path} is for {library.voltage:g} V and {library.temperature:g} C, not corner {corner.name}")
+    for path, library in libraries:
         figures += check(library, written_capacitances(path), args.out, corner, args.jobs, simulate=simulate)
     if not figures:
         raise SimulationError(f"{', '.join(map(str, paths))} gave no figure to check")

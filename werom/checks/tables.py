@@ -1,15 +1,15 @@
 """werom check tables: every delay and slew table against ngspice at the centres of its grid cells."""
 
 import os
-import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from werom.characterise import decks, grid, kit, liberty, runner
+from werom.characterise import decks, grid, kit, runner
 from werom.characterise.cells import EDGES, ArcSpec, CellSpec
 from werom.characterise.corners import CORNERS, corner as find_corner
+from werom.checks.corner import corner_libraries
 from werom.errors import SimulationError, WeromError
 
 WINDOW = 2.0
@@ -157,22 +157,11 @@ def check(library, seen, out, corner, jobs, say=print, simulate=_simulate):
 
 
 def run(args, simulate=_simulate):
-    corner = find_corner(args.corner)
-    if args.jobs < 1:
-        raise WeromError("--jobs must be 1 or more")
     started = time.monotonic()
-    folder = Path(args.out) / "lib" / corner.name
-    paths = sorted(folder.glob("*.lib"))
-    if not paths:
-        raise WeromError(f"no Liberty in {folder}; run werom characterise --corner {corner.name} first")
-    root = Path(args.out) / "check-tables" / corner.name
-    if root.exists():
-        shutil.rmtree(root)
+    corner, libraries = corner_libraries(args, "check-tables")
+    paths = [path for path, _ in libraries]
     verdicts, read = [], []
-    for path in paths:
-        library = liberty.read(path)
-        if abs(library.voltage - corner.vdd) > 1e-9 or abs(library.temperature - corner.temp) > 1e-9:
-            raise WeromError(f"{path} is for {library.voltage:g} V and {library.temperature:g} C, not corner {corner.name}")
+    for path, library in libraries:
         seen = runner.read_points(path.with_suffix(".points.json"))
         verdicts += check(library, seen, args.out, corner, args.jobs, simulate=simulate)
         read.append(path)

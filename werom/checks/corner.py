@@ -1,0 +1,29 @@
+"""The libraries of one corner, as the ngspice checks read them."""
+
+import shutil
+from pathlib import Path
+
+from werom.characterise import liberty
+from werom.characterise.corners import corner as find_corner
+from werom.errors import WeromError
+
+
+def corner_libraries(args, check_name):
+    """(corner, [(path, library)]) for build/lib/CORNER/*.lib, with a fresh run folder for the check."""
+    corner = find_corner(args.corner)
+    if args.jobs < 1:
+        raise WeromError("--jobs must be 1 or more")
+    folder = Path(args.out) / "lib" / corner.name
+    paths = sorted(folder.glob("*.lib"))
+    if not paths:
+        raise WeromError(f"no Liberty in {folder}; run werom characterise --corner {corner.name} first")
+    root = Path(args.out) / check_name / corner.name
+    if root.exists():
+        shutil.rmtree(root)
+    libraries = []
+    for path in paths:
+        library = liberty.read(path)
+        if abs(library.voltage - corner.vdd) > 1e-9 or abs(library.temperature - corner.temp) > 1e-9:
+            raise WeromError(f"{path} is for {library.voltage:g} V and {library.temperature:g} C, not corner {corner.name}")
+        libraries.append((path, library))
+    return corner, libraries
