@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from werom.pade import infinity_mask
+
 RELATION_TOLERANCE = 1e-10
 MOMENT_TOLERANCE = 1e-8
 WEIGHT_FLOOR = 1e-6
@@ -101,7 +103,7 @@ def check_moments(operator, result, T_hat, moved, check):
 
     eigenvalues, S = np.linalg.eig(T_hat)
     weights = S[0, :] * np.linalg.inv(S)[:, 0]
-    nonzero = np.abs(eigenvalues) > 1e-12 * np.linalg.norm(T_hat, 2)
+    nonzero = ~infinity_mask(eigenvalues, T_hat)
 
     vector = result.r.copy()
     power = np.zeros(n)

@@ -129,7 +129,8 @@ class UpdateResult:
         return len(self.moved_poles) + len(self.moved_zeros)
 
 
-def _fails_pole_gate(pole, delta):
+def fails_pole_gate(pole, delta=DELTA):
+    """A pole that a written model may not hold."""
     return pole.real > -0.5 * delta * abs(pole)
 
 
@@ -151,7 +152,7 @@ def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=D
     pole_moves = [
         (complex(p), reflect(p, delta, rule))
         for p, kind in zip(original.poles, original.pole_classes)
-        if kind in wanted or _fails_pole_gate(p, delta)
+        if kind in wanted or fails_pole_gate(p, delta)
     ]
     zero_moves = []
     if driving_point:
@@ -175,7 +176,7 @@ def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=D
         model = pade_model(T_hat, scale, s0, delta)
 
         _check_placed(T_hat, pole_moves, zero_moves, s0)
-        new_poles = [p for p in model.poles if _fails_pole_gate(p, delta) and not _is_target(p, pole_moves)]
+        new_poles = [p for p in model.poles if fails_pole_gate(p, delta) and not _is_target(p, pole_moves)]
         new_zeros = []
         if driving_point:
             new_zeros = [z for z in model.zeros if classify(z, delta) == UNSTABLE and not _is_target(z, zero_moves)]
@@ -192,7 +193,7 @@ def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=D
         pole_moves = pole_moves + [(complex(p), reflect(p, delta, rule)) for p in new_poles]
         zero_moves = zero_moves + [(complex(z), reflect(z, delta, rule)) for z in new_zeros]
 
-    remaining = [p for p in model.poles if _fails_pole_gate(p, delta)]
+    remaining = [p for p in model.poles if fails_pole_gate(p, delta)]
     raise UpdateError(f"after {MAX_ROUNDS} rounds these poles still fail: " + ", ".join(f"{p:.6g}" for p in remaining))
 
 

@@ -8,7 +8,7 @@ from werom import mna
 from werom.lanczos import ShiftedOperator, pvl
 from werom.moments import moment_check
 from werom.pade import DELTA, pade_model
-from werom.partial_pade import partial_pade
+from werom.partial_pade import fails_pole_gate, partial_pade
 
 DRIVING_POINT = "Yhat"
 
@@ -110,4 +110,4 @@ def reduce_net(circuit, order, s0=0.0, move_marginal=False):
 
 def written_pole_gate(function, delta=DELTA):
     """Poles that a written model may not hold."""
-    return [p for p in function.model.poles if p.real > -0.5 * delta * abs(p)]
+    return [p for p in function.model.poles if fails_pole_gate(p, delta)]
