@@ -106,5 +106,5 @@ set netbench_ports {
   {out1 W 150}
   {out2 E 90}
   {out3 E 120}
-  {out4 W 10}
+  {out4 W 6}
 }
