@@ -3,10 +3,12 @@
 import importlib
 
 CHECK_MODULES = [
+    "werom.checks.layout",
     "werom.checks.pending",
     "werom.checks.power",
     "werom.checks.tables",
     "werom.checks.yosys",
+    "werom.checks.sta",
 ]
 
 

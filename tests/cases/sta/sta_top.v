@@ -1,0 +1,11 @@
+// Four drivers on five nets for werom check sta
+module sta_top (in, out_a, out_b);
+  input in;
+  output out_a, out_b;
+  wire n1, n2;
+
+  sg13g2_buf_8 buffer_in (.A(in), .X(n1));
+  sg13g2_inv_4 inverter_a (.A(n1), .Y(n2));
+  sg13g2_inv_4 inverter_b (.A(n2), .Y(out_a));
+  sg13g2_buf_8 buffer_out (.A(n1), .X(out_b));
+endmodule
