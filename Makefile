@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib check-tables check-power check-yosys signoff clean
+.PHONY: all venv run test lib check-tables check-power check-yosys check-sta signoff clean
 
 all: test
 
@@ -31,6 +31,13 @@ check-power: venv
 
 check-yosys: venv
 	$(BIN)/werom check yosys --out build
+
+# the test netlist until werom writes SPEF of a routed design
+STA_VERILOG ?= tests/cases/sta/sta_top.v
+STA_TOP ?= sta_top
+STA_SPEF ?= tests/cases/sta/clean.spef
+check-sta: venv
+	$(BIN)/werom check sta --verilog $(STA_VERILOG) --top $(STA_TOP) --liberty liberty/werom_sg13g2_typ.lib $(addprefix --spef ,$(STA_SPEF)) --out build
 
 signoff:
 	signoff run signoff/drivers.toml
