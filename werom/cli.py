@@ -9,6 +9,7 @@ from werom.errors import WeromError
 # each module adds its own subcommands with register(subparsers)
 COMMAND_MODULES = [
     "werom.commands",
+    "werom.extract",
     "werom.characterise.command",
     "werom.checks.command",
 ]
