@@ -72,6 +72,13 @@ def test_assigns_constants_comments_and_attributes():
     assert top.instances["u1"].pins == {}
 
 
+def test_escaped_names_are_never_keywords():
+    top = parse(_module("  wire \\wire ;\n  sg13g2_inv_4 \\input  (.A(a), .Y(\\wire ));\n  \\assign u1 (.A(a));"))["top"]
+    assert top.instances["input"].pins == {"A": "a", "Y": "wire"}
+    assert top.instances["u1"].cell == "assign"
+    assert top.wires == {"wire"}
+
+
 def test_several_modules():
     text = _module("  sg13g2_inv_4 u0 (.A(a), .Y(y));") + "module other ();\nendmodule\n"
     assert list(parse(text)) == ["top", "other"]

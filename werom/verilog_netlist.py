@@ -71,7 +71,7 @@ def tokens(text, path):
         kind = match.lastgroup
         value = match.group()
         if kind == "escaped":
-            found.append(Token("name", value[1:], line))
+            found.append(Token(kind, value[1:], line))
         elif kind in ("constant", "number", "name", "symbol"):
             found.append(Token(kind, value, line))
         line += value.count("\n")
@@ -88,8 +88,8 @@ class Parser:
 
     # token access
 
-    def peek(self, ahead=0):
-        return self.tokens[min(self.position + ahead, len(self.tokens) - 1)]
+    def peek(self):
+        return self.tokens[self.position]
 
     def take(self):
         token = self.peek()
@@ -114,7 +114,7 @@ class Parser:
 
     def name(self, what):
         token = self.take()
-        if token.kind != "name":
+        if token.kind not in ("name", "escaped"):
             raise self.error(f"expected {what}, found {self.describe(token)}", token)
         return token.text
 
@@ -135,7 +135,7 @@ class Parser:
 
     def declaration(self, module, vectors, directions):
         keyword = self.take()
-        if keyword.text in DIRECTIONS and self.peek().text == "wire":
+        if keyword.text in DIRECTIONS and self.peek().kind == "name" and self.peek().text == "wire":
             self.take()
         span = None
         if self.peek().text == "[":
@@ -169,7 +169,7 @@ class Parser:
             return token.text
         if token.text == "{":
             raise self.error("concatenations are not read; pins of a flat netlist are scalar", token)
-        if token.kind != "name":
+        if token.kind not in ("name", "escaped"):
             raise self.error(f"expected a net, found {self.describe(token)}", token)
         if self.peek().text != "[":
             bits = vectors.get(token.text)
@@ -208,7 +208,7 @@ class Parser:
         opening = self.take()
         if "end" in (name.kind, opening.kind):
             raise self.error(f"the file ends inside the statement starting with {cell.text!r}", cell)
-        if name.kind != "name" or opening.text != "(":
+        if name.kind not in ("name", "escaped") or opening.text != "(":
             raise self.error(f"unknown statement starting with {cell.text!r}", cell)
         if name.text in module.instances:
             raise self.error(f"instance {name.text} appears twice", name)
@@ -261,11 +261,11 @@ class Parser:
             if token.text == "endmodule" and token.kind == "name":
                 self.take()
                 break
-            if token.text in DIRECTIONS or token.text == "wire":
+            if token.kind == "name" and token.text in (*DIRECTIONS, "wire"):
                 self.declaration(module, vectors, directions)
-            elif token.text == "assign":
+            elif token.kind == "name" and token.text == "assign":
                 self.assign(module, vectors)
-            elif token.kind == "name" and token.text != "module":
+            elif token.kind == "escaped" or (token.kind == "name" and token.text != "module"):
                 self.instance(module, vectors)
             else:
                 raise self.error(f"unknown statement starting with {self.describe(token)}", token)
