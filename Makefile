@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib check-tables check-power check-yosys check-sta signoff clean
+.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta signoff clean
 
 all: test
 
@@ -14,8 +14,11 @@ $(BIN)/werom: pyproject.toml
 
 venv: $(BIN)/werom
 
+# the embedded sample: our own layout's SPEF and its fixed list of nets
+SAMPLE_SPEF := tests/cases/netbench.spef
+SAMPLE_NETS := $(shell sed -e 's/\#.*//' tests/cases/netbench_sample_nets.txt)
 run: venv
-	$(BIN)/werom run tests/cases/sample.spef --liberty liberty/werom_sg13g2_typ.lib --out build/run
+	$(BIN)/werom run $(SAMPLE_SPEF) $(addprefix --net ,$(SAMPLE_NETS)) --liberty liberty/werom_sg13g2_typ.lib --out build/run
 
 test: venv
 	$(BIN)/python -m pytest -q
@@ -38,6 +41,38 @@ STA_TOP ?= sta_top
 STA_SPEF ?= tests/cases/sta/clean.spef
 check-sta: venv
 	$(BIN)/werom check sta --verilog $(STA_VERILOG) --top $(STA_TOP) --liberty liberty/werom_sg13g2_typ.lib $(addprefix --spef ,$(STA_SPEF)) --out build
+
+# routed test layout and its extraction
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+DESIGN := netbench
+LAYOUT := build/layout/$(DESIGN)
+ROUTED := $(LAYOUT)/flow/results/ihp-sg13g2/$(DESIGN)/base
+CELL_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: venv
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)/magic
+	@echo "flow: $(DESIGN) on $$(nproc) cores, log in $(LAYOUT)/flow.log"
+	env -u MAKEFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/designs/$(DESIGN)/config.mk \
+		WORK_HOME=$(CURDIR)/$(LAYOUT)/flow NUM_CORES=$$(nproc) > $(LAYOUT)/flow.log 2>&1 || { tail -30 $(LAYOUT)/flow.log; exit 1; }
+	@echo "magic: resistance extraction, log in $(LAYOUT)/magic/magic.log"
+	cd $(LAYOUT)/magic && WEROM_GDS=$(CURDIR)/$(ROUTED)/6_final.gds WEROM_TOP=$(DESIGN) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/flow/magic/extract.tcl > magic.log 2>&1 < /dev/null || { tail -30 magic.log; exit 1; }
+	$(BIN)/werom extract --def $(ROUTED)/6_final.def --ext $(LAYOUT)/magic/$(DESIGN).ext --res-ext $(LAYOUT)/magic/$(DESIGN).res.ext \
+		--lef $(CELL_LEF) --out $(LAYOUT)/$(DESIGN).spef
+
+check-layout: venv
+	$(BIN)/werom check layout --source flow/designs/$(DESIGN)/$(DESIGN).v --routed $(ROUTED)/6_final.v --def $(ROUTED)/6_final.def --top $(DESIGN)
+
+check-extraction: venv
+	$(BIN)/werom check extraction --spef $(LAYOUT)/$(DESIGN).spef --def $(ROUTED)/6_final.def --ext $(LAYOUT)/magic/$(DESIGN).ext \
+		--lef $(CELL_LEF) --verilog $(ROUTED)/6_final.v --rcx $(ROUTED)/6_final.spef --report build/reports/extraction_$(DESIGN).txt
+
+# our Liberty holds two of the layout's eight cells so far, so every cell comes from the kit here
+check-sta-layout: venv
+	$(BIN)/werom check sta --verilog $(ROUTED)/6_final.v --top $(DESIGN) --kit-only --spef $(LAYOUT)/$(DESIGN).spef --out build
 
 signoff:
 	signoff run signoff/drivers.toml

@@ -62,7 +62,7 @@ def _unescape(name):
 
 
 def _sections(text, path):
-    """The statements of each section, split at ';' outside parentheses."""
+    """The statements of each section, split at ';'."""
     sections = {}
     pattern = re.compile(r"^\s*(COMPONENTS|PINS|NETS|SPECIALNETS)\s+(\d+)\s*;(.*?)^\s*END\s+\1\b", re.M | re.S)
     for match in pattern.finditer(text):

@@ -14,6 +14,7 @@ CAP_TOLERANCE = 1e-3
 MEDIAN_RANGE = (0.9, 1.1)
 NET_RANGE = (0.8, 1.25)
 MEDIAN_MISS_KEY = "werom:miss:extraction-rcx-median"
+SIZE_CLASS_FF = 2.0
 
 
 def ext_totals(ext, layout, macros):
@@ -154,6 +155,13 @@ def report_text(ratios, ours, rcx, command):
         f"Median ratio (werom / OpenRCX): {median:.3f}, limit {MEDIAN_RANGE[0]} to {MEDIAN_RANGE[1]}",
         f"Lowest ratio: {min(ratios.values()):.3f} ({min(ratios, key=ratios.get)})",
         f"Highest ratio: {max(ratios.values()):.3f} ({max(ratios, key=ratios.get)})",
+    ]
+    for label, members in (("under", [name for name in ratios if rcx[name] < SIZE_CLASS_FF]),
+                           ("at or over", [name for name in ratios if rcx[name] >= SIZE_CLASS_FF])):
+        if members:
+            lines.append(f"Median ratio of the {len(members)} nets {label} {SIZE_CLASS_FF:g} fF in OpenRCX: "
+                         f"{statistics.median(ratios[name] for name in members):.3f} (for information)")
+    lines += [
         "",
         f"Nets outside {NET_RANGE[0]} to {NET_RANGE[1]}:",
         "",
@@ -197,8 +205,10 @@ def run(args):
     Path(args.report).write_text(text)
     listed = {key for _, key, _ in read_rows(args.pending)}
     in_range = MEDIAN_RANGE[0] <= median <= MEDIAN_RANGE[1]
-    verdict = "within" if in_range else ("outside, listed in " + args.pending if MEDIAN_MISS_KEY in listed else "outside")
-    print(f"OpenRCX: median ratio {median:.3f} over {len(ratios)} nets, {verdict} {MEDIAN_RANGE[0]} to {MEDIAN_RANGE[1]}; "
+    verdict = f"{'within' if in_range else 'outside'} {MEDIAN_RANGE[0]} to {MEDIAN_RANGE[1]}"
+    if not in_range and MEDIAN_MISS_KEY in listed:
+        verdict += f" (listed in {args.pending})"
+    print(f"OpenRCX: median ratio {median:.3f} over {len(ratios)} nets, {verdict}; "
           f"{len(outliers(ratios))} nets outside {NET_RANGE[0]} to {NET_RANGE[1]}, listed in {args.report}")
     if not in_range and MEDIAN_MISS_KEY not in listed:
         failures += 1

@@ -184,21 +184,26 @@ def _read_output(path, what):
     return path.read_text(errors="replace")
 
 
-def check_spef(spef, verilog, top, liberties, folder):
-    """Read one SPEF file in OpenSTA; returns its Result or raises StaCheckError with every problem."""
+def check_spef(spef, verilog, top, liberties, folder, kit_only=False):
+    """Read one SPEF file in OpenSTA; returns its Result or raises StaCheckError with every problem.
+
+    With kit_only every cell comes from the kit's Liberty, for netlists whose cells ours lacks.
+    """
     label = str(spef)
     try:
         spef = _readable(spef, "SPEF")
         verilog = _readable(verilog, "netlist")
         liberty_paths = [_readable(path, "Liberty") for path in liberties]
-        if not liberty_paths:
+        if kit_only and liberty_paths:
+            raise WeromError("kit_only takes no Liberty of ours")
+        if not liberty_paths and not kit_only:
             raise WeromError("no Liberty of ours to read")
         our_cells = {cell.name for path in liberty_paths for cell in liberty.read(path).cells}
 
         # kit cells for the rest
         lacking = netlist_cells(verilog.read_text(errors="replace")) - our_cells
         kit_file = None
-        if lacking:
+        if lacking or kit_only:
             kit_file = _readable(kit.liberty_path(find_corner(KIT_CORNER)), "kit Liberty")
 
         folder = Path(folder).resolve()
@@ -253,7 +258,7 @@ def run(args):
     failed = 0
     for spef, folder in zip(args.spef, run_folders(args.spef, args.out)):
         try:
-            result = check_spef(spef, args.verilog, args.top, args.liberty, folder)
+            result = check_spef(spef, args.verilog, args.top, args.liberty, folder, args.kit_only)
         except WeromError as error:
             failed += 1
             print(f"MISS {error}", file=sys.stderr)
@@ -271,7 +276,8 @@ def register(checks):
     parser = checks.add_parser("sta", help="read every SPEF file in OpenSTA and fail on any unannotated net")
     parser.add_argument("--verilog", required=True, help="routed structural netlist")
     parser.add_argument("--top", required=True)
-    parser.add_argument("--liberty", action="append", required=True, help="our Liberty, read before the kit's")
+    parser.add_argument("--liberty", action="append", default=[], help="our Liberty, read before the kit's")
+    parser.add_argument("--kit-only", action="store_true", help="take every cell from the kit's typical Liberty instead")
     parser.add_argument("--spef", action="append", required=True)
     parser.add_argument("--out", default="build")
     parser.set_defaults(handler=run)
