@@ -4,6 +4,7 @@ import importlib
 
 CHECK_MODULES = [
     "werom.checks.layout",
+    "werom.checks.extraction",
     "werom.checks.pending",
     "werom.checks.power",
     "werom.checks.tables",
