@@ -8,10 +8,10 @@ Two commands set up a fresh machine. Each creates the virtual environment in .ve
 
 | Command | What it does |
 |---|---|
-| `make run` | reduces the embedded sample (tests/cases/sample.spef) into build/run (models.json and report.txt) |
+| `make run` | reduces the fixed sample nets (tests/cases/netbench_sample_nets.txt) of the embedded sample, the SPEF of our own test layout (tests/cases/netbench.spef), into build/run (models.json and report.txt) |
 | `make test` | runs the test suite |
 
-Further targets are `make lib` (characterises the driver cells at the typical corner into build/lib/typ/werom_sg13g2_typ.lib and build/verilog/), `make check-tables` (the tables against fresh ngspice runs at points the characterisation never simulated) and `make signoff`.
+Further targets are `make layout` (routes flow/designs/netbench with OpenROAD-flow-scripts, extracts it with Magic and writes build/layout/netbench/netbench.spef), `make check-layout`, `make check-extraction` and `make check-sta-layout` on that build, `make lib` (characterises the driver cells at the typical corner into build/lib/typ/werom_sg13g2_typ.lib and build/verilog/), `make check-tables` (the tables against fresh ngspice runs at points the characterisation never simulated) and `make signoff`.
 
 The reduction itself is one command:
 
@@ -21,16 +21,17 @@ Inside werom every quantity is in kΩ, fF, nH, ps, mS and V, so R·C and L/R com
 
 ## Tools it needs
 
-Python 3.11 with numpy, scipy and matplotlib (pinned in pyproject.toml), pytest, ngspice 45 with the OSDI models of the ihp-sg13g2 kit in $PDK_ROOT, OpenSTA, Yosys, and `signoff`, the project's sign-off tool. .ci/run installs what is missing and calls `make test`, builds the library, runs our own checks and `signoff run signoff/drivers.toml`. Only a last line of `SIGNOFF PASS` from signoff is signed off. What is not met or not built yet stands in signoff/pending, which CI prints.
+Python 3.11 with numpy, scipy and matplotlib (pinned in pyproject.toml), pytest, ngspice 45 with the OSDI models of the ihp-sg13g2 kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and KLayout, Magic, OpenSTA, Yosys, and `signoff`, the project's sign-off tool. .ci/run installs what is missing and calls `make test`, rebuilds the layout and compares its SPEF with the committed one, reduces the sample nets, builds the library, runs our own checks and `signoff run signoff/drivers.toml`. Only a last line of `SIGNOFF PASS` from signoff is signed off. What is not met or not built yet stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| werom/ | the package: spef.py and mna.py (step 1), lanczos.py (step 2), pade.py (step 3), partial_pade.py (step 4), moments.py and report.py (step 5), reduce.py and the command line |
+| flow/ | the test layout netbench (flow/designs/netbench) and the Magic extraction script |
+| werom/ | the package: def_file.py, verilog_netlist.py and extract.py (layout to SPEF), spef.py and mna.py (step 1), lanczos.py (step 2), pade.py (step 3), partial_pade.py (step 4), moments.py and report.py (step 5), reduce.py and the command line |
 | werom/characterise/, decks/ | characterisation of the driver cells and the SPICE deck templates |
 | werom/checks/ | our own checks (`werom check ...`) |
 | signoff/ | drivers.toml, the locked drivers.limits.toml and pending |
 | liberty/ | the committed Liberty sample, rebuilt and compared by signoff |
-| doc/ | design notes and the design review table |
+| doc/ | design notes (design.rst, layout.rst) and the design review table |
 | tests/ | pytest tests, tests/cases (inputs we write), tests/fixtures (inputs from elsewhere) |
