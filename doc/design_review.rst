@@ -50,8 +50,8 @@ First round
    * - R7
      - Magic's .res.ext node capacitances hold only the coupling part, about 0.59 of OpenRCX's total on the probe's nets.
      - high
-     - Substrate capacitance from the .ext node record, spread over the resistor nodes, checked per net to 0.1%, and compared with OpenRCX.
-     - The extraction part (werom:unbuilt:extraction).
+     - Capacitance comes from the .ext file alone: the node record with its merge adjustments, and every cap record with one end on the net. The .res.ext file gives only the resistor network. In extresist's black-box mode, which our hierarchical layout needs, the .res.ext node capacitances are a few attofarads a net, so the grounded part is spread by wire length instead (doc/layout.rst).
+     - werom check extraction in CI: every net of netbench within 0.1% of substrate plus coupling of the .ext file, recomputed apart from the writer, and the OpenRCX report (reports/extraction_netbench.txt). tests/test_extract.py and tests/test_check_extraction.py: hand-made cases, 0.09% and 0.11% on both sides, garbled inputs.
    * - R8
      - One effective capacitance and a straight ramp give a sink slew 23% to 27% fast on a 1 mm Metal2 net driven by sg13g2_inv_4.
      - high
@@ -65,8 +65,8 @@ First round
    * - R10
      - The layout stage was sized from a design whose filler and decap cells made most of Magic's work.
      - medium
-     - Test layouts without filler and decap cells, stage budget of 8 minutes measured.
-     - The layout part (werom:unbuilt:layout).
+     - netbench has no filler, decap or metal fill, and werom check layout fails on any physical-only component. Vias are flattened on reading, which took Magic from 20,009 subcells to 93.
+     - The layout stage of .ci/run, timed on two cores (1 min 49 s for flow, Magic and werom extract with taskset -c 4,5), and tests/test_check_layout.py (filler and antenna components fail).
    * - R11
      - Uniform RC lines converge near order 18 in double precision, so equal-order comparisons at orders 60 and 80 cannot run on RC nets.
      - medium

@@ -214,3 +214,26 @@ def test_command_passes_only_when_every_file_passes(tmp_path, capsys):
     assert main(arguments + ["--spef", str(CASES / "clean.spef"), "--spef", str(CASES / "no_n2.spef")]) == 1
     printed = capsys.readouterr()
     assert "MISS" in printed.err and "net n2 is not annotated" in printed.err
+
+
+@needs_sta
+def test_kit_only_takes_every_cell_from_the_kit(tmp_path):
+    result = check.check_spef(CASES / "clean.spef", CASES / "sta_kit.v", "sta_top", [], tmp_path / "sta", kit_only=True)
+    assert result.kit_cells == ["sg13g2_buf_8", "sg13g2_inv_4", "sg13g2_tielo"]
+    assert result.annotated == 5
+
+
+@needs_sta
+def test_kit_only_still_fails_an_unannotated_net(tmp_path):
+    with pytest.raises(WeromError, match="net n2 is not annotated"):
+        check.check_spef(CASES / "no_n2.spef", NETLIST, "sta_top", [], tmp_path / "sta", kit_only=True)
+
+
+def test_kit_only_takes_no_liberty_of_ours(tmp_path):
+    with pytest.raises(WeromError, match="kit_only takes no Liberty of ours"):
+        check.check_spef(CASES / "clean.spef", NETLIST, "sta_top", LIBERTY, tmp_path / "sta", kit_only=True)
+
+
+def test_no_liberty_without_kit_only_fails(tmp_path):
+    with pytest.raises(WeromError, match="no Liberty of ours"):
+        check.check_spef(CASES / "clean.spef", NETLIST, "sta_top", [], tmp_path / "sta")
