@@ -381,6 +381,18 @@ def _assemble(net, connections, ext, res, def_pin, resistors, substrate, grounde
         missing = pin_nodes - {end for edge in edges for end in edge[:2]}
         if missing:
             raise WeromError(f"{res.path}: net {net.name} has no resistor at {' '.join(sorted(missing))}")
+
+        # every pin on one resistor network
+        joined = _Groups()
+        for first, second, _ in edges:
+            joined.union(first, second)
+        apart = defaultdict(list)
+        for name in sorted(pin_nodes):
+            apart[joined.find(name)].append(name)
+        if len(apart) > 1:
+            listed = "; ".join(" ".join(names) for names in apart.values())
+            raise WeromError(f"{res.path}: net {net.name} is open, its pins lie on {len(apart)} separate resistor networks: {listed}")
+
         nodes = {}
         for name, new in renamed.items():
             nodes[new] = coordinates.get(name)
