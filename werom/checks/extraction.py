@@ -1,5 +1,6 @@
 """werom check extraction: our SPEF against Magic's .ext file, the routed netlist and OpenRCX."""
 
+import re
 import statistics
 import subprocess
 import sys
@@ -33,6 +34,9 @@ def ext_totals(ext, layout, macros):
         groups.union(first, second)
     root_net = {}
     for net in layout.signal_nets():
+        # werom extract writes no unrouted net of one pin, so its caps count as grounded here too
+        if len(net.connections) < 2 and not net.routed:
+            continue
         for instance, pin in net.connections:
             name = pin if instance == "PIN" else f"{magic_names[instance]}/{pin}"
             root = groups.find(name)
@@ -56,8 +60,13 @@ def ext_totals(ext, layout, macros):
     return {net: value / 1000.0 for net, value in totals.items()}
 
 
+def _plain(name):
+    """A SPEF name without its escapes, as DEF and Verilog spell it."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 def spef_totals(parsed):
-    return {name: sum(element.value for element in net.capacitors) for name, net in parsed.nets.items()}
+    return {_plain(name): sum(element.value for element in net.capacitors) for name, net in parsed.nets.items()}
 
 
 def compare_capacitance(written, expected, tolerance=CAP_TOLERANCE):
@@ -93,7 +102,7 @@ def netlist_pins(module):
 
 
 def spef_pins(parsed):
-    return {name: {pin.name for pin in net.pins} for name, net in parsed.nets.items()}
+    return {_plain(name): {_plain(pin.name) for pin in net.pins} for name, net in parsed.nets.items()}
 
 
 def compare_pins(written, routed):
