@@ -118,6 +118,9 @@ def test_net_totals_by_hand(tmp_path):
     assert nets["in0"].total() == pytest.approx(IN0 / 1000)
     assert nets["n1"].total() == pytest.approx(N1 / 1000)
     assert nets["n2"].total() == pytest.approx(N2 / 1000)
+    parsed = written(tmp_path)
+    assert {name: net.total_capacitance for name, net in parsed.nets.items()} == pytest.approx(
+        {"in0": IN0 / 1000, "n1": N1 / 1000, "n2": N2 / 1000}, rel=1e-6)
 
 
 def test_rails_and_cell_nodes_are_grounded_and_nets_coupled(tmp_path):
@@ -167,7 +170,7 @@ def test_substrate_spread_by_wire_length(tmp_path):
     nets = build(tmp_path)
 
     # in0 has wires of 5 and 6 um, n2 of 2 and 1.5 um; each node takes half of every wire it ends
-    in0 = (IN0_GROUND) / 1000
+    in0 = IN0_GROUND / 1000
     assert nets["in0"].ground == pytest.approx({"in0": in0 * 2.5 / 11, "in0:1": in0 * 5.5 / 11, "u_inv:A": in0 * 3 / 11})
     n2 = N2_GROUND / 1000
     assert nets["n2"].ground == pytest.approx({"u_tie:L_LO": n2 * 1 / 3.5, "n2:1": n2 * 1.75 / 3.5, "u_nand:B": n2 * 0.75 / 3.5})
