@@ -248,15 +248,7 @@ def build_nets(ext, res, layout, macros):
             net_of_pin[connection] = net.name
 
     # each .ext group belongs to the net of its pins
-    group_net = {}
-    for name in list(groups.parent):
-        pin = def_pin(name)
-        if pin is None or pin not in net_of_pin:
-            continue
-        root = groups.find(name)
-        net = net_of_pin[pin]
-        if group_net.setdefault(root, net) != net:
-            raise WeromError(f"{ext.path}: nets {group_net[root]} and {net} are shorted in the layout (at {name})")
+    group_net = _nets_of_groups(groups, def_pin, net_of_pin, f"{ext.path}: nets {{}} and {{}} are shorted in the layout (at {{}})")
 
     def net_of_name(name):
         return group_net.get(groups.find(name))
@@ -295,27 +287,22 @@ def build_nets(ext, res, layout, macros):
     pieces = _Groups()
     for first, second, _ in res.resistors:
         pieces.union(first, second)
-    piece_net = {}
-    for name in list(pieces.parent):
-        pin = def_pin(name)
-        if pin is None or pin not in net_of_pin:
-            continue
-        root = pieces.find(name)
-        net = net_of_pin[pin]
-        if piece_net.setdefault(root, net) != net:
-            raise WeromError(f"{res.path}: one resistor network holds pins of {piece_net[root]} and {net} (at {name})")
+    piece_net = _nets_of_groups(pieces, def_pin, net_of_pin, f"{res.path}: one resistor network holds pins of {{}} and {{}} (at {{}})")
     resistors_of = defaultdict(list)
     for first, second, value in res.resistors:
         net = piece_net.get(pieces.find(first))
         if net is not None:
             resistors_of[net].append((first, second, value))
 
+    to_um = ext.lscale * 10.0 / 1000.0
+    coordinates = {name: (x * to_um, y * to_um) for name, (_, x, y) in res.rnodes.items()}
+
     nets = {}
     for net in layout.signal_nets():
         connections = [connection for connection in net.connections]
         if len(connections) < 2 and not net.routed:
             continue
-        nets[net.name] = _assemble(net, connections, ext, res, def_pin, resistors_of.get(net.name, []),
+        nets[net.name] = _assemble(net, connections, ext, res, coordinates, def_pin, resistors_of.get(net.name, []),
                                    substrate[net.name], grounded_coupling[net.name],
                                    {other: cap for (this, other), cap in pair_coupling.items() if this == net.name}, layout, macros)
 
@@ -325,7 +312,21 @@ def build_nets(ext, res, layout, macros):
     return nets
 
 
-def _assemble(net, connections, ext, res, def_pin, resistors, substrate, grounded, pairs, layout, macros):
+def _nets_of_groups(groups, def_pin, net_of_pin, clash):
+    """Root of each group that holds a DEF pin -> that pin's net; a group with pins of two nets is an error."""
+    group_net = {}
+    for name in list(groups.parent):
+        pin = def_pin(name)
+        if pin is None or pin not in net_of_pin:
+            continue
+        root = groups.find(name)
+        net = net_of_pin[pin]
+        if group_net.setdefault(root, net) != net:
+            raise WeromError(clash.format(group_net[root], net, name))
+    return group_net
+
+
+def _assemble(net, connections, ext, res, all_coordinates, def_pin, resistors, substrate, grounded, pairs, layout, macros):
     """Nodes, resistors and grounded capacitance of one net, before coupling is placed."""
     if substrate < 0:
         raise WeromError(f"{ext.path}: net {net.name} has negative substrate capacitance {substrate:.3f} aF")
@@ -339,10 +340,7 @@ def _assemble(net, connections, ext, res, def_pin, resistors, substrate, grounde
 
     pins = [(instance, pin) for instance, pin in connections]
     pin_nodes = {pin_name if instance == "PIN" else f"{instance}:{pin_name}" for instance, pin_name in pins}
-    coordinates = {}
-    to_um = ext.lscale * 10.0 / 1000.0
-    for name, (_, x, y) in res.rnodes.items():
-        coordinates[name] = (x * to_um, y * to_um)
+    coordinates = {name: all_coordinates[name] for resistor in resistors for name in resistor[:2] if name in all_coordinates}
 
     # a zero-ohm resistor joins its ends, unless both are pins
     shorts = _Groups()

@@ -208,7 +208,9 @@ def run(args):
     rcx_totals = {name: net.total_capacitance for name, net in rcx.nets.items()}
     ours = {name: parsed.nets[name].total_capacitance for name in parsed.nets}
     ratios = rcx_ratios(ours, rcx_totals)
-    command = "werom check extraction " + " ".join(sys.argv[3:]) if len(sys.argv) > 3 else "werom check extraction"
+    command = (f"werom check extraction --spef {args.spef} --def {args.def_path} --ext {args.ext} "
+               + " ".join(f"--lef {path}" for path in args.lef)
+               + f" --verilog {args.verilog} --rcx {args.rcx} --report {args.report} --pending {args.pending}")
     text, median = report_text(ratios, ours, rcx_totals, command)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
