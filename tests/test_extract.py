@@ -464,3 +464,48 @@ def test_escaped_net_names_read_back(tmp_path):
     assert parsed.nets["tie\\.lo"].total_capacitance == pytest.approx(N2 / 1000)
     assert {element.node1 for element in parsed.nets["tie\\.lo"].resistors} == {"u_tie:L_LO", "tie\\.lo:1"}
     assert parsed.nets["d[0]"].total_capacitance == pytest.approx(N1 / 1000)
+
+
+# long resistors and port positions
+def test_long_resistor_is_cut_into_equal_pieces():
+    nodes = {"a": (0.0, 0.0), "b": (120.0, 0.0)}
+    edges = extract._split_long_resistors("n", nodes, [("a", "b", 0.3)], 4)
+    assert [edge[2] for edge in edges] == pytest.approx([0.1, 0.1, 0.1])
+    assert [edge[:2] for edge in edges] == [("a", "n:5"), ("n:5", "n:6"), ("n:6", "b")]
+    assert nodes["n:5"] == pytest.approx((40.0, 0.0))
+    assert nodes["n:6"] == pytest.approx((80.0, 0.0))
+
+
+def test_resistor_at_the_segment_limit_stays_whole():
+    nodes = {"a": (0.0, 0.0), "b": (0.0, extract.MAX_SEGMENT_UM)}
+    assert extract._split_long_resistors("n", nodes, [("a", "b", 1.0)], 0) == [("a", "b", 1.0)]
+    nodes["b"] = (0.0, extract.MAX_SEGMENT_UM * 1.01)
+    assert len(extract._split_long_resistors("n", nodes, [("a", "b", 1.0)], 0)) == 2
+
+
+def test_cut_resistor_spreads_its_capacitance_along_the_run():
+    nodes = {"a": (0.0, 0.0), "b": (200.0, 0.0)}
+    edges = extract._split_long_resistors("n", nodes, [("a", "b", 1.0)], 0)
+    weights = extract._length_weights(nodes, edges)
+    assert weights["a"] == pytest.approx(0.125)
+    assert weights["b"] == pytest.approx(0.125)
+    assert [weights[f"n:{index}"] for index in (1, 2, 3)] == pytest.approx([0.25] * 3)
+
+
+def _port_layout(x_nm, y_nm):
+    port = def_file.Port("in0", "in0", "I", x_nm, y_nm)
+    net = def_file.DefNet("in0", [("PIN", "in0"), ("u1", "A")], routed=True)
+    layout = def_file.Def("case.def", "top", 1000, {}, {"in0": port}, {"in0": net})
+    return net, layout
+
+
+def test_port_at_its_pin_passes():
+    net, layout = _port_layout(0, 10000)
+    extract._check_port_positions(net, layout, {"in0": (0.0, 10.9)}, "case.res.ext")
+
+
+@pytest.mark.parametrize("nodes", [{"in0": (0.0, 11.2)}, {"in0": (1.1, 10.0)}, {"in0": None}, {}])
+def test_port_away_from_its_pin_or_without_a_node_fails(nodes):
+    net, layout = _port_layout(0, 10000)
+    with pytest.raises(WeromError, match="port in0 of net in0"):
+        extract._check_port_positions(net, layout, nodes, "case.res.ext")

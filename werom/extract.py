@@ -12,6 +12,8 @@ from werom import def_file
 from werom.errors import WeromError
 
 MINIMUM_OHMS = 1e-3
+MAX_SEGMENT_UM = 50.0
+PORT_TOLERANCE_UM = 1.0
 RNODE_SUFFIX = re.compile(r"\.n\d+$")
 
 # records of Magic's .ext format that carry nothing we use
@@ -398,6 +400,9 @@ def _assemble(net, connections, ext, res, all_coordinates, def_pin, resistors, s
         # no resistance extracted: every pin on one node
         nodes = {name: None for name in sorted(pin_nodes)}
 
+    if resistors:
+        _check_port_positions(net, layout, nodes, res.path)
+    edges = _split_long_resistors(net.name, nodes, edges, counter)
     weights = _length_weights(nodes, edges)
     total_ground = (substrate + grounded) / 1000.0
     if total_ground < 0:
@@ -424,6 +429,46 @@ def _assemble(net, connections, ext, res, all_coordinates, def_pin, resistors, s
     extracted.pairs = {other: cap / 1000.0 for other, cap in pairs.items()}
     extracted.weights = weights
     return extracted
+
+
+def _check_port_positions(net, layout, nodes, path):
+    """A port must have a node of its own at its DEF pin, or the wire up to it would be lost."""
+    for instance, pin in net.connections:
+        if instance != "PIN":
+            continue
+        port = layout.ports[pin]
+        at = nodes.get(pin)
+        if at is None or port.x is None:
+            raise WeromError(f"{path}: port {pin} of net {net.name} has no node with a position")
+        gap = abs(at[0] - port.x / layout.dbu) + abs(at[1] - port.y / layout.dbu)
+        if gap > PORT_TOLERANCE_UM:
+            raise WeromError(f"{path}: port {pin} of net {net.name} sits {gap:.2f} um from its DEF pin")
+
+
+def _split_long_resistors(net_name, nodes, edges, counter):
+    """Resistors longer than MAX_SEGMENT_UM cut into equal pieces, with new nodes along them.
+
+    extresist puts nodes only at breakpoints, so a straight run of a millimetre is one resistor,
+    and its capacitance would otherwise sit at its two ends as a single pi section.
+    """
+    split = []
+    for first, second, value in edges:
+        a, b = nodes.get(first), nodes.get(second)
+        length = abs(a[0] - b[0]) + abs(a[1] - b[1]) if a is not None and b is not None else 0.0
+        pieces = math.ceil(length / MAX_SEGMENT_UM)
+        if pieces <= 1:
+            split.append((first, second, value))
+            continue
+        previous = first
+        for index in range(1, pieces):
+            counter += 1
+            name = f"{net_name}:{counter}"
+            fraction = index / pieces
+            nodes[name] = (a[0] + fraction * (b[0] - a[0]), a[1] + fraction * (b[1] - a[1]))
+            split.append((previous, name, value / pieces))
+            previous = name
+        split.append((previous, second, value / pieces))
+    return split
 
 
 def _length_weights(nodes, edges):
