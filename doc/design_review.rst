@@ -145,3 +145,43 @@ The changes above went through the same kind of review again, working only from 
      - medium
      - The real part is raised to δ·\|Im p̂\|/√(1 − δ²) where needed, for both rules.
      - tests/test_pade.py: near-axis poles reflected by both rules are stable.
+
+Review of the extraction plan
+-----------------------------
+
+doc/layout.rst changed the plan for the extraction: black-box extresist, capacitance from the .ext file alone, spread by wire length, and coupling placed by distance. A fresh review worked it from the requirements and that note only, with numpy scripts and the source of Magic's extresist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - extresist leaves a straight run as one resistor. On c1_n2 (1344 µm, 591 Ω, one resistor) the length spread gives a single pi section, 9.9% fast on the pin-to-pin delay against a 200-section line, and all coupling of the c3_n2 and c4_n2 pair lands on one end node of each, +14.6% and −13.8%. Every check compares against the same SPEF, so none fails.
+     - high
+     - Resistors longer than 50 µm are cut into equal pieces before capacitance and coupling are placed. The c3_n2 to c4_n2 coupling (15.1 fF) is now spread in 0.92 fF steps along the run.
+     - tests/test_extract.py: a 120 µm resistor cut in three, the limit just met and just passed, the spread along a cut run. The delay of the written net against a distributed line is left to the step comparison (werom:unbuilt:check-steps).
+   * - U2
+     - A net that extresist leaves without a network would have no nodes, and a missing net could pass checks that loop over the SPEF only.
+     - high
+     - No net of netbench comes out without a network (werom extract reports the count). Both parts of werom check extraction loop over the union of the SPEF's nets and the .ext file's or routed netlist's, so a missing net fails. A net without a network is written lumped.
+     - tests/test_check_extraction.py: a net on one side only fails, for capacitance and for pins.
+   * - U3
+     - The OpenRCX median is decided by tie nets, and the 27 nets over 2 fF already miss at 0.890. A reading error common to the writer and the 0.1% check passes both.
+     - high
+     - None to the gate, which stays the specification's median over every net. The miss stands in signoff/pending with both figures, and the 11% gap on long wires is named there as not explained yet. OpenRCX is the independent cross-check of the reading rules.
+     - werom check extraction in CI, reports/extraction_netbench.txt.
+   * - U4
+     - In black-box mode a top-level port might get no node of its own, so the wire from the port to the first cell pin would be lost without any check failing (1 mm of Metal3 is about 440 Ω and 65 fF).
+     - medium
+     - On netbench every port has its own node at the die edge. werom extract now fails when a port has no node within 1 µm of its DEF pin.
+     - tests/test_extract.py: a port at its pin, 1.1 µm and 1.2 µm away, and without a node.
+   * - U5
+     - extresist merges stubs under 1 Ω into their parent node and can move a pin onto another pin's node, leaving the second pin with no resistor.
+     - medium
+     - werom extract fails on any pin that no resistor reaches, naming it, so such a net cannot be written silently. No netbench net has it, and a 1 mΩ link between the two pins is not built.
+     - tests/test_extract.py: a pin with no resistor fails.

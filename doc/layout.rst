@@ -69,6 +69,8 @@ The capacitance of a net is taken from the .ext file, not from the .res.ext file
      - cap records with the other end on no signal net
      - grounded, with the substrate
 
+extresist puts nodes only where a wire breaks, at a via, a branch or a change of width, so a straight run of a millimetre comes out as one resistor. Every resistor longer than 50 µm is therefore cut into equal pieces with new nodes along it, before any capacitance is placed. Without the cut, c1_n2 would be one 1344 µm resistor of 591 Ω with its capacitance at its two ends, about 10% fast against a distributed line. Each port must have a node of its own within 1 µm of its DEF pin, or werom extract fails, because a port attached to the nearest cell pin would lose the wire between them.
+
 The merge adjustments are negative. They remove the part of the routing that lies on a cell's own pin shapes, which Magic counts once in the cell and once in the top cell. A pair whose cap records sum to zero or less is folded into the ground part. The grounded total is spread over the nodes in proportion to the wire length that meets at each node (half of each adjacent resistor's length, from the node coordinates). The plan spread it by the node capacitances of the .res.ext file, which on the probe held the coupling part, but in black-box mode those values are a few attofarads a net and follow nothing we could use. A coupling pair is spread in the same proportion over the nodes that lie within 5 µm of the neighbour's wires (or the nearest ones, where none does), and each capacitor's far end is the neighbour's node nearest to it. A zero-ohm resistor joins its two ends, unless both are pins, in which case it is written as 1 mΩ.
 
 ``werom check extraction`` holds every net of the SPEF to substrate plus coupling of the .ext file within 0.1%, computed again from the .ext file alone, and requires the pins of each net to be exactly those of the routed netlist. It also compares each net's total with the OpenRCX SPEF of the same flow run. The median of werom over OpenRCX must lie between 0.9 and 1.1, and a net outside 0.8 to 1.25 is named in the report.
