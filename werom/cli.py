@@ -12,6 +12,7 @@ COMMAND_MODULES = [
     "werom.extract",
     "werom.characterise.command",
     "werom.checks.command",
+    "werom.fieldsolve",
 ]
 
 
