@@ -173,8 +173,8 @@ doc/layout.rst changed the plan for the extraction: black-box extresist, capacit
    * - U3
      - The OpenRCX median is decided by tie nets, and the 27 nets over 2 fF already miss at 0.890. A reading error common to the writer and the 0.1% check passes both.
      - high
-     - None to the gate, which stays the specification's median over every net. The miss stands in signoff/pending with both figures, and the 11% gap on long wires is named there as not explained yet. OpenRCX is the independent cross-check of the reading rules.
-     - werom check extraction in CI, reports/extraction_netbench.txt.
+     - None to the gate, which stays the specification's median over every net. The miss stands in signoff/pending with both figures. The gap on long wires was then measured against a 2-D field solve of the kit's ITF stack, which agrees with Magic's rules within 1% to 3% and puts OpenRCX's 14% to 33% high, so OpenRCX is no independent check of the long wires either.
+     - werom check extraction in CI, reports/extraction_netbench.txt, reports/wire_capacitance.txt and tests/test_fieldsolve.py.
    * - U4
      - In black-box mode a top-level port might get no node of its own, so the wire from the port to the first cell pin would be lost without any check failing (1 mm of Metal3 is about 440 Ω and 65 fF).
      - medium

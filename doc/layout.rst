@@ -80,6 +80,6 @@ Measured
 
 ``make layout`` took 1 min 49 s on two cores (taskset -c 4,5, at commit 268cd60 with the Makefile of this change), of which the flow is most. CI prints the stage time of every run.
 
-The OpenRCX median misses its limit. Over all 80 nets it is 1.270. Over the 53 nets under 2 fF it is 1.388, because Magic counts the coupling of short pin-access wires to the cells' internal nodes and to each other, which OpenRCX leaves out (the two tie nets of c2_aoi run 2.5 µm side by side on Metal3 over the cell, with 0.48 fF between them in Magic and 0.21 fF in OpenRCX). Over the 27 larger nets it is 0.890. The miss stands in signoff/pending as werom:miss:extraction-rcx-median, and reports/extraction_netbench.txt names the nets outside 0.8 to 1.25.
+The OpenRCX median misses its limit. Over all 80 nets it is 1.270. Over the 53 nets under 2 fF it is 1.388, because Magic counts the coupling of short pin-access wires to the cells' internal nodes and to each other, which OpenRCX leaves out (the two tie nets of c2_aoi run 2.5 µm side by side on Metal3 over the cell, with 0.48 fF between them in Magic and 0.21 fF in OpenRCX). Over the 27 larger nets it is 0.890. There the reference is the one that is off: a 2-D field solve of isolated wires in the kit's own stack (its ITF file, werom fieldsolve, reports/wire_capacitance.txt) agrees with Magic's rules within 1% to 3% on Metal2 to Metal5, while OpenRCX's rules are 14% to 33% high and barely fall with height. c1_n2, nearly all one Metal5 run, comes to about 82 fF by the field solve, 81.0 fF in our SPEF and 106.2 fF in OpenRCX's. The miss stands in signoff/pending as werom:miss:extraction-rcx-median, and reports/extraction_netbench.txt names the nets outside 0.8 to 1.25.
 
 OpenSTA reads the SPEF without a warning and annotates all 80 nets. Until our Liberty holds every cell of the layout, that run takes all cells from the kit's typical Liberty, because reading ours beside the kit's makes OpenSTA warn about the pg_pins that only ours has.
