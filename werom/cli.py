@@ -13,6 +13,7 @@ COMMAND_MODULES = [
     "werom.characterise.command",
     "werom.checks.command",
     "werom.fieldsolve",
+    "werom.cases",
 ]
 
 
