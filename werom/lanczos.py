@@ -4,41 +4,50 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.sparse as sparse
-import scipy.sparse.linalg as sparse_linalg
 
 from werom.errors import BreakdownError, WeromError
+from werom.mna import Factor
 
 EXACT_TOLERANCE = 1e-10
 COSINE_TOLERANCE = 1e-13
 CONVERGED_TOLERANCE = 1e-6
 REFERENCE_TOLERANCE = 1e-9
+ROUNDOFF_FACTOR = 100.0
+ROUNDOFF_CEILING = 1e-6
 
 
 class ShiftedOperator:
     """A = -(G + s0 C)^-1 C with one sparse LU, for A v and A^T w."""
 
-    def __init__(self, G, C, s0=0.0):
+    def __init__(self, G, C, s0=0.0, name=""):
         self.G = sparse.csc_matrix(G)
         self.C = sparse.csc_matrix(C)
         self.s0 = float(s0)
         self.size = self.G.shape[0]
         try:
-            self.lu = sparse_linalg.splu(sparse.csc_matrix(self.G + self.s0 * self.C))
-        except RuntimeError as error:
+            self.factor = Factor(self.G + self.s0 * self.C, name, self.s0)
+        except WeromError as error:
             raise WeromError(f"G + s0*C is singular at s0 = {self.s0:g}: {error}") from error
 
     def solve(self, vector):
-        return self.lu.solve(np.asarray(vector, dtype=float))
+        return self.factor.solve(np.asarray(vector, dtype=float))
 
     def apply(self, vector):
-        return -self.lu.solve(self.C @ vector)
+        return -self.factor.solve(self.C @ vector)
 
     def apply_transpose(self, vector):
-        return -(self.C.T @ self.lu.solve(np.asarray(vector, dtype=float), trans="T"))
+        return -(self.C.T @ self.factor.solve(np.asarray(vector, dtype=float), trans=True))
+
+    def condition(self):
+        return self.factor.condition()
 
 
 @dataclass
 class LanczosResult:
+    """T is the Lanczos matrix. H and H_left hold every coefficient the right and the left
+    recurrence used, rebiorthogonalisation included, so that A V = V H and A^T W = W H_left
+    hold to round-off in their first n - 1 columns."""
+
     T: np.ndarray
     scale: float
     V: np.ndarray
@@ -49,6 +58,8 @@ class LanczosResult:
     order_asked: int
     end: str
     step: int | None = None
+    H: np.ndarray | None = None
+    H_left: np.ndarray | None = None
 
     @property
     def order(self):
@@ -109,6 +120,8 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         raise BreakdownError(f"step 1: the start vectors are nearly orthogonal (cosine {abs(deltas[0]):.3g})")
 
     T = np.zeros((order, order))
+    H = np.zeros((order, order))
+    H_left = np.zeros((order, order))
     end = "full"
     step = None
     right_basis = [V[0]]
@@ -122,21 +135,23 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         if j < order - 1 and (_outside(Av, right_basis) <= EXACT_TOLERANCE or _outside(Atw, left_basis) <= EXACT_TOLERANCE):
             end = "exact"
             step = j + 2
-            T[j, j] = float(W[j] @ Av) / deltas[j]
+            T[j, j] = H[j, j] = H_left[j, j] = float(W[j] @ Av) / deltas[j]
             if j > 0:
-                T[j - 1, j] = float(W[j - 1] @ Av) / deltas[j - 1]
+                T[j - 1, j] = H[j - 1, j] = float(W[j - 1] @ Av) / deltas[j - 1]
+                H_left[j - 1, j] = float(V[j - 1] @ Atw) / deltas[j - 1]
             T = T[: j + 1, : j + 1]
             break
 
         # three-term recurrence
         alpha = float(W[j] @ Av) / deltas[j]
-        T[j, j] = alpha
+        T[j, j] = H[j, j] = H_left[j, j] = alpha
         v_next = Av - alpha * V[j]
         w_next = Atw - alpha * W[j]
         if j > 0:
             beta = float(W[j - 1] @ Av) / deltas[j - 1]
             gamma = float(V[j - 1] @ Atw) / deltas[j - 1]
-            T[j - 1, j] = beta
+            T[j - 1, j] = H[j - 1, j] = beta
+            H_left[j - 1, j] = gamma
             v_next -= beta * V[j - 1]
             w_next -= gamma * W[j - 1]
 
@@ -147,8 +162,12 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         if rebiorthogonalise:
             for _ in range(2):
                 for k in range(j + 1):
-                    v_next -= (float(W[k] @ v_next) / deltas[k]) * V[k]
-                    w_next -= (float(V[k] @ w_next) / deltas[k]) * W[k]
+                    right = float(W[k] @ v_next) / deltas[k]
+                    left = float(V[k] @ w_next) / deltas[k]
+                    v_next -= right * V[k]
+                    w_next -= left * W[k]
+                    H[k, j] += right
+                    H_left[k, j] += left
 
         rho = np.linalg.norm(v_next)
         xi = np.linalg.norm(w_next)
@@ -157,12 +176,13 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         delta = float(w_next @ v_next)
         if abs(delta) < COSINE_TOLERANCE:
             current = T[: j + 1, : j + 1].copy()
-            end = _small_cosine_end(current, scale, reference, j + 2, abs(delta))
+            end = _small_cosine_end(current, scale, reference, j + 2, abs(delta), _reference_bound(operator))
             step = j + 2
             T = current
             break
 
-        T[j + 1, j] = rho
+        T[j + 1, j] = H[j + 1, j] = rho
+        H_left[j + 1, j] = xi
         V.append(v_next)
         W.append(w_next)
         deltas.append(delta)
@@ -172,6 +192,8 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
     size = T.shape[0]
     return LanczosResult(
         T=T,
+        H=H[:size, :size],
+        H_left=H_left[:size, :size],
         scale=scale,
         V=np.column_stack(V[:size]),
         W=np.column_stack(W[:size]),
@@ -204,12 +226,23 @@ def _outside(vector, basis):
     return np.linalg.norm(rest) / size
 
 
-def _small_cosine_end(T, scale, reference, step, cosine):
+def _reference_bound(operator):
+    """REFERENCE_TOLERANCE, raised to what direct solves of the operator's matrix can show."""
+    condition = operator.condition() if hasattr(operator, "condition") else 1.0
+    return roundoff_bound(REFERENCE_TOLERANCE, condition)
+
+
+def roundoff_bound(tolerance, condition):
+    """tolerance, or eps times the condition estimate times ROUNDOFF_FACTOR where that is larger, never above ROUNDOFF_CEILING."""
+    return max(tolerance, min(ROUNDOFF_CEILING, ROUNDOFF_FACTOR * np.finfo(float).eps * condition))
+
+
+def _small_cosine_end(T, scale, reference, step, cosine, reference_bound=REFERENCE_TOLERANCE):
     """Exact, converged or a serious breakdown, when w^T v vanishes at a step."""
     points = band_points(T)
     model = tridiagonal_response(T, scale, points)
     if reference is not None:
-        if agreement(model, np.asarray(reference(points))) <= REFERENCE_TOLERANCE:
+        if agreement(model, np.asarray(reference(points))) <= reference_bound:
             return "exact"
     if T.shape[0] > 1:
         lower = tridiagonal_response(T[:-1, :-1], scale, points)

@@ -5,9 +5,13 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.sparse as sparse
-from scipy.sparse.linalg import splu
+from scipy.sparse.linalg import LinearOperator, onenormest, splu
 
 from werom.errors import WeromError
+
+REFINE_STEPS = 5
+BACKWARD_LIMIT = 1e-13
+SCALE_FLOOR = 1e-3
 
 
 @dataclass
@@ -290,11 +294,76 @@ def _check_elements(circuit):
             )
 
 
+class Factor:
+    """Sparse LU of G + sC whose every solve is checked by its residual and refined.
+
+    A solve must reach a componentwise backward error of BACKWARD_LIMIT against the
+    assembled matrix, with at most REFINE_STEPS of iterative refinement, or it fails
+    with the net and a condition estimate named. Badly scaled nets (1e9 ohm beside 1e-3)
+    otherwise lose digits in the LU without any check noticing.
+    """
+
+    def __init__(self, matrix, name="", s=0.0):
+        self.matrix = sparse.csc_matrix(matrix)
+        self.name = name
+        self.s = s
+        try:
+            self.lu = splu(self.matrix)
+        except RuntimeError as error:
+            raise WeromError(f"net {name}: G + sC is singular at s = {s} ({error})") from None
+        self.absolute = abs(self.matrix)
+        self._condition = None
+
+    def solve(self, vector, trans=False):
+        vector = np.asarray(vector)
+        matrix = self.matrix.T if trans else self.matrix
+        absolute = self.absolute.T if trans else self.absolute
+        mode = "T" if trans else "N"
+        solution = self.lu.solve(vector, trans=mode)
+        error = np.inf
+        for _ in range(REFINE_STEPS + 1):
+            residual = vector - matrix @ solution
+            scale = absolute @ np.abs(solution) + np.abs(vector)
+            error = _backward_error(residual, scale)
+            if error <= BACKWARD_LIMIT:
+                return solution
+            solution = solution + self.lu.solve(residual, trans=mode)
+        raise WeromError(
+            f"net {self.name}: solves of G + sC at s = {self.s:g} keep a backward error of {error:.3g} after "
+            f"{REFINE_STEPS} refinements (condition about {self.condition():.3g})"
+        )
+
+    def condition(self):
+        """1-norm condition estimate of the matrix, from the LU."""
+        if self._condition is None:
+            size = self.matrix.shape[0]
+            inverse = LinearOperator(
+                (size, size),
+                matvec=lambda vector: self.lu.solve(np.asarray(vector, dtype=self.matrix.dtype).ravel()),
+                rmatvec=lambda vector: self.lu.solve(np.asarray(vector, dtype=self.matrix.dtype).ravel(), trans="T"),
+                dtype=self.matrix.dtype,
+            )
+            norm = abs(self.matrix).sum(axis=0).max()
+            self._condition = float(norm * onenormest(inverse)) if size > 1 else float(norm * abs(1.0 / self.matrix[0, 0]))
+        return self._condition
+
+
+def _backward_error(residual, scale):
+    """Largest residual relative to |M| |x| + |b| of its row.
+
+    Rows whose scale is below SCALE_FLOOR of the largest are measured against that floor,
+    because a component that is zero in the exact solution comes out as round-off and
+    its row's residual is then as large as its scale.
+    """
+    residual = np.abs(residual)
+    largest = np.max(scale) if scale.size else 0.0
+    if largest == 0.0:
+        return 0.0 if not np.any(residual) else np.inf
+    return float(np.max(residual / np.maximum(scale, SCALE_FLOOR * largest)))
+
+
 def _factor(matrix, name, s):
-    try:
-        return splu(sparse.csc_matrix(matrix))
-    except RuntimeError as error:
-        raise WeromError(f"net {name}: G + sC is singular at s = {s} ({error})") from None
+    return Factor(matrix, name, s)
 
 
 def _unit(size, index):

@@ -4,12 +4,14 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from werom.lanczos import roundoff_bound
 from werom.pade import infinity_mask
 
 RELATION_TOLERANCE = 1e-10
 MOMENT_TOLERANCE = 1e-8
 WEIGHT_FLOOR = 1e-6
-ROUNDOFF_FACTOR = 100.0
+PROBE_SEED = 20261220
+PROBE_COUNT = 3
 
 
 @dataclass
@@ -32,46 +34,96 @@ def _relative(difference, reference):
     return np.linalg.norm(difference) / size if size > 0 else np.linalg.norm(difference)
 
 
+def relation_bound(operator):
+    """1e-10, or eps times the LU's condition estimate times 100 where that is larger, never above 1e-6."""
+    condition = operator.condition() if hasattr(operator, "condition") else 1.0
+    return roundoff_bound(RELATION_TOLERANCE, condition)
+
+
+def _pairwise(products, left_norms, right_norms):
+    """Largest |product_ij| / (left_norm_i right_norm_j)."""
+    scale = np.outer(left_norms, right_norms)
+    return float(np.max(np.abs(products) / np.where(scale > 0, scale, 1.0), initial=0.0))
+
+
+def _columnwise(residual, reference):
+    """Largest column norm of residual relative to the same column of reference."""
+    if residual.size == 0:
+        return 0.0
+    norms = np.linalg.norm(reference, axis=0)
+    return float(np.max(np.linalg.norm(residual, axis=0) / np.where(norms > 0, norms, 1.0)))
+
+
+def transpose_probe(operator, size, seed=PROBE_SEED, count=PROBE_COUNT):
+    """Largest |y^T (A x) - (A^T y)^T x| / (|y| |A x| + |A^T y| |x|) over random x and y."""
+    generator = np.random.default_rng(seed)
+    worst = 0.0
+    for _ in range(count):
+        x = generator.standard_normal(size)
+        y = generator.standard_normal(size)
+        ax = operator.apply(x)
+        aty = operator.apply_transpose(y)
+        scale = np.linalg.norm(y) * np.linalg.norm(ax) + np.linalg.norm(aty) * np.linalg.norm(x)
+        if scale > 0:
+            worst = max(worst, abs(y @ ax - aty @ x) / scale)
+    return worst
+
+
 def check_relations(operator, result, check):
-    """Part 1: biorthogonality, the projected matrix and the full recurrences."""
+    """Part 1: biorthogonality, the projected matrix, the full recurrences and the transpose probe.
+
+    Each product is normalised per pair, so that a small vector next to a large one is
+    still held to the bound. The recurrences use every coefficient the process used (H and
+    H_left, rebiorthogonalisation included). Rebuilding the left ones as D^-1 T^T D, and
+    leaving out the rebiorthogonalisation, put round-off times the ratio of the cosines
+    into the check (3e-8 on a 1e4-node line, 5e-8 on a balanced tree). The projection
+    still holds T itself to W^T A V = D T.
+    """
     V, W, T = result.V, result.W, result.T
     n = T.shape[0]
+    bound = relation_bound(operator)
+    check.relations["bound"] = bound
+    v_norms = np.linalg.norm(V, axis=0)
+    w_norms = np.linalg.norm(W, axis=0)
+
     D = W.T @ V
     diagonal = np.diag(np.diag(D))
-    off = _relative(D - diagonal, diagonal)
+    off = _pairwise(D - diagonal, w_norms, v_norms)
     check.relations["biorthogonality"] = off
-    if off > RELATION_TOLERANCE:
+    if off > bound:
         check.failures.append(f"W^T V is not diagonal ({off:.3g})")
 
     AV = np.column_stack([operator.apply(V[:, j]) for j in range(n)])
-    projected = W.T @ AV
-    error = _relative(projected - diagonal @ T, diagonal @ T)
+    error = _pairwise(W.T @ AV - diagonal @ T, w_norms, np.linalg.norm(AV, axis=0))
     check.relations["projection"] = error
-    if error > RELATION_TOLERANCE:
+    if error > bound:
         check.failures.append(f"W^T A V differs from D T ({error:.3g})")
 
-    # the projection alone does not show that V and W span the Krylov spaces.
-    # Rebiorthogonalisation leaves the recurrences off by about eps/|cosine|,
-    # so small cosines (symmetric trees) set the bound there.
+    # the projection alone does not show that V and W span the Krylov spaces
     if n > 1:
-        cosines = np.abs(np.diag(D)) / (np.linalg.norm(V, axis=0) * np.linalg.norm(W, axis=0))
-        bound = max(RELATION_TOLERANCE, ROUNDOFF_FACTOR * np.finfo(float).eps / np.min(cosines))
-        check.relations["recurrence bound"] = bound
-        error = _relative(AV[:, : n - 1] - V @ T[:, : n - 1], AV[:, : n - 1])
+        H = result.H if getattr(result, "H", None) is not None else T
+        error = _columnwise(AV[:, : n - 1] - V @ H[:, : n - 1], AV[:, : n - 1])
         check.relations["right recurrence"] = error
         if error > bound:
             check.failures.append(f"right recurrence: A V(n-1) differs from V T(:, 1..n-1) ({error:.3g})")
-        T_left = np.diag(1.0 / np.diag(D)) @ T.T @ D
+        T_left = getattr(result, "H_left", None)
+        if T_left is None:
+            T_left = np.diag(1.0 / np.diag(D)) @ T.T @ D
         ATW = np.column_stack([operator.apply_transpose(W[:, j]) for j in range(n - 1)])
-        error = _relative(ATW - W @ T_left[:, : n - 1], ATW)
+        error = _columnwise(ATW - W @ T_left[:, : n - 1], ATW)
         check.relations["left recurrence"] = error
         if error > bound:
             check.failures.append(f"left recurrence: A^T W(n-1) differs from W T~(:, 1..n-1) ({error:.3g})")
 
+    error = transpose_probe(operator, V.shape[0])
+    check.relations["transpose probe"] = error
+    if error > bound:
+        check.failures.append(f"A^T is not the transpose of A: y^T A x and (A^T y)^T x differ by {error:.3g}")
+
     for name, vector, start in (("v1", V[:, 0], result.r), ("w1", W[:, 0], result.l)):
         cosine = abs(vector @ start) / (np.linalg.norm(vector) * np.linalg.norm(start))
         check.relations[f"{name} parallel"] = 1.0 - cosine
-        if 1.0 - cosine > RELATION_TOLERANCE:
+        if 1.0 - cosine > bound:
             check.failures.append(f"{name} is not parallel to its start vector (1 - cos = {1.0 - cosine:.3g})")
 
 

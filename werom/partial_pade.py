@@ -208,15 +208,21 @@ def _is_target(value, moves):
 
 
 def _check_placed(T_hat, pole_moves, zero_moves, s0):
-    """Every prescribed value must be an eigenvalue of the new matrix to 1e-8 relative."""
+    """Every prescribed value must be an eigenvalue of the new matrix to 1e-8 of the matrix's size.
+
+    The size of T_hat, not of the target, sets the scale, because eigenvalues come out
+    to round-off of the matrix: a far pole or zero has a tiny target and would otherwise
+    be held to an absolute accuracy no eigensolver gives.
+    """
     for matrix, moves, what in ((T_hat, pole_moves, "pole"), (T_hat[1:, 1:], zero_moves, "zero")):
         if not moves:
             continue
         eigenvalues = np.linalg.eigvals(matrix)
+        size = np.linalg.norm(matrix, 2)
         for original, target in moves:
             wanted = _to_lambda(target, s0)
-            miss = np.min(np.abs(eigenvalues - wanted)) / abs(wanted)
+            miss = np.min(np.abs(eigenvalues - wanted)) / size
             if miss > EIGENVALUE_TOLERANCE:
                 raise UpdateError(
-                    f"prescribed {what} {target:.6g} (moved from {original:.6g}) is missed by {miss:.3g} relative after the update"
+                    f"prescribed {what} {target:.6g} (moved from {original:.6g}) is missed by {miss:.3g} of |T| after the update"
                 )

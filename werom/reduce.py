@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from werom import mna
+from werom.circuit import Circuit
 from werom.lanczos import ShiftedOperator, pvl
 from werom.moments import moment_check
 from werom.pade import DELTA, pade_model
@@ -57,14 +58,18 @@ def _lumped_function(name, kind, value):
     )
 
 
-def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0):
-    """PVL, the update and the moment check for one function l^T (G + sC)^-1 b."""
+def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None):
+    """PVL, the update and the moment check for one function l^T (G + sC)^-1 b.
+
+    cap bounds the order by what the network can hold, so that a small net asked
+    for more gives its exact model instead of poles made of round-off.
+    """
     r = operator.solve(b)
 
     def reference(sigma):
         return np.array([mna.solve_output(system, s0 + point, b, l) for point in np.atleast_1d(sigma)])
 
-    limit = min(order, system.G.shape[0])
+    limit = min(order, system.G.shape[0], cap if cap is not None else order)
     result = pvl(operator, r, l, limit, reference=reference)
     update = partial_pade(result.T, result.scale, s0, driving_point=(kind == "driving_point"), move_marginal=move_marginal)
     check = moment_check(operator, result, update.T_hat, update.moved_count)
@@ -87,8 +92,85 @@ def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal
     )
 
 
+def order_cap(circuit):
+    """Energy-storing unknowns of a circuit, its driver node left out, plus one row for a pole at infinity."""
+    stored = set()
+    for capacitor in circuit.capacitors:
+        if capacitor.value > 0:
+            stored.update(node for node in (capacitor.node1, capacitor.node2) if node is not None and node != circuit.driver)
+    return len(stored) + len(circuit.inductors) + 1
+
+
+def branches(circuit):
+    """The circuit cut at its driver node: one sub-circuit a branch that holds a sink.
+
+    With an ideal source at the driver, each branch sees only the driver's voltage, so a
+    sink's transfer function depends on its own branch alone. Returns (branch circuits, sinks
+    on the driver node). Inductors and their mutuals tie branches together like resistors do.
+    """
+    driver = circuit.driver
+    parent = {}
+
+    def find(item):
+        parent.setdefault(item, item)
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    def join(first, second):
+        parent[find(first)] = find(second)
+
+    def inner(node):
+        return node is not None and node != driver
+
+    for element in circuit.resistors + circuit.capacitors:
+        ends = [node for node in (element.node1, element.node2) if inner(node)]
+        for node in ends:
+            find(("node", node))
+        if len(ends) == 2:
+            join(("node", ends[0]), ("node", ends[1]))
+    for inductor in circuit.inductors:
+        find(("inductor", inductor.name))
+        for node in (inductor.node1, inductor.node2):
+            if inner(node):
+                join(("inductor", inductor.name), ("node", node))
+    for mutual in circuit.mutuals:
+        join(("inductor", mutual.inductor1), ("inductor", mutual.inductor2))
+
+    def root_of(element):
+        for node in (element.node1, element.node2):
+            if inner(node):
+                return find(("node", node))
+        return None
+
+    on_driver = [sink for sink in circuit.sinks if sink == driver]
+    wanted = {}
+    for sink in circuit.sinks:
+        if sink != driver:
+            wanted.setdefault(find(("node", sink)), []).append(sink)
+
+    result = []
+    for root, sinks in wanted.items():
+        inductors = [inductor for inductor in circuit.inductors if find(("inductor", inductor.name)) == root]
+        names = {inductor.name for inductor in inductors}
+        result.append(Circuit(
+            name=circuit.name,
+            driver=driver,
+            sinks=sinks,
+            resistors=[element for element in circuit.resistors if root_of(element) == root],
+            capacitors=[element for element in circuit.capacitors if root_of(element) == root],
+            inductors=inductors,
+            mutuals=[mutual for mutual in circuit.mutuals if mutual.inductor1 in names],
+        ))
+    return result, on_driver
+
+
 def reduce_net(circuit, order, s0=0.0, move_marginal=False):
-    """A NetModel with Yhat first and one transfer function per sink."""
+    """A NetModel with Yhat first and one transfer function per sink.
+
+    Yhat is reduced on the whole net; each sink's transfer function on its own branch.
+    """
     total = circuit.total_capacitance()
     net = NetModel(name=circuit.name, driver=circuit.driver, sinks=list(circuit.sinks), lumped=circuit.is_lumped(), total_capacitance=total)
     if net.lumped:
@@ -101,10 +183,22 @@ def reduce_net(circuit, order, s0=0.0, move_marginal=False):
     operator = ShiftedOperator(system.G, system.C, s0)
     b_hat, y0 = mna.driving_point(system)
     net.functions.append(
-        reduce_function(system, operator, b_hat, system.l_y, DRIVING_POINT, "driving_point", order, s0, move_marginal, conductance=y0)
+        reduce_function(system, operator, b_hat, system.l_y, DRIVING_POINT, "driving_point", order, s0, move_marginal,
+                        conductance=y0, cap=order_cap(circuit))
     )
-    for sink in circuit.sinks:
-        net.functions.append(reduce_function(system, operator, system.b, system.outputs[sink], sink, "transfer", order, s0, move_marginal))
+
+    models = {}
+    parts, on_driver = branches(circuit)
+    for sink in on_driver:
+        models[sink] = _lumped_function(sink, "transfer", 1.0)
+    for part in parts:
+        branch_system = mna.assemble(part)
+        branch_operator = ShiftedOperator(branch_system.G, branch_system.C, s0)
+        cap = order_cap(part)
+        for sink in part.sinks:
+            models[sink] = reduce_function(branch_system, branch_operator, branch_system.b, branch_system.outputs[sink], sink,
+                                           "transfer", order, s0, move_marginal, cap=cap)
+    net.functions.extend(models[sink] for sink in circuit.sinks)
     return net
 
 
