@@ -12,6 +12,7 @@ from werom.errors import WeromError
 REFINE_STEPS = 5
 BACKWARD_LIMIT = 1e-13
 SCALE_FLOOR = 1e-3
+SCALING_LIMIT = 1e-9
 
 
 @dataclass
@@ -83,6 +84,8 @@ def assemble(circuit):
     if not _ground_path(circuit):
         dc_solution = np.zeros(size)
         dc_solution[:node_count] = 1.0
+
+    _check_scaling(circuit, node_index, G.matrix(size))
 
     outputs = {sink: _unit(size, node_index[sink]) for sink in circuit.sinks}
     current_index = dict(inductor_index)
@@ -264,6 +267,32 @@ def _node_index(circuit):
         group[first] = second
 
     return {name: position for position, name in enumerate(nodes)}
+
+
+def _check_scaling(circuit, node_index, G):
+    """Fail where the smallest conductance at a node is lost in the rounding of the largest.
+
+    KCL at such a node holds only to eps times the ratio of the two in double precision,
+    whatever the solver does afterwards, so H(0) and every moment would be off by that
+    much without any check noticing (1e9 ohm beside 1e-3 ohm gives H(0) = 1.00005).
+    """
+    largest = {}
+    smallest = {}
+    for resistor in circuit.resistors:
+        conductance = 1.0 / resistor.value
+        for node in (resistor.node1, resistor.node2):
+            if node is None:
+                continue
+            largest[node] = max(largest.get(node, 0.0), conductance)
+            smallest[node] = min(smallest.get(node, np.inf), conductance)
+    for node in largest:
+        lost = np.finfo(float).eps * largest[node] / smallest[node]
+        if lost > SCALING_LIMIT:
+            condition = Factor(G, circuit.name).condition()
+            raise WeromError(
+                f"net {circuit.name}: at node {node} conductances of {smallest[node]:.3g} and {largest[node]:.3g} mS meet, "
+                f"so KCL there holds only to {lost:.2g} relative in double precision (condition of G about {condition:.3g})"
+            )
 
 
 def _ground_path(circuit):
