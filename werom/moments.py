@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from werom.lanczos import roundoff_bound
-from werom.pade import infinity_mask
+from werom.pade import INFINITY_TOLERANCE, infinity_mask
 
 RELATION_TOLERANCE = 1e-10
 MOMENT_TOLERANCE = 1e-8
@@ -130,12 +130,15 @@ def check_relations(operator, result, check):
 def check_structure(T, T_hat, moved, check):
     """Part 2: T is unreduced tridiagonal and the update sits in the last m rows of the last column."""
     n = T.shape[0]
-    size = np.max(np.abs(T)) if T.size else 0.0
     band = np.triu(np.tril(T, 1), -1)
     if np.max(np.abs(T - band), initial=0.0) > 0.0:
         check.failures.append("T is not tridiagonal")
+    # each coupling is measured against its own column and row, as the Exact end of the
+    # process measures a new vector against the product it came from
+    columns = np.linalg.norm(T, axis=0)
+    rows = np.linalg.norm(T, axis=1)
     for k in range(n - 1):
-        if abs(T[k + 1, k]) <= RELATION_TOLERANCE * size or abs(T[k, k + 1]) <= RELATION_TOLERANCE * size:
+        if abs(T[k + 1, k]) <= RELATION_TOLERANCE * columns[k] or abs(T[k, k + 1]) <= RELATION_TOLERANCE * rows[k]:
             check.failures.append(f"T is reduced at column {k + 1}")
             break
     change = T_hat - T
@@ -147,7 +150,7 @@ def check_structure(T, T_hat, moved, check):
         check.failures.append(f"the update changes T outside the last {moved} rows of its last column ({outside:.3g})")
 
 
-def check_moments(operator, result, T_hat, moved, check):
+def check_moments(operator, result, T_hat, moved, check, infinity=INFINITY_TOLERANCE):
     """Part 3: explicit moments for the low j where the fastest kept pole still weighs in."""
     n = T_hat.shape[0]
     kept = 2 * n - moved
@@ -155,7 +158,7 @@ def check_moments(operator, result, T_hat, moved, check):
 
     eigenvalues, S = np.linalg.eig(T_hat)
     weights = S[0, :] * np.linalg.inv(S)[:, 0]
-    nonzero = ~infinity_mask(eigenvalues, T_hat)
+    nonzero = ~infinity_mask(eigenvalues, T_hat, infinity)
 
     vector = result.r.copy()
     power = np.zeros(n)
@@ -188,13 +191,13 @@ def check_moments(operator, result, T_hat, moved, check):
     check.last_error = float(abs(exact - result.scale * power[0]) / max(abs(exact), 1e-300))
 
 
-def moment_check(operator, result, T_hat=None, moved=0):
+def moment_check(operator, result, T_hat=None, moved=0, infinity=INFINITY_TOLERANCE):
     """All three parts on a Lanczos result and its updated matrix."""
     check = MomentCheck(passed=False)
     if T_hat is None:
         T_hat = result.T
     check_relations(operator, result, check)
     check_structure(result.T, T_hat, moved, check)
-    check_moments(operator, result, T_hat, moved, check)
+    check_moments(operator, result, T_hat, moved, check, infinity)
     check.passed = not check.failures
     return check

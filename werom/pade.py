@@ -43,10 +43,10 @@ def reflect(value, delta=DELTA, rule="reflect"):
     return complex(-real, imag)
 
 
-def infinity_mask(eigenvalues, T):
+def infinity_mask(eigenvalues, T, tolerance=INFINITY_TOLERANCE):
     """Eigenvalues small enough to stand for a pole at infinity."""
     size = np.linalg.norm(T, 2) if T.size else 0.0
-    return np.abs(eigenvalues) <= INFINITY_TOLERANCE * size
+    return np.abs(eigenvalues) <= tolerance * size
 
 
 @dataclass
@@ -62,6 +62,7 @@ class PadeModel:
     zeros: np.ndarray
     pole_classes: list = field(default_factory=list)
     zero_classes: list = field(default_factory=list)
+    infinity: float = INFINITY_TOLERANCE
 
     @property
     def order(self):
@@ -83,28 +84,33 @@ class PadeModel:
         return np.array([self.scale * np.linalg.solve(np.eye(size) - (point - self.s0) * self.T, unit)[0] for point in s])
 
 
-def zeros_of(T, s0):
+def zeros_of(T, s0, infinity=INFINITY_TOLERANCE):
     """Finite zeros s0 + 1/lambda' from T without its first row and column."""
     if T.shape[0] < 2:
         return np.array([], dtype=complex)
     eigenvalues = np.linalg.eigvals(T[1:, 1:])
-    finite = ~infinity_mask(eigenvalues, T)
+    finite = ~infinity_mask(eigenvalues, T, infinity)
     return s0 + 1.0 / eigenvalues[finite]
 
 
-def pade_model(T, scale, s0, delta=DELTA):
-    """Eigendecomposition of T into poles, residues, zeros and the direct term."""
+def pade_model(T, scale, s0, delta=DELTA, infinity=INFINITY_TOLERANCE):
+    """Eigendecomposition of T into poles, residues, zeros and the direct term.
+
+    infinity is the share of |T| below which an eigenvalue is a pole at infinity. It
+    rises with the round-off of the operator that made T, because the eigenvalue of
+    the driver node's direct term comes out at that level and not at zero.
+    """
     T = np.asarray(T, dtype=float)
     eigenvalues, S = np.linalg.eig(T)
     left = np.linalg.inv(S)
     weights = S[0, :] * left[:, 0]
 
-    at_infinity = infinity_mask(eigenvalues, T)
+    at_infinity = infinity_mask(eigenvalues, T, infinity)
     finite = ~at_infinity
     poles = s0 + 1.0 / eigenvalues[finite]
     residues = -scale * weights[finite] / eigenvalues[finite]
     direct = scale * np.sum(weights[at_infinity])
-    zeros = zeros_of(T, s0)
+    zeros = zeros_of(T, s0, infinity)
     return PadeModel(
         T=T,
         scale=float(scale),
@@ -115,4 +121,5 @@ def pade_model(T, scale, s0, delta=DELTA):
         zeros=zeros,
         pole_classes=[classify(pole, delta) for pole in poles],
         zero_classes=[classify(zero, delta) for zero in zeros],
+        infinity=infinity,
     )

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from werom.errors import UpdateError
-from werom.pade import DELTA, UNSTABLE, MARGINAL, classify, pade_model, reflect
+from werom.pade import DELTA, INFINITY_TOLERANCE, UNSTABLE, MARGINAL, classify, pade_model, reflect
 
 CONDITION_LIMIT = 1e7
 EIGENVALUE_TOLERANCE = 1e-8
@@ -138,7 +138,7 @@ def _to_lambda(value, s0):
     return 1.0 / (complex(value) - s0)
 
 
-def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=DELTA, rule="reflect"):
+def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=DELTA, rule="reflect", infinity=INFINITY_TOLERANCE):
     """Algorithm 2: move unstable poles, and right-half-plane zeros of a driving-point function.
 
     Every pole of the result, the prescribed ones included, is checked again.
@@ -146,7 +146,7 @@ def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=D
     redone from the original T, at most MAX_ROUNDS times.
     """
     T = np.asarray(T, dtype=float)
-    original = pade_model(T, scale, s0, delta)
+    original = pade_model(T, scale, s0, delta, infinity)
 
     wanted = {UNSTABLE, MARGINAL} if move_marginal else {UNSTABLE}
     pole_moves = [
@@ -173,7 +173,7 @@ def partial_pade(T, scale, s0, driving_point=False, move_marginal=False, delta=D
         )
         T_hat = T.copy()
         T_hat[:, -1] += x
-        model = pade_model(T_hat, scale, s0, delta)
+        model = pade_model(T_hat, scale, s0, delta, infinity)
 
         _check_placed(T_hat, pole_moves, zero_moves, s0)
         new_poles = [p for p in model.poles if fails_pole_gate(p, delta) and not _is_target(p, pole_moves)]

@@ -6,9 +6,9 @@ import numpy as np
 
 from werom import mna
 from werom.circuit import Circuit
-from werom.lanczos import ShiftedOperator, pvl
+from werom.lanczos import ROUNDOFF_CEILING, ShiftedOperator, pvl, roundoff_bound
 from werom.moments import moment_check
-from werom.pade import DELTA, pade_model
+from werom.pade import DELTA, INFINITY_TOLERANCE, pade_model
 from werom.partial_pade import fails_pole_gate, partial_pade
 
 DRIVING_POINT = "Yhat"
@@ -71,8 +71,12 @@ def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal
 
     limit = min(order, system.G.shape[0], cap if cap is not None else order)
     result = pvl(operator, r, l, limit, reference=reference)
-    update = partial_pade(result.T, result.scale, s0, driving_point=(kind == "driving_point"), move_marginal=move_marginal)
-    check = moment_check(operator, result, update.T_hat, update.moved_count)
+    infinity = roundoff_bound(INFINITY_TOLERANCE, operator.condition())
+    if cap is not None and result.order == cap and result.end == "full":
+        infinity = max(infinity, _cap_infinity(result.T))
+    update = partial_pade(result.T, result.scale, s0, driving_point=(kind == "driving_point"), move_marginal=move_marginal,
+                          infinity=infinity)
+    check = moment_check(operator, result, update.T_hat, update.moved_count, infinity)
     return FunctionModel(
         name=name,
         kind=kind,
@@ -90,6 +94,20 @@ def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal
         conductance=conductance,
         step=result.step,
     )
+
+
+def _cap_infinity(T):
+    """Tolerance that makes the smallest eigenvalue of T a pole at infinity, or 0.
+
+    A run that reaches the cap has one row more than the network has finite poles,
+    and that row is the pole at infinity. Its eigenvalue comes out small rather than
+    zero (1e-8 of |T| on gcd's nets at order 12, a false pole near +1e8/ps), so it is
+    placed at infinity when it lies below ROUNDOFF_CEILING of |T|.
+    """
+    eigenvalues = np.linalg.eigvals(T)
+    size = np.linalg.norm(T, 2)
+    smallest = np.min(np.abs(eigenvalues)) / size if size > 0 else 0.0
+    return smallest * (1 + 1e-9) if smallest <= ROUNDOFF_CEILING else 0.0
 
 
 def order_cap(circuit):
