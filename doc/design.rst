@@ -21,12 +21,18 @@ at every expansion point s0, with the start vector r = −(G + s0·C)^-1·C·G^-
 
 A net whose pins all sit on one node is lumped. It is written as H_k = 1 and a single capacitor, with no Lanczos run.
 
+With an ideal source at the driver pin, the net falls apart at that node into branches that do not see each other, so each sink's H_k is reduced on the branch that holds it, with the driver node as its source. Resistors, capacitors between two nodes, inductors and their mutuals tie nodes into one branch. A sink on the driver node itself has H = 1 and no Lanczos run. Ŷ is still reduced on the whole net. Reducing H_k on the whole net gave the process start vectors that lived in different branches, which shrank the cosines into false serious breakdowns and let the other branches' slow poles into the model with residues near 1e-17.
+
+Every solve of G + s0·C is checked by its residual against the assembled matrix, row by row relative to \|M\|·\|x\| + \|b\| (rows below 1e-3 of the largest are measured against that floor, because an exactly zero component comes out as round-off). A solve that misses 1e-13 is refined from the LU, at most five times, and then fails with the net and a 1-norm condition estimate of the matrix. The estimate comes from the LU alone (onenormest), never from the vectors being checked. Where the smallest conductance at a node is lost in the rounding of the largest (eps times their ratio over 1e-9), the net is refused with the node and the condition named, because KCL there no longer holds in double precision: 1e9 Ω beside 1e-3 Ω gave H(0) = 1.00005 from the stored G itself, and no refinement can repair that.
+
 Step 2: PVL
 -----------
 
-We use the trivial factorisation: A = −(G + s0·C)^-1·C, r = (G + s0·C)^-1·b and l = c, with one sparse LU per net. The two-sided Lanczos process keeps v_j and w_j at unit norm and biorthogonalises each new pair twice against every earlier pair. The recurrence coefficients form T_n, and
+We use the trivial factorisation: A = −(G + s0·C)^-1·C, r = (G + s0·C)^-1·b and l = c, with one sparse LU per branch and one for the whole net. The two-sided Lanczos process keeps v_j and w_j at unit norm and biorthogonalises each new pair twice against every earlier pair. The recurrence coefficients form T_n, and
 
     H_n(s0 + σ) = (l^T r)·e1^T (I − σ·T_n)^-1 e1.
+
+The order asked is capped at the count of the function's energy-storing unknowns (nodes other than the driver with capacitance, and inductor currents) plus one row for a pole at infinity. A model is called exact only when the Exact test fires, never because the cap was reached.
 
 The process ends in one of four ways.
 
@@ -49,12 +55,12 @@ The process ends in one of four ways.
      - the cosine is below 1e-13 without either agreement
      - an error naming the step
 
-The agreement is measured at s0 and at 13 points on the imaginary axis over six decades around the slowest pole of the model, relative to the largest value there. The comparison with direct solves was added for the symmetric two-sink net of review case S5, whose order 2 model is exact while w^T v vanishes at step 3. The exhaustion of a Krylov space is measured against orthonormal bases of V and W, kept beside them. On a balanced tree the cosines fall to about 1e-11, and the oblique projection then amplifies round-off so much that the old test on the biorthogonalised vector never fired (review case T2).
+The agreement is measured at s0 and at 13 points on the imaginary axis over six decades around the slowest pole of the model, relative to the largest value there. Direct solves cannot be trusted past eps times the condition of G + s0·C, so the 1e-9 of the exact end rises to 100·eps times the condition estimate where that is larger, and never above 1e-6 (a tie net of netbench matched its full function to 1.7e-9 at a condition of 2.5e6). The comparison with direct solves was added for the symmetric two-sink net of review case S5, whose order 2 model is exact while w^T v vanishes at step 3. The exhaustion of a Krylov space is measured against orthonormal bases of V and W, kept beside them. On a balanced tree the cosines fall to about 1e-11, and the oblique projection then amplifies round-off so much that the old test on the biorthogonalised vector never fired (review case T2).
 
 Step 3: poles, zeros and residues
 ---------------------------------
 
-With T_n = S·diag(λ_j)·S^-1 the poles are p_j = s0 + 1/λ_j and the residues k_j = −(l^T r)·(e1^T s_j)(ŝ_j e1)/λ_j. An eigenvalue with \|λ_j\| ≤ 1e-12·\|T_n\| is a pole at infinity and adds its weight to the direct term D, so H = D + Σ k_j/(s − p_j). The zeros are s0 + 1/λ' over the eigenvalues λ' of T_n without its first row and column.
+With T_n = S·diag(λ_j)·S^-1 the poles are p_j = s0 + 1/λ_j and the residues k_j = −(l^T r)·(e1^T s_j)(ŝ_j e1)/λ_j. An eigenvalue with \|λ_j\| ≤ 1e-12·\|T_n\| is a pole at infinity and adds its weight to the direct term D, so H = D + Σ k_j/(s − p_j). The 1e-12 rises with the operator's round-off as the exact end's bound does. A run that reaches its cap has one row more than the network has finite poles, and that row is the pole at infinity: its eigenvalue comes out near 1e-8 of \|T\| rather than zero (a false pole near +1e8/ps on gcd's nets at order 12), so the smallest eigenvalue of such a run is placed at infinity when it lies below 1e-6 of \|T\|. The zeros are s0 + 1/λ' over the eigenvalues λ' of T_n without its first row and column.
 
 .. list-table::
    :header-rows: 1
@@ -81,15 +87,15 @@ Algorithm 1 finds x with T̂ = T + x·e_n^T holding the prescribed poles and T̂
 
 The default prescription reflects a pole to −max(\|Re p\|, δ·\|p\|) + i·Im p. The package rule of the paper's section 5.2 can be chosen instead. Either real part is then raised, where needed, to δ·\|Im p̂\|/√(1 − δ²), so that the new pole lands in the stable class and not a hair short of it (review case T4).
 
-Algorithm 2 then checks every pole of T̂, the prescribed ones included, and for a driving-point function every zero too. Each prescribed value must be an eigenvalue of T̂ to 1e-8 relative. A pole with Re p > −δ·\|p\|/2, or a right-half-plane zero of Ŷ, that was not prescribed yet is added to the prescribed set, and the update is redone from the original T with the whole set, at most five times. The zero recheck was added for review case S3, where reflecting a pole pair created a zero near +9.
+Algorithm 2 then checks every pole of T̂, the prescribed ones included, and for a driving-point function every zero too. Each prescribed value must be an eigenvalue of T̂ to 1e-8 of \|T̂\|. Measured against the target alone, a far zero (+1.2e12/ps on a port net of netbench) was held to an accuracy no eigensolver gives. A pole with Re p > −δ·\|p\|/2, or a right-half-plane zero of Ŷ, that was not prescribed yet is added to the prescribed set, and the update is redone from the original T with the whole set, at most five times. The zero recheck was added for review case S3, where reflecting a pole pair created a zero near +9.
 
 Step 5: the moment check
 ------------------------
 
 The model must match the first 2n − m moments about s0. Explicit moments cannot show this at high j, so the check has three parts.
 
-1. W^T V is diagonal and W^T A V = D·T, the recurrences A·V(:, 1..n−1) = V·T(:, 1..n−1) and A^T·W(:, 1..n−1) = W·D^-1 T^T D(:, 1..n−1) hold, and v1 and w1 are parallel to r and l, all to 1e-10. The recurrences were added for review case S4, where wrong Krylov vectors passed the projected relations. Rebiorthogonalisation leaves them off by about eps/\|cos\| of the smallest cosine between v_j and w_j, so their bound is the larger of 1e-10 and 100·eps/min \|cos\| (review case T2).
-2. T is unreduced tridiagonal, and T̂ − T is zero outside rows n − m + 1 to n of its last column.
+1. W^T V is diagonal and W^T A V = D·T, the recurrences A·V(:, 1..n−1) = V·H(:, 1..n−1) and A^T·W(:, 1..n−1) = W·H'(:, 1..n−1) hold, A^T is the transpose of A, and v1 and w1 are parallel to r and l. Each product is normalised per pair, by \|w_i\|·\|A·v_j\| for the projection and by the column's own \|A·v_j\| for the recurrences. H and H' hold every coefficient the right and the left process used, rebiorthogonalisation included. The recurrences were added for review case S4, where wrong Krylov vectors passed the projected relations. Rebuilding the left coefficients as D^-1 T^T D and leaving the rebiorthogonalisation out multiplied round-off by the ratio of the cosines: 3e-8 on a line of 1e4 nodes and 5e-8 on the balanced tree of review case T2, where the coefficients the process used hold to 1e-13. The transpose is probed on three random pairs (fixed seed) as y^T(A·x) against (A^T·y)^T·x, so that an operator whose A^T multiplies and solves in the wrong order fails. The bound is 1e-10, raised only to 100·eps times the LU's condition estimate and never above 1e-6.
+2. T is unreduced tridiagonal, each coupling against 1e-10 of its own column or row (as the Exact end measures a new vector against its product), and T̂ − T is zero outside rows n − m + 1 to n of its last column.
 3. The explicit moments l^T A^j r and (l^T r)·e1^T T̂^j e1 agree to 1e-8 for every j below 2n − m with j ≤ 1, and for higher j below 2n − m while the fastest pole still holds more than 1e-6 of the moment.
 
 The report prints e_(2n−m) for information. werom reduce fails when the check fails for any function.
