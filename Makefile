@@ -21,7 +21,7 @@ run: venv
 	$(BIN)/werom run $(SAMPLE_SPEF) $(addprefix --net ,$(SAMPLE_NETS)) --liberty liberty/werom_sg13g2_typ.lib --out build/run
 
 test: venv
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -rs
 
 lib: venv
 	$(BIN)/werom characterise --corner typ --out build

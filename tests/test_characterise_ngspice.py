@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -65,8 +64,7 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
 
 # decks against hand calculations
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.models_file().is_file(),
-                                   reason="ngspice or the kit's models are not installed")
+needs_ngspice = pytest.mark.needs("ngspice", ngspice.models_file())
 
 
 def ideal_setup():

@@ -1,5 +1,4 @@
 import argparse
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -217,8 +216,7 @@ def test_garbled_or_failed_ngspice_log_fails(tmp_path, monkeypatch):
 
 # against a hand calculation
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.models_file().is_file(),
-                                   reason="ngspice or the kit's models are not installed")
+needs_ngspice = pytest.mark.needs("ngspice", ngspice.models_file())
 
 
 @pytest.mark.ngspice

@@ -1,12 +1,13 @@
 """werom check sta."""
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from werom.characterise import kit
+from werom.characterise.corners import corner
 from werom.checks import sta as check
 from werom.cli import main
 from werom.errors import WeromError
@@ -16,8 +17,8 @@ CASES = Path(__file__).parent / "cases" / "sta"
 NETLIST = CASES / "sta_top.v"
 LIBERTY = [str(Path(__file__).parents[1] / "liberty" / "werom_sg13g2_typ.lib")]
 
-# In CI a missing sta must fail these tests, not skip them.
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None and not os.environ.get("CI"), reason="sta is not installed")
+needs_sta = pytest.mark.needs("sta")
+needs_kit_liberty = pytest.mark.needs(kit.liberty_path(corner("typ")))
 
 
 def check_case(spef, folder, netlist=NETLIST):
@@ -198,6 +199,7 @@ def test_left_out_net_fails(tmp_path):
 
 
 @needs_sta
+@needs_kit_liberty
 def test_kit_cells_are_noted(tmp_path, capsys):
     # The kit's Liberty has no pg_pin, so OpenSTA warns on every cell both libraries define.
     with pytest.raises(check.StaCheckError, match="Warning 1110: cell werom_sg13g2_typ/sg13g2_inv_4 port VDD not found") as failure:
@@ -217,6 +219,7 @@ def test_command_passes_only_when_every_file_passes(tmp_path, capsys):
 
 
 @needs_sta
+@needs_kit_liberty
 def test_kit_only_takes_every_cell_from_the_kit(tmp_path):
     result = check.check_spef(CASES / "clean.spef", CASES / "sta_kit.v", "sta_top", [], tmp_path / "sta", kit_only=True)
     assert result.kit_cells == ["sg13g2_buf_8", "sg13g2_inv_4", "sg13g2_tielo"]
@@ -224,6 +227,7 @@ def test_kit_only_takes_every_cell_from_the_kit(tmp_path):
 
 
 @needs_sta
+@needs_kit_liberty
 def test_kit_only_still_fails_an_unannotated_net(tmp_path):
     with pytest.raises(WeromError, match="net n2 is not annotated"):
         check.check_spef(CASES / "no_n2.spef", NETLIST, "sta_top", [], tmp_path / "sta", kit_only=True)

@@ -61,6 +61,7 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
         check.check_library(SAMPLE, tmp_path)
 
 
+@pytest.mark.needs("yosys")
 def test_sample_library_maps(tmp_path):
     foreign, mapped, warnings = check.check_library(SAMPLE, tmp_path)
     assert foreign == {}

@@ -173,7 +173,7 @@ def test_lef_macros():
     assert macros["sg13g2_tielo"].pins["L_LO"] == "O"
 
 
-@pytest.mark.skipif(not KIT_LEF.is_file(), reason="the kit's cell LEF is not installed")
+@pytest.mark.needs(KIT_LEF)
 def test_case_lef_agrees_with_the_kit():
     ours = def_file.read_lef([LEF])
     kit = def_file.read_lef([KIT_LEF])

@@ -130,7 +130,7 @@ def test_pair_matrix_is_symmetric():
     assert solution.coupling("left", "right") > 0
 
 
-@pytest.mark.skipif(not KIT_ITF.exists(), reason="kit ITF not installed")
+@pytest.mark.needs(KIT_ITF)
 def test_kit_metal5_minimum_width():
     result = wire_capacitance(read_itf(KIT_ITF), "Metal5", 0.2, refine=2)
     assert result.ground * 1e3 == pytest.approx(56.03, rel=0.005)

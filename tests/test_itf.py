@@ -60,7 +60,7 @@ def test_repeated_dielectric_is_two_layers(tmp_path):
     assert stack.top == pytest.approx(4.4)
 
 
-@pytest.mark.skipif(not KIT_ITF.exists(), reason="kit ITF not installed")
+@pytest.mark.needs(KIT_ITF)
 def test_kit_stack():
     stack = read_itf(KIT_ITF)
     assert stack.technology == "sg13g2"
