@@ -10,6 +10,7 @@ from werom.lanczos import ROUNDOFF_CEILING, ShiftedOperator, pvl, roundoff_bound
 from werom.moments import moment_check
 from werom.pade import DELTA, INFINITY_TOLERANCE, pade_model
 from werom.partial_pade import fails_pole_gate, partial_pade
+from werom.report import compare_band
 
 DRIVING_POINT = "Yhat"
 
@@ -31,6 +32,7 @@ class FunctionModel:
     check: object = None
     conductance: float = 0.0
     step: int | None = None
+    band: object = None
 
 
 @dataclass
@@ -93,6 +95,7 @@ def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal
         check=check,
         conductance=conductance,
         step=result.step,
+        band=compare_band(update.model, reference, s0),
     )
 
 

@@ -1,8 +1,46 @@
 """Model report of reduced nets, as JSON and as a text table."""
 
 import json
+from dataclasses import dataclass
 
 import numpy as np
+
+BAND_POINTS = 5
+
+
+@dataclass
+class BandComparison:
+    """A model against direct solves of the full network at the points s (1/ps)."""
+
+    s: np.ndarray
+    full: np.ndarray
+    model: np.ndarray
+
+    @property
+    def errors(self):
+        size = np.max(np.abs(self.full))
+        difference = np.abs(self.model - self.full)
+        return difference / size if size > 0 else difference
+
+    @property
+    def largest(self):
+        return float(np.max(self.errors))
+
+
+def band_points(model, count=BAND_POINTS):
+    """s = 0 and count points on the imaginary axis from the slowest to the fastest pole."""
+    magnitudes = np.abs(model.poles)
+    magnitudes = magnitudes[magnitudes > 0]
+    if magnitudes.size == 0:
+        return np.array([0j])
+    omega = np.unique(np.geomspace(magnitudes.min(), magnitudes.max(), count))
+    return np.concatenate([[0j], 1j * omega])
+
+
+def compare_band(model, reference, s0, count=BAND_POINTS):
+    """The model against reference(sigma), the full function at s0 + sigma."""
+    s = band_points(model, count)
+    return BandComparison(s=s, full=np.asarray(reference(s - s0), dtype=complex), model=np.asarray(model(s), dtype=complex))
 
 
 def _complex_list(values):
@@ -40,6 +78,15 @@ def function_record(function):
             "compared": function.check.compared,
             "last_error": function.check.last_error,
         }
+    band = function.band
+    if band is not None:
+        record["band_check"] = {
+            "s_per_ps": _complex_list(band.s),
+            "full": _complex_list(band.full),
+            "model": _complex_list(band.model),
+            "errors": [float(error) for error in band.errors],
+            "largest_error": band.largest,
+        }
     return record
 
 
@@ -72,6 +119,11 @@ def _moment_text(function):
     return "FAIL"
 
 
+def _band_text(function):
+    band = function.band
+    return "-" if band is None else f"{band.largest:.2e}"
+
+
 def _dominant(function):
     poles = function.model.poles
     if poles.size == 0:
@@ -83,13 +135,16 @@ def _dominant(function):
 
 
 def text_table(nets):
-    header = f"{'net':<24} {'function':<20} {'order':>9} {'end':<9} {'moved':>5} {'dominant pole /ps':>20} {'moments':<10}"
+    header = (
+        f"{'net':<24} {'function':<20} {'order':>9} {'end':<9} {'moved':>5} {'dominant pole /ps':>20} {'moments':<10} {'band error':>10}"
+    )
     lines = [header, "-" * len(header)]
     for net in nets:
         for function in net.functions:
             order = f"{function.order}/{function.order_asked}"
             moved = len(function.moved_poles) + len(function.moved_zeros)
             lines.append(
-                f"{net.name:<24.24} {function.name:<20.20} {order:>9} {function.end:<9} {moved:>5} {_dominant(function):>20} {_moment_text(function):<10}"
+                f"{net.name:<24.24} {function.name:<20.20} {order:>9} {function.end:<9} {moved:>5} {_dominant(function):>20}"
+                f" {_moment_text(function):<10} {_band_text(function):>10}"
             )
     return "\n".join(lines) + "\n"
