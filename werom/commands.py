@@ -1,14 +1,19 @@
 """werom reduce and werom run."""
 
+import json
 import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from werom import report, spef
+import numpy as np
+
+from werom import reduce, report, spef
 from werom.errors import WeromError
 from werom.reduce import reduce_net
+
+_REDUCE_FUNCTION = reduce.reduce_function.__code__
 
 
 def register(subparsers):
@@ -50,9 +55,52 @@ def liberty_pin_caps(paths):
     return caps
 
 
+# reduction, one net a job
+
+def _failed_function(error):
+    # reduce_net does not say which function raised, so we read the name from
+    # the frame of reduce_function in the traceback. The innermost one wins.
+    found = None
+    trace = error.__traceback__
+    while trace is not None:
+        if trace.tb_frame.f_code is _REDUCE_FUNCTION:
+            found = trace.tb_frame.f_locals.get("name")
+        trace = trace.tb_next
+    return found
+
+
+def _message(error, net_name):
+    text = str(error) or type(error).__name__
+    prefix = f"net {net_name}: "
+    return text[len(prefix):] if text.startswith(prefix) else text
+
+
 def _reduce(job):
+    """(NetModel or None, failures) of one net."""
     circuit, order, s0, move_marginal = job
-    return reduce_net(circuit, order, s0, move_marginal)
+    try:
+        net = reduce_net(circuit, order, s0, move_marginal)
+    except (WeromError, np.linalg.LinAlgError) as error:
+        failure = {"net": circuit.name, "function": _failed_function(error), "message": _message(error, circuit.name)}
+        return None, [failure]
+    failures = [
+        {"net": net.name, "function": function.name, "message": "moment check failed: " + "; ".join(function.check.failures)}
+        for function in net.functions
+        if function.check is not None and not function.check.passed
+    ]
+    return (None if failures else net), failures
+
+
+def reduce_all(circuits, order, s0, move_marginal, jobs):
+    work = [(circuit, order, s0, move_marginal) for circuit in circuits]
+    if jobs and jobs > 1 and len(work) > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            outcomes = list(pool.map(_reduce, work))
+    else:
+        outcomes = [_reduce(job) for job in work]
+    nets = [net for net, _ in outcomes if net is not None]
+    failures = [failure for _, found in outcomes for failure in found]
+    return nets, failures
 
 
 def run_command(args):
@@ -61,33 +109,38 @@ def run_command(args):
     names = args.net or parsed.net_names()
     pin_caps = liberty_pin_caps(args.liberty)
     pin_caps.update(parse_pin_caps(args.pin_cap))
+
     circuits = []
     missing = []
+    failures = []
     for name in names:
-        circuit, without = parsed.circuit(name, pin_caps)
+        try:
+            circuit, without = parsed.circuit(name, pin_caps)
+        except WeromError as error:
+            failures.append({"net": name, "function": None, "message": _message(error, name)})
+            continue
         circuits.append(circuit)
         missing.extend(without)
 
-    jobs = [(circuit, args.order, args.s0, args.move_marginal) for circuit in circuits]
-    if args.jobs and args.jobs > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            nets = list(pool.map(_reduce, jobs))
-    else:
-        nets = [_reduce(job) for job in jobs]
+    nets, reduced_failures = reduce_all(circuits, args.order, args.s0, args.move_marginal, args.jobs)
+    position = {name: index for index, name in enumerate(names)}
+    failures = sorted(failures + reduced_failures, key=lambda failure: position[failure["net"]])
 
-    table = report.text_table(nets)
-    sys.stdout.write(table)
+    text = report.text_report(nets, failures)
+    sys.stdout.write(text)
     if missing:
         print(f"note: {len(missing)} sink pins had no receiver capacitance and got 0 fF: " + " ".join(sorted(missing)[:20]))
-    failed = [(net.name, function.name) for net in nets for function in net.functions if function.check is not None and not function.check.passed]
-
     if args.out:
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        report.write_json(out / "models.json", nets, args.spef)
-        (out / "report.txt").write_text(table)
+        with open(out / "models.json", "w") as handle:
+            json.dump(report.json_document(nets, failures, args.spef), handle, indent=1)
+        (out / "report.txt").write_text(text)
         print(f"wrote {out / 'models.json'} and {out / 'report.txt'}")
-    print(f"{len(nets)} nets reduced in {time.monotonic() - start:.1f} s")
+
+    failed = sorted({failure["net"] for failure in failures})
+    print(f"{len(nets)} nets reduced, {len(failed)} failed, in {time.monotonic() - start:.1f} s")
     if failed:
-        raise WeromError("moment check failed for " + ", ".join(f"{net}/{function}" for net, function in failed))
+        lines = "".join(f"\n  {report.failure_text(failure)}" for failure in failures)
+        raise WeromError(f"{len(failed)} of {len(names)} nets failed and are left out of the models:{lines}")
     return 0

@@ -1,6 +1,5 @@
-"""Model report of reduced nets, as JSON and as a text table."""
+"""Model report of reduced nets, as JSON and as text."""
 
-import json
 from dataclasses import dataclass
 
 import numpy as np
@@ -101,14 +100,14 @@ def net_record(net):
     }
 
 
-def write_json(path, nets, source):
-    document = {
+def json_document(nets, failures, source):
+    """models.json: the nets that passed and the failures of those left out."""
+    return {
         "units": {"time": "ps", "capacitance": "fF", "resistance": "kOhm", "conductance": "mS"},
         "source": str(source),
         "nets": [net_record(net) for net in nets],
+        "failures": [dict(failure) for failure in failures],
     }
-    with open(path, "w") as handle:
-        json.dump(document, handle, indent=1)
 
 
 def _moment_text(function):
@@ -148,3 +147,25 @@ def text_table(nets):
                 f" {_moment_text(function):<10} {_band_text(function):>10}"
             )
     return "\n".join(lines) + "\n"
+
+
+def failure_text(failure):
+    where = f"net {failure['net']}"
+    if failure.get("function"):
+        where += f", function {failure['function']}"
+    return f"{where}: {failure['message']}"
+
+
+def text_report(nets, failures):
+    """report.txt: one row a function, and the nets left out."""
+    text = text_table(nets)
+    text += (
+        f"\nThe band error is the largest |H_model - H| at s = 0 and at {BAND_POINTS} points on the imaginary axis\n"
+        "from the slowest to the fastest pole of the model, relative to the largest |H| there, with H from\n"
+        "direct solves of the full network.\n"
+    )
+    if failures:
+        names = sorted({failure["net"] for failure in failures})
+        text += f"\nFailed nets ({len(names)}), left out of models.json\n\n"
+        text += "".join(f"{failure_text(failure)}\n" for failure in failures)
+    return text
