@@ -1,13 +1,14 @@
 """The werom reduce and werom run commands."""
 
 import json
+import os
 
 import numpy as np
 import pytest
 
 from werom import reduce
 from werom.cli import main
-from werom.commands import liberty_pin_caps, parse_pin_caps
+from werom.commands import command_line, liberty_pin_caps, parse_pin_caps
 from werom.errors import WeromError
 
 SAMPLE = "tests/cases/sample.spef"
@@ -35,6 +36,32 @@ def test_run_writes_the_report(tmp_path, capsys):
     assert "Yhat" in text
     assert "Failed nets" not in text
     assert sorted(path.name for path in tmp_path.iterdir()) == ["models.json", "report.txt"]
+
+
+def test_outputs_name_their_run(tmp_path):
+    spef = tmp_path / "in.spef"
+    spef.write_bytes(open(SAMPLE, "rb").read())
+    os.utime(spef, (1_700_000_000, 1_700_000_000))
+    out = tmp_path / "out"
+    assert run(out, "--order", "4", spef=spef) == 0
+    first = models(out)["run"]
+    assert first["input"] == {"path": str(spef), "size_bytes": spef.stat().st_size, "modified": "2023-11-14T22:13:20.000000+00:00"}
+    assert first["command"].startswith(f"werom run {spef} --order 4 --s0 0.0 --liberty {LIBERTY}")
+    assert first["id"].split("-")[1] == str(os.getpid())
+    report_head = (out / "report.txt").read_text().splitlines()[:3]
+    assert report_head[0] == f"run {first['id']}"
+    assert report_head[1] == f"command {first['command']}"
+    assert str(spef.stat().st_size) in report_head[2]
+
+    assert run(out, "--order", "4", spef=spef) == 0
+    assert models(out)["run"]["id"] != first["id"]
+
+
+def test_command_line_keeps_every_option():
+    from werom.cli import build_parser
+
+    args = build_parser().parse_args(["reduce", "my net.spef", "--net", "a", "--pin-cap", "u1:A=2", "--move-marginal", "--jobs", "3"])
+    assert command_line(args) == "werom reduce 'my net.spef' --order 8 --s0 0.0 --net a --pin-cap u1:A=2 --move-marginal --jobs 3"
 
 
 def test_band_error_of_every_reduced_function(tmp_path):

@@ -100,11 +100,12 @@ def net_record(net):
     }
 
 
-def json_document(nets, failures, source):
+def json_document(nets, failures, run):
     """models.json: the nets that passed and the failures of those left out."""
     return {
+        "run": run,
         "units": {"time": "ps", "capacitance": "fF", "resistance": "kOhm", "conductance": "mS"},
-        "source": str(source),
+        "source": run["input"]["path"],
         "nets": [net_record(net) for net in nets],
         "failures": [dict(failure) for failure in failures],
     }
@@ -156,9 +157,16 @@ def failure_text(failure):
     return f"{where}: {failure['message']}"
 
 
-def text_report(nets, failures):
-    """report.txt: one row a function, and the nets left out."""
-    text = text_table(nets)
+def text_report(nets, failures, run):
+    """report.txt: the run, one row a function, and the nets left out."""
+    source = run["input"]
+    lines = [
+        f"run {run['id']}",
+        f"command {run['command']}",
+        f"input {source['path']} ({source['size_bytes']} bytes, modified {source['modified']})",
+        "",
+    ]
+    text = "\n".join(lines) + "\n" + text_table(nets)
     text += (
         f"\nThe band error is the largest |H_model - H| at s = 0 and at {BAND_POINTS} points on the imaginary axis\n"
         "from the slowest to the fastest pole of the model, relative to the largest |H| there, with H from\n"
