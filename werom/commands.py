@@ -14,13 +14,12 @@ from pathlib import Path
 
 import numpy as np
 
-from werom import reduce, report, spef
+from werom import report, spef
 from werom.errors import WeromError
 from werom.reduce import reduce_net
 
 LOCK_NAME = "werom.lock"
 _run_counter = itertools.count(1)
-_REDUCE_FUNCTION = reduce.reduce_function.__code__
 
 
 def register(subparsers):
@@ -247,15 +246,7 @@ def write_atomically(path, write):
 # reduction, one net a job
 
 def _failed_function(error):
-    # reduce_net does not say which function raised, so we read the name from
-    # the frame of reduce_function in the traceback. The innermost one wins.
-    found = None
-    trace = error.__traceback__
-    while trace is not None:
-        if trace.tb_frame.f_code is _REDUCE_FUNCTION:
-            found = trace.tb_frame.f_locals.get("name")
-        trace = trace.tb_next
-    return found
+    return getattr(error, "function", None)
 
 
 def _message(error, net_name):

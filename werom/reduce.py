@@ -6,6 +6,7 @@ import numpy as np
 
 from werom import mna
 from werom.circuit import Circuit
+from werom.errors import WeromError
 from werom.lanczos import ROUNDOFF_CEILING, ShiftedOperator, pvl, roundoff_bound
 from werom.moments import moment_check
 from werom.pade import DELTA, INFINITY_TOLERANCE, pade_model
@@ -61,6 +62,16 @@ def _lumped_function(name, kind, value):
 
 
 def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None):
+    """_reduce_function, with the function's name put on any error it raises."""
+    try:
+        return _reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal, conductance, cap)
+    except (WeromError, np.linalg.LinAlgError) as error:
+        if getattr(error, "function", None) is None:
+            error.function = name
+        raise
+
+
+def _reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None):
     """PVL, the update and the moment check for one function l^T (G + sC)^-1 b.
 
     cap bounds the order by what the network can hold, so that a small net asked
