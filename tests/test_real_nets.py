@@ -1,8 +1,10 @@
 """Every net of the gcd fixture and every generated net, reduced at a few orders."""
 
 import functools
+import importlib
 import importlib.util
 import multiprocessing
+import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -27,17 +29,11 @@ _spec = importlib.util.spec_from_file_location("make_nets", GENERATOR)
 make_nets = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(make_nets)
 
-# Cases that fail today, by net or case name and order, with the message each gives.
-# werom refuses wide_range on purpose, because KCL at the node where 1e8 and 10 ohm meet
-# holds only to round-off.
-WIDE_RANGE_KCL = (
-    "WeromError: net n_wide: at node n_wide:4 conductances of 1e-05 and 100 mS meet, so KCL there"
-    " holds only to 2.2e-09 relative in double precision (condition of G about 3.01e+13)"
-)
-FAILURES = {
-    ("wide_range", 2): WIDE_RANGE_KCL,
-    ("wide_range", 6): WIDE_RANGE_KCL,
-    ("wide_range", 12): WIDE_RANGE_KCL,
+# wide_range is refused on purpose: where 1e8 and 10 ohm meet, KCL holds only to round-off,
+# and werom must say so with the node and the condition rather than return H(0) = 1.00005
+REFUSED = {
+    "wide_range": r"^WeromError: net n_wide: at node \S+ conductances of .* mS meet, so KCL there holds only to "
+                  r"\S+ relative in double precision \(condition of G about \S+\)$",
 }
 
 
@@ -115,10 +111,7 @@ def outcomes_of(task):
 
 def case(source, net_name, order, merged=False, label=None):
     label = label or net_name or source
-    marks = []
-    if (label, order) in FAILURES:
-        marks.append(pytest.mark.xfail(strict=True, reason=FAILURES[label, order]))
-    return pytest.param((source, net_name, order, merged), marks=marks, id=f"{label}-{order}")
+    return pytest.param((source, net_name, order, merged), id=f"{label}-{order}")
 
 
 GCD_CASES = [case("gcd", name, order) for name in read_spef(GCD).net_names() for order in ORDERS]
@@ -183,7 +176,10 @@ def test_gcd_net(outcomes, key):
 @pytest.mark.parametrize("key", GENERATED_CASES)
 def test_generated_net(outcomes, key):
     result = outcomes[key]
-    assert result == "pass", result
+    if key[0] in REFUSED:
+        assert re.search(REFUSED[key[0]], result), result
+    else:
+        assert result == "pass", result
 
 
 def test_generated_files_match_their_script(tmp_path):
