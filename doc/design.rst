@@ -98,4 +98,8 @@ The model must match the first 2n − m moments about s0. Explicit moments canno
 2. T is unreduced tridiagonal, each coupling against 1e-10 of its own column or row (as the Exact end measures a new vector against its product), and T̂ − T is zero outside rows n − m + 1 to n of its last column.
 3. The explicit moments l^T A^j r and (l^T r)·e1^T T̂^j e1 agree to 1e-8 for every j below 2n − m with j ≤ 1, and for higher j below 2n − m while the fastest pole still holds more than 1e-6 of the moment.
 
-The report prints e_(2n−m) for information. werom reduce fails when the check fails for any function.
+The report prints e_(2n−m) for information.
+
+Every function is also compared with direct solves of the full network at s = 0 and at five points on the imaginary axis from its slowest to its fastest pole, and the largest difference relative to the largest value there goes into models.json and the report as the band error. A ghost pole or a lost moment then shows as a number, not only as a pass.
+
+The net is the unit of writing. A failure in any of its functions (a breakdown, an update that cannot be placed, a failed check, a refused scaling) is recorded with the net, the function and the message, the net is left out of what is written, the other nets are still reduced and written, and the command exits nonzero at the end. models.json and report.txt are written to a temporary name and renamed, each names the run that made it (its id, command line, host and input file with size and time), and a lock file in the output folder refuses a second run while one holds it. A lock whose process is gone is taken over.

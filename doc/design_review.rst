@@ -111,6 +111,41 @@ Second round
      - On a small cosine the model is compared with direct solves of the full function over the band, and reported exact when they agree to 1e-9.
      - tests/test_lanczos.py: the case itself, the same with a wrong reference (still a breakdown), and without one.
 
+Second round of the plan
+------------------------
+
+werom was run on nets it had never seen (random RC trees of 20 to 2000 nodes, lines of 1e3 to 3e5 nodes and the OpenRCX SPEF of the flow's gcd), and a fresh reviewer worked the changed plan with a numpy implementation of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The order cap counted only finite poles, so a function whose T needs a row for a pole at infinity came out 5 to 550 times wrong with a false pole at +98.7, and was called exact. A sink on the driver node got no model.
+     - high
+     - The cap is the count of energy-storing unknowns plus one, a model is exact only when the Exact test fires, and a sink on the driver node is H = 1. A run that reaches its cap puts its smallest eigenvalue at infinity.
+     - tests/test_real_net_faults.py: the cap and one past on an RC and an RLC branch with a driver-node capacitance, the cap count, a sink on the driver node. tests/test_real_nets.py: every gcd net at orders 2, 6 and 12.
+   * - V2
+     - A relation bound measured from the products being checked could never fail, and an operator whose A^T multiplied and solved in the wrong order passed every part.
+     - high
+     - Relations at 1e-10 per pair, against the coefficients the process used, raised only to 100·eps times the LU's condition estimate and never above 1e-6. A separate probe of A against A^T on random vectors.
+     - tests/test_real_net_faults.py: the swapped transpose fails part 1, the right one passes the probe, a 1e4-node line holds every relation under 1e-10. tests/test_moments.py: the R5 and S4 cases. tests/test_lanczos.py: the balanced tree of T2.
+   * - V3
+     - A net with one failed function still had its other sinks written, so a timer would have used its own default for the missing pair.
+     - medium
+     - The net is the unit of writing: a failed function leaves the whole net out of what is written and in the failures of models.json and the report, and the command exits nonzero.
+     - tests/test_commands.py: a failing sink leaves its net out and names net and function, with one and two jobs. Views of timing (SDF, Verilog, reduced SPEF) are not built yet, and werom check sta on them with them (werom:unbuilt:sdf).
+   * - V4
+     - The speed target could not be met by the planned measures alone.
+     - medium
+     - The branch split cuts the solves per function, and the comparison with OpenSTA is to be made on equal terms.
+     - The benchmark beside OpenSTA's prima and arnoldi is not built (werom:unbuilt:benchmark in signoff/pending).
+
 Review of the changed plan
 --------------------------
 
