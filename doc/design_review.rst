@@ -139,7 +139,7 @@ werom was run on nets it had never seen (random RC trees of 20 to 2000 nodes, li
      - A net with one failed function still had its other sinks written, so a timer would have used its own default for the missing pair.
      - medium
      - The net is the unit of writing: a failed function leaves the whole net out of what is written and in the failures of models.json and the report, and the command exits nonzero.
-     - tests/test_commands.py: a failing sink leaves its net out and names net and function, with one and two jobs. Views of timing (SDF, Verilog, reduced SPEF) are not built yet, and werom check sta on them with them (werom:unbuilt:sdf).
+     - tests/test_commands.py: a failing sink leaves its net out and names net and function, with one and two jobs. The timing views that must leave such a net out (SDF, Verilog, reduced SPEF) are not built yet (werom:unbuilt:sdf).
    * - V4
      - The speed target could not be met by the planned measures alone.
      - medium
