@@ -190,7 +190,7 @@ def test_ill_scaled_net_fails_with_its_node_and_condition():
         reduce.reduce_net(ill_scaled_net(), 6)
 
 
-@pytest.mark.parametrize("ratio, fails", [(1e6, False), (1e7, True)])
+@pytest.mark.parametrize("ratio, fails", [(4e9, False), (5e9, True)])
 def test_scaling_limit_on_both_sides(ratio, fails):
     circuit = Circuit("ratio", "d", ["n2"], [Resistor("R1", "d", "n1", 1.0), Resistor("R2", "n1", "n2", 1.0 / ratio)],
                       [Capacitor("C1", "n1", None, 1.0), Capacitor("C2", "n2", None, 1.0)])
@@ -199,6 +199,40 @@ def test_scaling_limit_on_both_sides(ratio, fails):
             mna.assemble(circuit)
     else:
         mna.assemble(circuit)
+
+
+def test_sink_that_does_not_settle_at_one_on_the_stored_G_fails():
+    # 4 Mohm feeding a 1 mohm via passes the scaling limit, but KCL at the via is off by about 3e-7
+    circuit = Circuit("via", "d", ["n3"],
+                      [Resistor("R1", "d", "n1", 4e3), Resistor("R2", "n1", "n2", 1e-6), Resistor("R3", "n2", "n3", 0.5)],
+                      [Capacitor(f"C{index}", f"n{index}", None, 1.0) for index in (1, 2, 3)])
+    mna.assemble(circuit)
+    with pytest.raises(Exception, match=r"net via: H\(0\) of n3 is .* on the stored G, not 1 to 1e-09 \(condition of G about"):
+        reduce.reduce_net(circuit, 4)
+
+
+def test_start_vector_of_the_wrong_function_fails_its_anchor(monkeypatch):
+    # the start vector taken from G + s0 C instead of G reduces (Y(s) - Y(s0))/(s - s0), not Yhat
+    circuit = tree([9, 2])
+    s0 = 0.1
+
+    def shifted(system):
+        factor = mna.Factor(system.G + s0 * system.C, system.name)
+        x0 = factor.solve(system.b)
+        return -(system.C @ x0), float(system.l_y @ mna.Factor(system.G, system.name).solve(system.b))
+
+    monkeypatch.setattr(mna, "driving_point", shifted)
+    with pytest.raises(Exception, match="Yhat starts from m0"):
+        reduce.reduce_net(circuit, 5, s0=s0)
+
+
+@pytest.mark.parametrize("s0", [0.0, 0.1])
+def test_yhat_anchor_holds_on_a_good_net(s0):
+    circuit = tree([9, 2], driver_cap=1.5)
+    function = reduce.reduce_net(circuit, 5, s0=s0).function("Yhat")
+    assert function.check.passed
+    if s0 == 0:
+        assert function.scale == pytest.approx(circuit.total_capacitance(), rel=1e-12)
 
 
 def test_refinement_recovers_from_a_loose_factorisation(monkeypatch):
@@ -306,3 +340,18 @@ def test_plain_process_without_rebiorthogonalisation_matches_the_line():
     model = pade.pade_model(result.T, result.scale, 0.0)(sigma)
     exact = direct_response(G, C, b, c, sigma)
     assert np.max(np.abs(model - exact)) / np.max(np.abs(exact)) < 1e-6
+
+
+def test_update_that_moves_nothing_fails_for_a_far_unstable_pole(monkeypatch):
+    # a target far from s0 has a tiny eigenvalue, so placement alone could pass an update of x = 0
+    result = tridiagonal_with_poles([-1.0, -0.5, 4.9e8])
+    monkeypatch.setattr(partial_pade, "update_vector", lambda T, poles, zeros: (np.zeros(T.shape[0]), 1.0))
+    with pytest.raises(UpdateError):
+        partial_pade.partial_pade(result.T, result.scale, 0.0)
+
+
+def test_far_unstable_pole_is_moved_into_the_stable_class():
+    result = tridiagonal_with_poles([-1.0, -0.5, 4.9e8])
+    update = partial_pade.partial_pade(result.T, result.scale, 0.0)
+    assert update.moved_poles
+    assert all(pole.real <= -pade.DELTA * abs(pole) / 2 for pole in update.model.poles)

@@ -30,10 +30,9 @@ make_nets = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(make_nets)
 
 # wide_range is refused on purpose: where 1e8 and 10 ohm meet, KCL holds only to round-off,
-# and werom must say so with the node and the condition rather than return H(0) = 1.00005
+# and werom must say so with the condition named rather than return a model that is off by 2e-4
 REFUSED = {
-    "wide_range": r"^WeromError: net n_wide: at node \S+ conductances of .* mS meet, so KCL there holds only to "
-                  r"\S+ relative in double precision \(condition of G about \S+\)$",
+    "wide_range": r"^WeromError: net n_wide: .* \(.*condition of G( \+ s0 C)? about \S+\)$",
 }
 
 

@@ -12,7 +12,7 @@ from werom.errors import WeromError
 REFINE_STEPS = 5
 BACKWARD_LIMIT = 1e-13
 SCALE_FLOOR = 1e-3
-SCALING_LIMIT = 1e-9
+SCALING_LIMIT = 1e-6
 
 
 @dataclass
@@ -275,6 +275,9 @@ def _check_scaling(circuit, node_index, G):
     KCL at such a node holds only to eps times the ratio of the two in double precision,
     whatever the solver does afterwards, so H(0) and every moment would be off by that
     much without any check noticing (1e9 ohm beside 1e-3 ohm gives H(0) = 1.00005).
+    The error reaches about 0.4 eps times the ratio at worst, so the limit of 1e-6 leaves
+    H(0) within about 4e-7 of its value; the 1e-9 that a sink's H(0) = 1 is held to is
+    then checked on the stored G itself.
     """
     largest = {}
     smallest = {}

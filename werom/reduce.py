@@ -14,6 +14,8 @@ from werom.partial_pade import fails_pole_gate, partial_pade
 from werom.report import compare_band
 
 DRIVING_POINT = "Yhat"
+ANCHOR_TOLERANCE = 1e-9
+SETTLE_TOLERANCE = 1e-9
 
 
 @dataclass
@@ -61,23 +63,26 @@ def _lumped_function(name, kind, value):
     )
 
 
-def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None):
+def reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None, anchor=None):
     """_reduce_function, with the function's name put on any error it raises."""
     try:
-        return _reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal, conductance, cap)
+        return _reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal, conductance, cap, anchor)
     except (WeromError, np.linalg.LinAlgError) as error:
         if getattr(error, "function", None) is None:
             error.function = name
         raise
 
 
-def _reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None):
+def _reduce_function(system, operator, b, l, name, kind, order, s0, move_marginal=False, conductance=0.0, cap=None, anchor=None):
     """PVL, the update and the moment check for one function l^T (G + sC)^-1 b.
 
     cap bounds the order by what the network can hold, so that a small net asked
-    for more gives its exact model instead of poles made of round-off.
+    for more gives its exact model instead of poles made of round-off. anchor is
+    the function's value at s0 found by another route; the start vectors must give it.
     """
     r = operator.solve(b)
+    if anchor is not None:
+        _check_anchor(system, name, float(l @ r), anchor, operator.condition())
 
     def reference(sigma):
         return np.array([mna.solve_output(system, s0 + point, b, l) for point in np.atleast_1d(sigma)])
@@ -108,6 +113,39 @@ def _reduce_function(system, operator, b, l, name, kind, order, s0, move_margina
         step=result.step,
         band=compare_band(update.model, reference, s0),
     )
+
+
+def _check_anchor(system, name, start, anchor, condition):
+    """m0 of the start vectors against the same value found without them."""
+    bound = roundoff_bound(ANCHOR_TOLERANCE, condition)
+    error = abs(start - anchor) / max(abs(anchor), 1e-300)
+    if error > bound:
+        raise WeromError(
+            f"net {system.name}: {name} starts from m0 = {start:.10g}, but the net gives {anchor:.10g} "
+            f"({error:.2g} relative, bound {bound:.2g}, condition of G + s0 C about {condition:.3g})"
+        )
+
+
+def _anchors(circuit, system, s0):
+    """Values at s0 found apart from the start vectors: Yhat from Y itself or the total capacitance."""
+    if s0 != 0:
+        y_s0 = mna.transfer(system, s0, system.l_y)
+        y_0 = mna.transfer(system, 0.0, system.l_y)
+        return float(np.real((y_s0 - y_0) / s0))
+    if system.dc_solution is not None:
+        return circuit.total_capacitance()
+    return None
+
+
+def _check_settles_at_one(system, sink):
+    """An RC branch without a path to ground settles every sink at the driver's voltage."""
+    value = float(np.real(mna.transfer(system, 0.0, sink)))
+    if abs(value - 1.0) > SETTLE_TOLERANCE:
+        condition = mna.Factor(system.G, system.name).condition()
+        raise WeromError(
+            f"net {system.name}: H(0) of {sink} is {value:.12g} on the stored G, not 1 to {SETTLE_TOLERANCE:g} "
+            f"(condition of G about {condition:.3g})"
+        )
 
 
 def _cap_infinity(T):
@@ -216,7 +254,7 @@ def reduce_net(circuit, order, s0=0.0, move_marginal=False):
     b_hat, y0 = mna.driving_point(system)
     net.functions.append(
         reduce_function(system, operator, b_hat, system.l_y, DRIVING_POINT, "driving_point", order, s0, move_marginal,
-                        conductance=y0, cap=order_cap(circuit))
+                        conductance=y0, cap=order_cap(circuit), anchor=_anchors(circuit, system, s0))
     )
 
     models = {}
@@ -228,6 +266,12 @@ def reduce_net(circuit, order, s0=0.0, move_marginal=False):
         branch_operator = ShiftedOperator(branch_system.G, branch_system.C, s0)
         cap = order_cap(part)
         for sink in part.sinks:
+            if branch_system.dc_solution is not None:
+                try:
+                    _check_settles_at_one(branch_system, sink)
+                except WeromError as error:
+                    error.function = sink
+                    raise
             models[sink] = reduce_function(branch_system, branch_operator, branch_system.b, branch_system.outputs[sink], sink,
                                            "transfer", order, s0, move_marginal, cap=cap)
     net.functions.extend(models[sink] for sink in circuit.sinks)
