@@ -23,7 +23,7 @@ A net whose pins all sit on one node is lumped. It is written as H_k = 1 and a s
 
 With an ideal source at the driver pin, the net falls apart at that node into branches that do not see each other, so each sink's H_k is reduced on the branch that holds it, with the driver node as its source. Resistors, capacitors between two nodes, inductors and their mutuals tie nodes into one branch. A sink on the driver node itself has H = 1 and no Lanczos run. Ŷ is still reduced on the whole net. Reducing H_k on the whole net gave the process start vectors that lived in different branches, which shrank the cosines into false serious breakdowns and let the other branches' slow poles into the model with residues near 1e-17.
 
-Every solve of G + s0·C is checked by its residual against the assembled matrix, row by row relative to \|M\|·\|x\| + \|b\| (rows below 1e-3 of the largest are measured against that floor, because an exactly zero component comes out as round-off). A solve that misses 1e-13 is refined from the LU, at most five times, and then fails with the net and a 1-norm condition estimate of the matrix. The estimate comes from the LU alone (onenormest), never from the vectors being checked. Where the smallest conductance at a node is lost in the rounding of the largest (eps times their ratio over 1e-9), the net is refused with the node and the condition named, because KCL there no longer holds in double precision: 1e9 Ω beside 1e-3 Ω gave H(0) = 1.00005 from the stored G itself, and no refinement can repair that.
+Every solve of G + s0·C is checked by its residual against the assembled matrix, row by row relative to \|M\|·\|x\| + \|b\| (rows below 1e-3 of the largest are measured against that floor, because an exactly zero component comes out as round-off). A solve that misses 1e-13 is refined from the LU, at most five times, and then fails with the net and a 1-norm condition estimate of the matrix. The estimate comes from the LU alone (onenormest), never from the vectors being checked. Where the smallest conductance at a node is lost in the rounding of the largest (eps times their ratio over 1e-6), the net is refused with the node and the condition named, because KCL there no longer holds in double precision: 1e9 Ω beside 1e-3 Ω gave H(0) = 1.00005 from the stored G itself, and no refinement can repair that.
 
 Step 2: PVL
 -----------
@@ -87,7 +87,7 @@ Algorithm 1 finds x with T̂ = T + x·e_n^T holding the prescribed poles and T̂
 
 The default prescription reflects a pole to −max(\|Re p\|, δ·\|p\|) + i·Im p. The package rule of the paper's section 5.2 can be chosen instead. Either real part is then raised, where needed, to δ·\|Im p̂\|/√(1 − δ²), so that the new pole lands in the stable class and not a hair short of it (review case T4).
 
-Algorithm 2 then checks every pole of T̂, the prescribed ones included, and for a driving-point function every zero too. Each prescribed value must be an eigenvalue of T̂ to 1e-8 of \|T̂\|. Measured against the target alone, a far zero (+1.2e12/ps on a port net of netbench) was held to an accuracy no eigensolver gives. A pole with Re p > −δ·\|p\|/2, or a right-half-plane zero of Ŷ, that was not prescribed yet is added to the prescribed set, and the update is redone from the original T with the whole set, at most five times. The zero recheck was added for review case S3, where reflecting a pole pair created a zero near +9.
+Algorithm 2 then checks every pole of T̂, the prescribed ones included, and for a driving-point function every zero too. Each prescribed value must be an eigenvalue of T̂ to 1e-8 of \|T̂\|. Measured against the target alone, a far zero (+1.2e12/ps on a port net of netbench) was held to an accuracy no eigensolver gives. A pole with Re p > −δ·\|p\|/2, or a right-half-plane zero of Ŷ, that does not sit at one of the targets is added to the prescribed set (so an update that leaves a far pole where it was fails, although its tiny eigenvalue would pass the placement test), and the update is redone from the original T with the whole set, at most five times. The zero recheck was added for review case S3, where reflecting a pole pair created a zero near +9.
 
 Step 5: the moment check
 ------------------------
@@ -99,6 +99,8 @@ The model must match the first 2n − m moments about s0. Explicit moments canno
 3. The explicit moments l^T A^j r and (l^T r)·e1^T T̂^j e1 agree to 1e-8 for every j below 2n − m with j ≤ 1, and for higher j below 2n − m while the fastest pole still holds more than 1e-6 of the moment.
 
 The report prints e_(2n−m) for information.
+
+Before the process starts, m0 = l^T r is held to the same value found without the start vectors, to 1e-9 (raised by round-off like the other bounds): Ŷ(s0) = (Y(s0) − Y(0))/s0 from Y itself at s0 > 0, and the total capacitance at s0 = 0 on a net without a path to ground. Every sink of such a net must also settle at H(0) = 1 to 1e-9 on the stored G. Parts 1 to 3 measure the model against l^T A^j r and so cannot tell when r itself belongs to another function (a start vector taken from G + s0·C instead of G reduces (Y(s) − Y(s0))/(s − s0) and passes all three).
 
 Every function is also compared with direct solves of the full network at s = 0 and at five points on the imaginary axis from its slowest to its fastest pole, and the largest difference relative to the largest value there goes into models.json and the report as the band error. A ghost pole or a lost moment then shows as a number, not only as a pass.
 

@@ -220,3 +220,33 @@ doc/layout.rst changed the plan for the extraction: black-box extresist, capacit
      - medium
      - werom extract fails on any pin that no resistor reaches, naming it, so such a net cannot be written silently. No netbench net has it, and a 1 mΩ link between the two pins is not built.
      - tests/test_extract.py: a pin with no resistor fails.
+
+Review of the reduction on real nets
+------------------------------------
+
+The changes for real nets (branch split, order cap, checked solves, round-off bounds, the pole at infinity at the cap, placement against \|T̂\|, relations per pair) went through a fresh review that saw only the specification and doc/design.rst, with a numpy implementation of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A start vector of the wrong function passes every part of the moment check. On a 9-node line with a spur at s0 = 0.1/ps, r taken from G + s0·C instead of G reduces (Y(s) − Y(s0))/(s − s0), and the model gives Ŷ(0) = 7.57 fF for a net of 18.9 fF.
+     - high
+     - m0 of the start vectors is anchored by another route before the process starts: Ŷ(s0) from Y itself, the total capacitance at s0 = 0, and H(0) = 1 of every sink of an RC net on the stored G. An Elmore anchor on m1 is not built.
+     - tests/test_real_net_faults.py: the shifted start vector fails its anchor, the anchor holds on a good net at s0 = 0 and 0.1, a sink that does not settle at 1 fails. tests/test_real_nets.py: wide_range is now caught by the Yhat anchor (0.019% off).
+   * - Y2
+     - A far spurious pole (+4.9e8/ps) has a tiny eigenvalue, so the placement test against \|T̂\| passes even an update that moved nothing.
+     - high
+     - None needed in the code: Algorithm 2 adds any pole that fails the gate and does not sit at a target, so an update that moves nothing fails. The design note now says so.
+     - tests/test_real_net_faults.py: an update forced to x = 0 fails, and the far pole moved by a real update lands in the stable class.
+   * - Y3
+     - The scaling refusal at eps times the conductance ratio over 1e-9 refused a 10 kΩ resistor feeding a 1 mΩ via, which double precision handles to 3e-11.
+     - medium
+     - The refusal moved to 1e-6, and H(0) = 1 of each RC sink is checked on the stored G to 1e-9.
+     - tests/test_real_net_faults.py: the limit at a ratio of 4e9 and 5e9, and a 4 MΩ resistor feeding a 1 mΩ via, which passes the ratio and fails H(0).
