@@ -1,4 +1,4 @@
-"""Writes peec.sp and package.sp, the two RLC cases of werom cases report."""
+"""Writes peec.sp, package.sp and wire.sp, the RLC cases of werom cases report and werom check steps."""
 
 import argparse
 import math
@@ -362,14 +362,58 @@ def package_case(rng):
     return deck
 
 
+# global wire: minimum-width Metal5 over 4 mm, in 50 um sections
+WIRE_SECTIONS = 80
+WIRE_SECTION_UM = 50.0
+WIRE_WIDTH_UM = 0.2
+WIRE_HEIGHT_UM = 5.49
+WIRE_SHEET_OHMS = 0.088
+WIRE_CAP_PER_UM = 55.9e-18
+WIRE_DRIVER_OHMS = 100.0
+WIRE_LOAD = 5e-15
+
+
+def wire_case():
+    """A 4 mm minimum-width Metal5 wire with its inductance, driven through 100 ohm.
+
+    Sheet resistance is the kit's Metal5 value in Magic's extraction rules, the capacitance
+    per um the field solve of the kit's stack (reports/wire_capacitance.txt), and the
+    inductance per um that of a thin wire over its return plane, mu0/(2 pi) ln(8h/w).
+    """
+    resistance = WIRE_SHEET_OHMS / WIRE_WIDTH_UM * WIRE_SECTION_UM
+    inductance = 2 * MU0_OVER_4PI * math.log(8 * WIRE_HEIGHT_UM / WIRE_WIDTH_UM) * WIRE_SECTION_UM * 1e-6
+    capacitance = WIRE_CAP_PER_UM * WIRE_SECTION_UM
+    deck = Deck(
+        "Global wire: 4 mm of minimum-width Metal5 with inductance, 80 sections behind 100 ohm",
+        [f"per section {resistance:.4g} ohm, {inductance * 1e9:.4g} nH, {capacitance * 1e15:.4g} fF; "
+         f"{WIRE_LOAD * 1e15:g} fF at the far end"],
+    )
+    middle = WIRE_SECTIONS // 2
+    deck.directive("driver in")
+    deck.directive(f"sinks w{WIRE_SECTIONS} w{middle}")
+    deck.directive(f"s0 {2 * GIGAHERTZ_PER_PS:.6g}")
+    deck.directive("order 30")
+    deck.directive(f"band 0 {10 * GIGAHERTZ_PER_PS:.6g}")
+    deck.section("driver")
+    deck.resistor("drv", "in", "w0", WIRE_DRIVER_OHMS)
+    deck.section("sections")
+    for section in range(WIRE_SECTIONS):
+        deck.resistor(f"{section + 1}", f"w{section}", f"m{section + 1}", resistance)
+        deck.inductor(f"{section + 1}", f"m{section + 1}", f"w{section + 1}", inductance)
+        deck.capacitor(f"{section + 1}", f"w{section + 1}", "0", capacitance)
+    deck.capacitor("load", f"w{WIRE_SECTIONS}", "0", WIRE_LOAD)
+    return deck
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(Path(__file__).parent), help="folder for peec.sp and package.sp")
+    parser.add_argument("--out", default=str(Path(__file__).parent), help="folder for the case files")
     args = parser.parse_args()
     rng = np.random.default_rng(SEED)
     out = Path(args.out)
     peec_case(rng).write(out / "peec.sp")
     package_case(rng).write(out / "package.sp")
+    wire_case().write(out / "wire.sp")
 
 
 if __name__ == "__main__":
