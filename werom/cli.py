@@ -10,6 +10,7 @@ from werom.errors import WeromError
 COMMAND_MODULES = [
     "werom.commands",
     "werom.extract",
+    "werom.plot",
     "werom.characterise.command",
     "werom.checks.command",
     "werom.fieldsolve",
