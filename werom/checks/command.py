@@ -10,6 +10,7 @@ CHECK_MODULES = [
     "werom.checks.tables",
     "werom.checks.yosys",
     "werom.checks.sta",
+    "werom.checks.steps",
 ]
 
 
