@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta signoff clean
+.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean
 
 all: test
 
@@ -34,6 +34,12 @@ check-power: venv
 
 check-yosys: venv
 	$(BIN)/werom check yosys --out build
+
+# the sample nets and the RLC cases of tests/cases/rlc
+RLC_CASES := $(wildcard tests/cases/rlc/peec.sp tests/cases/rlc/package.sp tests/cases/rlc/wire.sp)
+check-steps: venv
+	$(BIN)/werom check steps --spef $(SAMPLE_SPEF) --nets-file tests/cases/netbench_sample_nets.txt \
+		--liberty liberty/werom_sg13g2_typ.lib $(addprefix --case ,$(RLC_CASES)) --out build
 
 # the test netlist until werom writes SPEF of a routed design
 STA_VERILOG ?= tests/cases/sta/sta_top.v
