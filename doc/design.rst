@@ -105,3 +105,12 @@ Before the process starts, m0 = l^T r is held to the same value found without th
 Every function is also compared with direct solves of the full network at s = 0 and at five points on the imaginary axis from its slowest to its fastest pole, and the largest difference relative to the largest value there goes into models.json and the report as the band error. A ghost pole or a lost moment then shows as a number, not only as a pass.
 
 The net is the unit of writing. A failure in any of its functions (a breakdown, an update that cannot be placed, a failed check, a refused scaling) is recorded with the net, the function and the message, the net is left out of what is written, the other nets are still reduced and written, and the command exits nonzero at the end. models.json and report.txt are written to a temporary name and renamed, each names the run that made it (its id, command line, host and input file with size and time), and a lock file in the output folder refuses a second run while one holds it. A lock whose process is gone is taken over.
+
+Responses and the step comparison
+---------------------------------
+
+werom/response.py gives step, ramp and frequency responses in closed form from the poles, residues and direct term. A ramp from 0 to 1 over its rise time is the difference of two unit-ramp responses, each D·t + Σ k·(e^(pt) − 1 − pt)/p², with the small-argument series where \|pt\| is tiny. Delay runs from the input's 50% point to the sink's first 50% crossing, and slew from the first 20% to the first 80% crossing of the settled value. Crossings are found on a grid out to where every pole has decayed to 1e-4 and then solved on the closed form. A response that crosses a threshold more than once is flagged.
+
+``werom check steps`` drives the full network in ngspice (the SPEF's RC network, or an RLC case with its mutual inductances, with the same receiver pin capacitances in both) with ideal ramps at the driver pin, and holds each sink to the model's closed-form response: delay and slew within max(5%, 2 ps), and the waveform within 5% of the swing until the network has settled (within 0.1% of its swing to the end of the run). The input slews are 10, 60, 250 and 1000 ps for nets and 100, 200, 400 and 1000 ps for the RLC cases. Receivers whose cell our Liberty lacks get their pin capacitance from our own ngspice run (charge over swing on the kit's extracted cell, side inputs at netbench's tie levels), never from the kit's Liberty. A written model with an unstable pole fails the item outright, and no pending row can excuse that, because the planted fault keep_rhp_pole relies on it.
+
+The sample is the fixed list of netbench nets and three RLC cases of our own generator (tests/cases/rlc): a PEEC-like LC comb behind 100 Ω at s0 = 2π·1 GHz and order 60, a 64-pin package model at order 80, and a 4 mm minimum-width Metal5 wire with its inductance at s0 = 2π·2 GHz and order 30. On the wire PVL gives four spurious unstable poles per sink, which the update moves without loss (band error 2e-13 before and after), so the fault has something to break. PEEC and package fail their updates (reports/rlc_cases.txt) and stand in signoff/pending.

@@ -36,7 +36,7 @@ First round
      - A marginal pole −5e-7 + 1i/ps reflected naively lands at +5e-7 + 1i. Algorithm 2 as written rechecked only the other poles, and a pole with Re p = 0 was never moved.
      - high
      - Re p ≥ 0 is unstable. The prescription is −max(\|Re p\|, 1e-4·\|p\|) + i·Im p. Every pole is checked again after the update, the prescribed ones included, and a written pole must have Re p ≤ −0.5e-4·\|p\|.
-     - tests/test_partial_pade.py: pole on the axis, marginal pair, unstable pair. The PEEC-like case joins the step sample with the RLC cases (werom:unbuilt:rlc-cases).
+     - tests/test_partial_pade.py: pole on the axis, marginal pair, unstable pair. werom check steps on the RLC wire case, whose moved poles the planted fault keep_rhp_pole leaves unstable. The PEEC-like case fails its update and stands in pending (werom:miss:steps:peec).
    * - R5
      - The moment check as planned could not fail. On a 200-segment line a model with its fastest pole moved by 43% matched every explicit moment to 3e-18.
      - high
@@ -71,7 +71,7 @@ First round
      - Uniform RC lines converge near order 18 in double precision, so equal-order comparisons at orders 60 and 80 cannot run on RC nets.
      - medium
      - High orders only on the RLC cases. RC comparisons go up to the converged order, which the study's tables state.
-     - The reference study (werom:unbuilt:reference-study). tests/test_lanczos.py shows the early exact end on RC lines.
+     - reports/rlc_cases.txt states the order reached per function (orders 30, 60 and 80 on the RLC cases), and the step comparison runs RC nets at order 8. tests/test_lanczos.py shows the early exact end on RC lines. The study's own tables come with the reference study (werom:unbuilt:reference-study).
 
 Second round
 ------------
