@@ -29,7 +29,7 @@ def test_gate_rows_fail(tmp_path, key):
 
 
 def test_built_check_listed_as_unbuilt_fails(tmp_path):
-    rows = read_rows(_write(tmp_path, "werom:unbuilt:check-tables   not there\nwerom:unbuilt:check-steps   not there\n"))
+    rows = read_rows(_write(tmp_path, "werom:unbuilt:check-tables   not there\nwerom:unbuilt:check-paths   not there\n"))
     problems = gate_problems(rows)
     assert len(problems) == 1
     assert "check-tables" in problems[0]
