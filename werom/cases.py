@@ -1,7 +1,6 @@
 """werom cases report: our RLC case files reduced, with poles, zeros, the update and band errors."""
 
 import math
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +13,7 @@ from werom.lanczos import ShiftedOperator, agreement, pvl
 from werom.netlist import read_netlist
 from werom.pade import DELTA, MARGINAL, UNSTABLE, classify, pade_model
 from werom.reduce import DRIVING_POINT, reduce_function, written_pole_gate
+from werom.tools.revision import revision
 
 BAND_POINTS = 201
 PAIR_TOLERANCE = 1e-12
@@ -137,15 +137,6 @@ def complex_text(value, paired):
     if not paired:
         return f"{value.real:+.6e}"
     return f"{value.real:+.6e} +/- {value.imag:.6e}i ({gigahertz(value.imag):.3f} GHz)"
-
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def _count(values):

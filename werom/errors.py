@@ -5,13 +5,17 @@ class WeromError(Exception):
     """An error with its cause; the command prints it and exits 1."""
 
 
-class SpefError(WeromError):
-    """A SPEF file that cannot be read, with file name and line number."""
+class LineError(WeromError):
+    """An input file that cannot be read, with file name and line number."""
 
     def __init__(self, path, line, message):
         super().__init__(f"{path}:{line}: {message}")
         self.path = path
         self.line = line
+
+
+class SpefError(LineError):
+    """A SPEF file that cannot be read."""
 
 
 class BreakdownError(WeromError):

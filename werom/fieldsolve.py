@@ -9,7 +9,6 @@ bound the true value from below and above, which is how we size the domain.
 
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +19,7 @@ from scipy.sparse.linalg import splu
 
 from werom.errors import WeromError
 from werom.itf import Conductor, Dielectric, Stack, read_itf
+from werom.tools.revision import revision
 
 EPSILON_0 = 8.8541878128e-3  # fF/um
 FAR = 200.0
@@ -408,15 +408,6 @@ def over_rails(stack, layer, width, rail_layer, rail_width, pitch, refine):
         ]
         values.append(wire_capacitance(stack, layer, width, refine=refine, shields=rails).ground)
     return float(np.mean(values))
-
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + ("-dirty" if dirty else "")
 
 
 # werom fieldsolve

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from werom import units
 from werom.circuit import Capacitor, Circuit, Inductor, Mutual, Resistor
-from werom.errors import WeromError
+from werom.errors import LineError, WeromError
 
 GROUND = {"0", "gnd"}
 
@@ -50,13 +50,8 @@ SCALE = {"r": units.OHM, "c": units.FARAD, "l": units.HENRY}
 DEFAULT_ORDER = 8
 
 
-class NetlistError(WeromError):
+class NetlistError(LineError):
     """A case file that cannot be read, with file name and line number."""
-
-    def __init__(self, path, line, message):
-        super().__init__(f"{path}:{line}: {message}")
-        self.path = path
-        self.line = line
 
 
 @dataclass

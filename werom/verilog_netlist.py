@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from werom.errors import WeromError
+from werom.errors import LineError, WeromError
 
 DIRECTIONS = ("input", "output", "inout")
 
@@ -22,13 +22,8 @@ TOKEN = re.compile(
 )
 
 
-class NetlistError(WeromError):
+class NetlistError(LineError):
     """A netlist that cannot be read, with file name and line number."""
-
-    def __init__(self, path, line, message):
-        super().__init__(f"{path}:{line}: {message}")
-        self.path = path
-        self.line = line
 
 
 @dataclass

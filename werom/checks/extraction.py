@@ -2,7 +2,6 @@
 
 import re
 import statistics
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 from werom import def_file, extract, spef, verilog_netlist
 from werom.checks.pending import read_rows
 from werom.errors import WeromError
+from werom.tools.revision import revision
 
 CAP_TOLERANCE = 1e-3
 MEDIAN_RANGE = (0.9, 1.1)
@@ -141,15 +141,6 @@ def rcx_ratios(ours, rcx):
 
 def outliers(ratios, low=NET_RANGE[0], high=NET_RANGE[1]):
     return {name: ratio for name, ratio in ratios.items() if not low <= ratio <= high}
-
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + ("-dirty" if dirty else "")
 
 
 def report_text(ratios, ours, rcx, command):
