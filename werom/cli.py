@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import importlib.metadata
 import sys
 
 from werom.errors import WeromError
@@ -18,9 +19,20 @@ COMMAND_MODULES = [
 ]
 
 
+def version():
+    try:
+        return importlib.metadata.version("werom")
+    except importlib.metadata.PackageNotFoundError:
+        return "unknown (not installed)"
+
+
 def build_parser():
-    parser = argparse.ArgumentParser(prog="werom")
-    subparsers = parser.add_subparsers(dest="command", required=True)
+    parser = argparse.ArgumentParser(
+        prog="werom",
+        description="Reduced-order models of on-chip nets (PVL with the partial Pade update) and the driver cells behind them.",
+    )
+    parser.add_argument("--version", action="version", version=f"%(prog)s {version()}", help="print the version and exit")
+    subparsers = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="the command to run")
     for module_name in COMMAND_MODULES:
         module = importlib.import_module(module_name)
         module.register(subparsers)
