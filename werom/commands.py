@@ -1,18 +1,21 @@
 """werom reduce and werom run."""
 
+import difflib
 import fcntl
 import itertools
 import json
+import math
 import os
 import shlex
 import socket
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
+from tqdm import tqdm
 
 from werom import report, spef
 from werom.errors import WeromError
@@ -21,20 +24,75 @@ from werom.reduce import reduce_net
 LOCK_NAME = "werom.lock"
 _run_counter = itertools.count(1)
 
+FROM_LIBERTY = "our Liberty"
+FROM_NGSPICE = "our ngspice"
+FROM_OPTION = "--pin-cap"
+
+NEAREST_NAMES = 5
+
+S0_REASON = (
+    "the expansion point must be zero or in the right half-plane, because the Lanczos operator needs G + s0 C "
+    "nonsingular and moments about a point in the left half-plane are not what the model is matched to"
+)
+
+COMMANDS = {
+    "reduce": (
+        "reduce the nets of a SPEF file into models.json and report.txt",
+        "Reduces every net of a SPEF file, or those named with --net, and writes models.json and report.txt into --out.",
+        "build/reduce",
+    ),
+    "run": (
+        "reduce a SPEF file and write every view of its nets (today models.json and report.txt)",
+        "Reduces the nets like werom reduce and writes every view of them into --out. Today these are models.json "
+        "and report.txt. The SDF, Verilog and plot views are not written by werom run yet.",
+        "build/run",
+    ),
+}
+
+
+def default_jobs():
+    """The CPUs this process may run on, which a container or taskset can hold below the machine's count."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
 
 def register(subparsers):
-    for name, help_text in (("reduce", "reduce the nets of a SPEF file"), ("run", "reduce a SPEF file and write every view into a folder")):
-        parser = subparsers.add_parser(name, help=help_text)
-        parser.add_argument("spef", help="SPEF file")
-        parser.add_argument("--order", type=int, default=8, help="Pade order asked for (default 8)")
-        parser.add_argument("--s0", type=float, default=0.0, help="expansion point in 1/ps (default 0)")
-        parser.add_argument("--net", action="append", default=[], help="reduce only this net (repeatable)")
-        parser.add_argument("--liberty", action="append", default=[], help="our Liberty, for receiver pin capacitances")
-        parser.add_argument("--pin-cap", action="append", default=[], metavar="PIN=FF", help="receiver pin capacitance in fF, by pin name or CELL/PIN; wins over --liberty")
+    jobs = default_jobs()
+    for name, (help_text, description, out) in COMMANDS.items():
+        parser = subparsers.add_parser(name, help=help_text, description=description)
+        parser.add_argument("spef", help="SPEF file of the nets")
+        parser.add_argument("--order", type=int, default=8, metavar="N", help="Pade order asked for each function (default 8)")
+        parser.add_argument("--s0", type=float, default=0.0, metavar="PER_PS",
+                            help="expansion point in 1/ps, zero or positive (default 0)")
+        parser.add_argument("--net", action="append", default=[], metavar="NAME",
+                            help="reduce only this net, repeatable (default every net)")
+        parser.add_argument("--liberty", action="append", default=[], metavar="FILE",
+                            help="our Liberty, for the receiver pin capacitances it holds (repeatable)")
+        parser.add_argument("--pin-cap", action="append", default=[], metavar="PIN=FF",
+                            help="receiver pin capacitance in fF, by sink (u1:A), port or CELL/PIN, repeatable. "
+                                 "Wins over --liberty and --measure-receivers")
+        parser.add_argument("--measure-receivers", action="store_true",
+                            help="measure the pin capacitance of every receiver cell that --liberty lacks with our own "
+                                 "ngspice runs, cached in DIR/steps/receivers.json of --build")
+        parser.add_argument("--build", default="build", metavar="DIR",
+                            help="build folder of the receiver measurements (default build)")
         parser.add_argument("--move-marginal", action="store_true", help="also move marginal poles")
-        parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="worker processes")
-        parser.add_argument("--out", default="build/run" if name == "run" else None, help="folder for the report")
+        parser.add_argument("--jobs", type=int, default=jobs, metavar="N",
+                            help=f"worker processes (default {jobs}, the CPUs this process may run on)")
+        parser.add_argument("--out", default=out, metavar="DIR", help=f"folder for models.json and report.txt (default {out})")
         parser.set_defaults(handler=run_command)
+
+
+def check_settings(args):
+    if args.order < 1:
+        raise WeromError(f"--order {args.order}: the order must be 1 or more")
+    if not math.isfinite(args.s0):
+        raise WeromError(f"--s0 {args.s0}: the expansion point must be a finite number")
+    if args.s0 < 0:
+        raise WeromError(f"--s0 {args.s0:g}: {S0_REASON}")
+    if args.jobs < 1:
+        raise WeromError(f"--jobs {args.jobs}: at least one worker is needed")
 
 
 def parse_pin_caps(items):
@@ -45,6 +103,8 @@ def parse_pin_caps(items):
             caps[name] = float(value)
         except ValueError:
             raise WeromError(f"--pin-cap wants PIN=FF, got {item!r}") from None
+        if not name or not math.isfinite(caps[name]) or caps[name] < 0:
+            raise WeromError(f"--pin-cap wants a pin and a finite capacitance of 0 fF or more, got {item!r}")
     return caps
 
 
@@ -61,6 +121,93 @@ def liberty_pin_caps(paths):
     return caps
 
 
+# receiver pin capacitance
+
+def receiver_key(sink, delimiter):
+    """CELL/PIN of an instance pin, or the sink's own name for a port or a pin without a cell."""
+    if sink.kind == "I" and sink.cell is not None:
+        return f"{sink.cell}/{sink.name.rpartition(delimiter)[2]}"
+    return sink.name
+
+
+def net_inputs(parsed, names, args, say=print):
+    """{net: report.NetInput}, each sink with its pin capacitance and where that came from.
+
+    --pin-cap wins over our Liberty, and our Liberty over our own ngspice measurement.
+    A sink that none of them covers keeps no capacitance and fails its net.
+    """
+    options = parse_pin_caps(args.pin_cap)
+    liberty = liberty_pin_caps(args.liberty)
+    delimiter = parsed.header["*DELIMITER"]
+
+    inputs = {}
+    for name in names:
+        if name not in parsed.nets:
+            inputs[name] = report.NetInput(name)
+            continue
+        net = parsed.nets[name]
+        found = report.NetInput(name, driver=net.driver.name, driver_cell=net.driver.cell,
+                                wire_capacitance=sum(element.value for element in net.capacitors))
+        for sink in net.sinks:
+            key = receiver_key(sink, delimiter)
+            receiver = report.Receiver(sink.name, key)
+            if sink.name in options or key in options:
+                receiver.capacitance = options.get(sink.name, options.get(key))
+                receiver.source = FROM_OPTION
+            elif key in liberty:
+                receiver.capacitance, receiver.source = liberty[key], FROM_LIBERTY
+            elif key == sink.name:
+                receiver.reason = f"it has no cell, give --pin-cap {sink.name}=FF"
+            else:
+                receiver.reason = "not in our Liberty, give --pin-cap or --measure-receivers"
+            found.receivers.append(receiver)
+        inputs[name] = found
+
+    if args.measure_receivers:
+        measure_receivers(inputs.values(), args.build, args.jobs, say)
+    return inputs
+
+
+def measure_receivers(inputs, build, jobs, say=print):
+    """Our own ngspice measurement for every receiver that is still without a capacitance."""
+    from werom import receivers
+
+    waiting = [receiver for found in inputs for receiver in found.receivers
+               if receiver.capacitance is None and receiver.key != receiver.sink]
+    pins, refused = set(), {}
+    for receiver in waiting:
+        cell, _, pin = receiver.key.partition("/")
+        try:
+            receivers.side_levels(cell, pin)
+        except WeromError as error:
+            refused[receiver.key] = str(error)
+            continue
+        pins.add((cell, pin))
+
+    measured = receivers.capacitances(sorted(pins), build, jobs, say=say)
+    for receiver in waiting:
+        if receiver.key in measured:
+            receiver.capacitance, receiver.source, receiver.reason = measured[receiver.key], FROM_NGSPICE, None
+        elif receiver.key in refused:
+            receiver.reason = f"cannot be measured: {refused[receiver.key]}"
+
+
+def missing_text(missing):
+    """The sinks without a pin capacitance, grouped by the reason."""
+    groups = {}
+    for receiver in missing:
+        name = receiver.sink if receiver.key == receiver.sink else f"{receiver.sink} ({receiver.key})"
+        groups.setdefault(receiver.reason, []).append(name)
+    return "; ".join(f"no pin capacitance for {', '.join(names)}: {reason}" for reason, names in groups.items())
+
+
+def unknown_net_text(parsed, name):
+    nearest = difflib.get_close_matches(name, parsed.net_names(), n=NEAREST_NAMES)
+    if nearest:
+        return f"{parsed.path}: no net {name}, the nearest names are {', '.join(nearest)}"
+    return f"{parsed.path}: no net {name}, and no name in the file is close to it"
+
+
 # run identity
 
 def new_run_id():
@@ -73,11 +220,11 @@ def command_line(args):
     for option, values in (("--net", args.net), ("--liberty", args.liberty), ("--pin-cap", args.pin_cap)):
         for value in values:
             words += [option, value]
+    if args.measure_receivers:
+        words += ["--measure-receivers", "--build", str(args.build)]
     if args.move_marginal:
         words.append("--move-marginal")
-    words += ["--jobs", str(args.jobs)]
-    if args.out:
-        words += ["--out", str(args.out)]
+    words += ["--jobs", str(args.jobs), "--out", str(args.out)]
     return shlex.join(words)
 
 
@@ -233,7 +380,7 @@ def write_atomically(path, write):
     path = Path(path)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
-        with open(temporary, "w") as handle:
+        with open(temporary, "w", encoding="utf-8") as handle:
             write(handle)
             handle.flush()
             os.fsync(handle.fileno())
@@ -271,23 +418,49 @@ def _reduce(job):
     return (None if failures else net), failures
 
 
+def progress_bar(total):
+    """A bar on stderr while the nets are reduced, only when stderr is a terminal."""
+    stream = sys.stderr
+    shown = total > 1 and stream.isatty()
+    return tqdm(total=total, desc="reducing", unit="net", file=stream, disable=not shown, leave=False, dynamic_ncols=True)
+
+
 def reduce_all(circuits, order, s0, move_marginal, jobs):
     work = [(circuit, order, s0, move_marginal) for circuit in circuits]
-    if jobs and jobs > 1 and len(work) > 1:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            outcomes = list(pool.map(_reduce, work))
-    else:
-        outcomes = [_reduce(job) for job in work]
+    outcomes = [None] * len(work)
+    with progress_bar(len(work)) as bar:
+        if jobs and jobs > 1 and len(work) > 1:
+            with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+                futures = {pool.submit(_reduce, job): index for index, job in enumerate(work)}
+                for future in as_completed(futures):
+                    outcomes[futures[future]] = future.result()
+                    bar.update()
+        else:
+            for index, job in enumerate(work):
+                outcomes[index] = _reduce(job)
+                bar.update()
     nets = [net for net, _ in outcomes if net is not None]
     failures = [failure for _, found in outcomes for failure in found]
     return nets, failures
 
 
+def finite_nets(nets, inputs):
+    """The nets whose every number models.json can hold, and a failure for each of the others."""
+    kept, failures = [], []
+    for net in nets:
+        bad = report.nonfinite_fields(report.net_record(net, inputs.get(net.name)))
+        if bad:
+            function, path, value = bad[0]
+            failures.append({"net": net.name, "function": function, "message": report.nonfinite_message(path, value)})
+        else:
+            kept.append(net)
+    return kept, failures
+
+
 def run_command(args):
     start = time.monotonic()
+    check_settings(args)
     run = run_record(args)
-    if not args.out:
-        return _reduce_and_write(args, run, None, start)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     with OutputLock(out, run):
@@ -296,35 +469,40 @@ def run_command(args):
 
 def _reduce_and_write(args, run, out, start):
     parsed = spef.read_spef(args.spef)
-    names = args.net or parsed.net_names()
-    pin_caps = liberty_pin_caps(args.liberty)
-    pin_caps.update(parse_pin_caps(args.pin_cap))
+    names = list(dict.fromkeys(args.net)) or parsed.net_names()
+    inputs = net_inputs(parsed, names, args)
 
     circuits = []
-    missing = []
     failures = []
     for name in names:
+        if name not in parsed.nets:
+            failures.append({"net": name, "function": None, "message": unknown_net_text(parsed, name)})
+            continue
+        missing = [receiver for receiver in inputs[name].receivers if receiver.capacitance is None]
+        if missing:
+            failures.append({"net": name, "function": None, "message": missing_text(missing)})
+            continue
+        caps = {receiver.sink: receiver.capacitance for receiver in inputs[name].receivers}
         try:
-            circuit, without = parsed.circuit(name, pin_caps)
+            circuit, _ = parsed.circuit(name, caps)
         except WeromError as error:
             failures.append({"net": name, "function": None, "message": _message(error, name)})
             continue
         circuits.append(circuit)
-        missing.extend(without)
 
     nets, reduced_failures = reduce_all(circuits, args.order, args.s0, args.move_marginal, args.jobs)
+    nets, unwritable = finite_nets(nets, inputs)
     position = {name: index for index, name in enumerate(names)}
-    failures = sorted(failures + reduced_failures, key=lambda failure: position[failure["net"]])
+    failures = sorted(failures + reduced_failures + unwritable, key=lambda failure: position[failure["net"]])
 
-    text = report.text_report(nets, failures, run)
-    sys.stdout.write(text)
-    if missing:
-        print(f"note: {len(missing)} sink pins had no receiver capacitance and got 0 fF: " + " ".join(sorted(missing)[:20]))
-    if out is not None:
-        document = report.json_document(nets, failures, run)
-        write_atomically(out / "models.json", lambda handle: json.dump(document, handle, indent=1))
-        write_atomically(out / "report.txt", lambda handle: handle.write(text))
-        print(f"wrote {out / 'models.json'} and {out / 'report.txt'} (run {run['id']})")
+    text = report.text_report(nets, failures, run, inputs, order=args.order, s0=args.s0)
+    document = report.json_document(nets, failures, run, inputs)
+    try:
+        write_atomically(out / "models.json", lambda handle: json.dump(document, handle, indent=1, allow_nan=False))
+    except ValueError as error:
+        raise WeromError(f"{out / 'models.json'}: {error}") from None
+    write_atomically(out / "report.txt", lambda handle: handle.write(text))
+    print(f"wrote {out / 'models.json'} and {out / 'report.txt'} (run {run['id']})")
 
     failed = sorted({failure["net"] for failure in failures})
     print(f"{len(nets)} nets reduced, {len(failed)} failed, in {time.monotonic() - start:.1f} s")
