@@ -17,10 +17,13 @@ from werom.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEF = str(ROOT / "tests" / "cases" / "rc_tree.spef")
+# rc_tree's receivers are not in our Liberty, and a sink without a pin capacitance fails its net
+PIN_CAPS = ["--pin-cap", "sg13g2_inv_1/A=2", "--pin-cap", "sg13g2_inv_2/A=2", "--pin-cap", "sg13g2_nand2_1/B=2",
+            "--pin-cap", "sg13g2_buf_1/A=2"]
 
 
 def run(out):
-    return main(["run", SPEF, "--jobs", "1", "--out", str(out)])
+    return main(["run", SPEF, *PIN_CAPS, "--jobs", "1", "--out", str(out)])
 
 
 def run_id(out):
@@ -85,7 +88,7 @@ def test_empty_lock_is_refused_while_young_and_taken_over_when_old(tmp_path, cap
 def test_lock_is_removed_after_a_failed_run(tmp_path):
     spef = tmp_path / "open.spef"
     spef.write_text(Path(SPEF).read_text().replace("2 n9:4 n9:7 150\n", ""))
-    assert main(["run", str(spef), "--jobs", "1", "--out", str(tmp_path)]) == 1
+    assert main(["run", str(spef), *PIN_CAPS, "--jobs", "1", "--out", str(tmp_path)]) == 1
     assert not (tmp_path / "werom.lock").exists()
 
 
@@ -157,7 +160,7 @@ CHILD = textwrap.dedent("""
 
 def start_child(tmp_path, stop, out):
     reached, go = tmp_path / "reached", tmp_path / "go"
-    arguments = [sys.executable, "-c", CHILD, str(reached), str(go), stop, "run", SPEF, "--jobs", "1", "--out", str(out)]
+    arguments = [sys.executable, "-c", CHILD, str(reached), str(go), stop, "run", SPEF, *PIN_CAPS, "--jobs", "1", "--out", str(out)]
     child = subprocess.Popen(arguments, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     for _ in range(600):
         if reached.exists() or child.poll() is not None:
@@ -193,7 +196,7 @@ def test_kill_while_writing_leaves_the_old_file(tmp_path):
 def test_two_runs_into_one_folder(tmp_path):
     out = tmp_path / "out"
     first, go = start_child(tmp_path, "reduce", out)
-    second = subprocess.run([sys.executable, "-m", "werom.cli", "run", SPEF, "--jobs", "1", "--out", str(out)],
+    second = subprocess.run([sys.executable, "-m", "werom.cli", "run", SPEF, *PIN_CAPS, "--jobs", "1", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     go.touch()
     stdout, stderr = first.communicate(timeout=120)
