@@ -17,8 +17,10 @@ venv: $(BIN)/werom
 # the embedded sample: our own layout's SPEF and its fixed list of nets
 SAMPLE_SPEF := tests/cases/netbench.spef
 SAMPLE_NETS := $(shell sed -e 's/\#.*//' tests/cases/netbench_sample_nets.txt)
+# receivers our Liberty lacks are measured with our own ngspice runs, cached in build/steps
 run: venv
-	$(BIN)/werom run $(SAMPLE_SPEF) $(addprefix --net ,$(SAMPLE_NETS)) --liberty liberty/werom_sg13g2_typ.lib --out build/run
+	$(BIN)/werom run $(SAMPLE_SPEF) $(addprefix --net ,$(SAMPLE_NETS)) --liberty liberty/werom_sg13g2_typ.lib \
+		--measure-receivers --build build --out build/run
 
 test: venv
 	$(BIN)/python -m pytest -q -rs

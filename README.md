@@ -8,14 +8,30 @@ Two commands set up a fresh machine. Each creates the virtual environment in .ve
 
 | Command | What it does |
 |---|---|
-| `make run` | reduces the fixed sample nets (tests/cases/netbench_sample_nets.txt) of the embedded sample, the SPEF of our own test layout (tests/cases/netbench.spef), into build/run (models.json and report.txt) |
+| `make run` | reduces the fixed sample nets (tests/cases/netbench_sample_nets.txt) of the embedded sample, the SPEF of our own test layout (tests/cases/netbench.spef), into build/run (models.json and report.txt), with the receivers that our Liberty lacks measured by our own ngspice runs |
 | `make test` | runs the test suite |
 
 Further targets are `make layout` (routes flow/designs/netbench with OpenROAD-flow-scripts, extracts it with Magic and writes build/layout/netbench/netbench.spef), `make check-layout`, `make check-extraction` and `make check-sta-layout` on that build, `make lib` (characterises the driver cells at the typical corner into build/lib/typ/werom_sg13g2_typ.lib and build/verilog/), `make check-tables` (the tables against fresh ngspice runs at points the characterisation never simulated) and `make signoff`.
 
-The reduction itself is one command:
+## Reducing nets
 
-    .venv/bin/werom reduce FILE.spef --order 8 [--s0 0] [--net NAME] [--pin-cap PIN=FF] [--out DIR]
+Two commands reduce the nets of a SPEF file. They take the same options and differ in what they write.
+
+| Command | What it writes into --out |
+|---|---|
+| `werom reduce FILE.spef` | models.json and report.txt (default folder build/reduce) |
+| `werom run FILE.spef` | every view of the nets (default folder build/run). Today these are models.json and report.txt, and the SDF, Verilog and plot views are not written yet |
+
+A typical call is
+
+    .venv/bin/werom reduce FILE.spef --order 8 [--s0 0] [--net NAME] [--liberty LIB] [--pin-cap PIN=FF]
+        [--measure-receivers] [--build DIR] [--move-marginal] [--jobs N] [--out DIR]
+
+and `werom --version` prints the version. The expansion point s0 is given in 1/ps and must be zero or positive. The worker count defaults to the CPUs the process may run on. A file of many nets shows a progress bar when stderr is a terminal, and every run ends with one line of nets reduced, failed and the time taken.
+
+Every sink needs the pin capacitance of its receiver. It is taken from --pin-cap first (by sink such as u1:A, by port, or by CELL/PIN), then from our Liberty, then from our own ngspice measurement of the cell when --measure-receivers is given (werom/receivers.py, cached in build/steps/receivers.json). A sink that none of them covers fails its net. We never take a pin capacitance from the kit's Liberty.
+
+report.txt states its units once at the top. It holds a table of nets (driver, total and pin capacitance, order asked and reached, end), a table of functions (moments kept and compared, Elmore delay, dominant pole, moves, band error), the receiver pins with the source of each capacitance, and the details of each net below. models.json names the unit of every field in its header and never holds a NaN or an infinity. A net that would is left out and listed as failed.
 
 Inside werom every quantity is in kΩ, fF, nH, ps, mS and V, so R·C and L/R come out in ps. Units of SPEF and Liberty are converted at the edges.
 
