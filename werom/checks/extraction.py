@@ -229,5 +229,5 @@ def register(checks):
     parser.add_argument("--verilog", required=True, help="routed netlist")
     parser.add_argument("--rcx", required=True, help="OpenRCX SPEF of the same flow run")
     parser.add_argument("--report", required=True, help="short report of the OpenRCX comparison")
-    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--pending", default="signoff/pending", help="file of open items, for a listed median miss (default signoff/pending)")
     parser.set_defaults(handler=run)

@@ -58,5 +58,5 @@ def run(args):
 
 def register(checks):
     parser = checks.add_parser("pending", help="fail when signoff/pending names an accuracy gate")
-    parser.add_argument("pending", nargs="?", default="signoff/pending")
+    parser.add_argument("pending", nargs="?", default="signoff/pending", help="file of open items (default signoff/pending)")
     parser.set_defaults(handler=run)

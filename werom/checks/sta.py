@@ -275,9 +275,9 @@ def run(args):
 def register(checks):
     parser = checks.add_parser("sta", help="read every SPEF file in OpenSTA and fail on any unannotated net")
     parser.add_argument("--verilog", required=True, help="routed structural netlist")
-    parser.add_argument("--top", required=True)
+    parser.add_argument("--top", required=True, help="top module of the netlist")
     parser.add_argument("--liberty", action="append", default=[], help="our Liberty, read before the kit's")
     parser.add_argument("--kit-only", action="store_true", help="take every cell from the kit's typical Liberty instead")
-    parser.add_argument("--spef", action="append", required=True)
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--spef", action="append", required=True, help="SPEF file to read (repeatable)")
+    parser.add_argument("--out", default="build", help="build folder; OpenSTA runs go to OUT/sta (default build)")
     parser.set_defaults(handler=run)

@@ -495,7 +495,7 @@ def read_names(path):
 def receiver_caps(parsed, names, liberty_paths, out, jobs, say=print):
     """({CELL/PIN: fF}, {CELL/PIN: source}) for every sink of the nets."""
     caps = liberty_pin_caps(liberty_paths)
-    sources = {key: "Liberty" for key in caps}
+    sources = {key: "our Liberty" for key in caps}
     ours = {key.partition("/")[0] for key in caps}
     delimiter = parsed.header["*DELIMITER"]
     wanted, used = set(), set()
@@ -509,7 +509,7 @@ def receiver_caps(parsed, names, liberty_paths, out, jobs, say=print):
                 wanted.add(key)
     measured = receivers.capacitances(wanted, out, jobs, say=say)
     caps.update(measured)
-    sources.update({key: "ngspice" for key in measured})
+    sources.update({key: "our ngspice" for key in measured})
     return {key: caps[key] for key in used if key in caps}, {key: sources[key] for key in used if key in sources}
 
 

@@ -121,6 +121,6 @@ def run(args):
 
 def register(checks):
     parser = checks.add_parser("yosys", help="map a small design onto every library written")
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--out", default="build", help="build folder holding lib/CORNER/*.lib; Yosys runs go to OUT/yosys (default build)")
     parser.add_argument("--liberty", action="append", default=[], help="library to map onto instead of build/lib/*/*.lib")
     parser.set_defaults(handler=run)
