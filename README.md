@@ -37,7 +37,7 @@ Inside werom every quantity is in kΩ, fF, nH, ps, mS and V, so R·C and L/R com
 
 ## Tools it needs
 
-Python 3.11 with numpy, scipy and matplotlib (pinned in pyproject.toml), pytest, ngspice 45 with the OSDI models of the ihp-sg13g2 kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and KLayout, Magic, OpenSTA, Yosys, and `signoff`, the project's sign-off tool. .ci/run installs what is missing and calls `make test`, rebuilds the layout and compares its SPEF with the committed one, reduces the sample nets, builds the library, runs our own checks and `signoff run signoff/drivers.toml`. Only a last line of `SIGNOFF PASS` from signoff is signed off. What is not met or not built yet stands in signoff/pending, which CI prints.
+Python 3.11 with numpy, scipy, matplotlib and tqdm (pinned in pyproject.toml), pytest, ngspice 45 with the OSDI models of the ihp-sg13g2 kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and KLayout, Magic, OpenSTA, Yosys, and `signoff`, the project's sign-off tool. .ci/run installs what is missing and calls `make test`, rebuilds the layout and compares its SPEF with the committed one, reduces the sample nets, builds the library, runs our own checks and `signoff run signoff/drivers.toml`. Only a last line of `SIGNOFF PASS` from signoff is signed off. What is not met or not built yet stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
