@@ -1,6 +1,7 @@
 """SPEF reader (IEEE 1481) for the nets that werom reduces."""
 
 import math
+import operator
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -39,6 +40,7 @@ UNSUPPORTED = {
 }
 
 ELEMENT_SECTIONS = {"*CAP": "capacitors", "*RES": "resistors", "*INDUC": "inductors"}
+QUANTITIES = {"*CAP": "capacitance", "*RES": "resistance", "*INDUC": "inductance"}
 DIRECTIONS = {"I", "O", "B"}
 
 TOTAL_CAP_TOLERANCE = 1e-3
@@ -47,6 +49,8 @@ TOKEN = re.compile(
     r'(?P<quoted>"[^"]*")|(?P<comment>//.*)|(?P<word>(?:[^\s"/]|/(?!/))+)|(?P<bad>\S)'
 )
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+# tab and the line end are the only control characters a file may hold
+CONTROL = re.compile(r"[\x00-\x08\x0b-\x1f\x7f-\x9f]")
 NAME_REFERENCE = re.compile(r"\*(\d+)(.*)")
 KEYWORD = re.compile(r"\*[A-Z_]+")
 
@@ -107,6 +111,11 @@ class Spef:
     name_map: dict[int, str]
     ports: dict[str, str]
     nets: dict[str, Net]
+
+    @property
+    def net_count(self):
+        """Nets read. A file cut just after an *END still reads, so callers print this."""
+        return len(self.nets)
 
     def net(self, name):
         if name not in self.nets:
@@ -169,20 +178,38 @@ class Spef:
 
 
 def read_spef(path):
+    """Read a SPEF file, or raise SpefError with the file and line at fault.
+
+    SPEF has no end marker, so a file cut just after the *END of a net reads
+    as a shorter file without the nets that followed. Spef.net_count gives
+    the nets read, for the caller to print. *P pins must be listed in *PORTS
+    when the file has that section, and are taken as they stand when it has
+    none.
+    """
     path = str(path)
     try:
         data = Path(path).read_bytes()
     except OSError as error:
         raise WeromError(f"{path}: cannot read: {error.strerror}") from None
 
-    reader = _Reader(path)
-    for number, raw in enumerate(data.splitlines(), 1):
-        try:
-            text = raw.decode("utf-8")
-        except UnicodeDecodeError:
-            raise SpefError(path, number, "not UTF-8 text") from None
-        reader.read_line(number, text)
-    return reader.finish()
+    return _Reader(path).read(decode(path, data))
+
+
+def decode(path, data):
+    """The text of the file with every line ending as LF, as bytes.splitlines splits it."""
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = len((data[: error.start] + b"x").splitlines())
+        raise SpefError(path, line, "not UTF-8 text") from None
+
+    if "\r" in text:
+        text = text.replace("\r\n", "\n").replace("\r", "\n")
+    control = CONTROL.search(text)
+    if control:
+        line = text.count("\n", 0, control.start()) + 1
+        raise SpefError(path, line, f"control character U+{ord(control.group()):04X}")
+    return text
 
 
 def split_line(text):
@@ -204,6 +231,7 @@ class _Reader:
         self.units = {}
         self.name_map = {}
         self.ports = {}
+        self.has_ports = False
         self.nets = {}
         self.state = "start"
         self.net = None
@@ -215,6 +243,18 @@ class _Reader:
 
     def error(self, message, line=None):
         return SpefError(self.path, self.line if line is None else line, message)
+
+    def read(self, text):
+        position = 0
+        number = 0
+        while position < len(text):
+            end = text.find("\n", position)
+            if end < 0:
+                end = len(text)
+            number += 1
+            self.read_line(number, text[position:end])
+            position = end + 1
+        return self.finish()
 
     # line dispatch
 
@@ -277,9 +317,10 @@ class _Reader:
                 raise self.error(f"cannot parse {keyword}")
             multiplier = self.number(arguments[0])
             unit = arguments[1].upper()
-            if unit not in factors or multiplier <= 0:
+            factor = multiplier * factors.get(unit, 0.0)
+            if not 0 < factor < math.inf:
                 raise self.error(f"cannot convert unit {arguments[0]} {arguments[1]}")
-            self.units[quantity] = multiplier * factors[unit]
+            self.units[quantity] = factor
             self.header[keyword] = f"{arguments[0]} {arguments[1]}"
         elif keyword in TEXT_KEYWORDS:
             if len(arguments) != 1 or not arguments[0].startswith('"'):
@@ -316,6 +357,8 @@ class _Reader:
             raise self.error(f"{keyword} out of place")
         self.close_header()
         self.state = "name_map" if keyword == "*NAME_MAP" else "ports"
+        if keyword == "*PORTS":
+            self.has_ports = True
 
     def read_name(self, tokens):
         match = NAME_REFERENCE.fullmatch(tokens[0])
@@ -360,7 +403,7 @@ class _Reader:
         name = self.expand(tokens[1])
         if name in self.nets:
             raise self.error(f"second *D_NET {name}")
-        total = self.number(tokens[2]) * self.units["capacitance"]
+        total = self.number(tokens[2], "capacitance")
         self.net = Net(name, total, self.line)
         self.state = "net"
         self.sections = set()
@@ -386,6 +429,8 @@ class _Reader:
         name = self.expand(tokens[1])
         if name in self.pin_names:
             raise self.error(f"pin {name} listed twice")
+        if tokens[0] == "*P" and self.has_ports and name not in self.ports:
+            raise self.error(f"port {name} is not in *PORTS")
         self.pin_names.add(name)
         pin = Pin(name, tokens[0][1], tokens[2], self.line)
         pin.coordinates, pin.load, pin.cell = self.read_attributes(tokens[3:])
@@ -400,7 +445,7 @@ class _Reader:
                 coordinates = (self.number(tokens[position + 1]), self.number(tokens[position + 2]))
                 position += 3
             elif keyword == "*L" and position + 1 < len(tokens):
-                load = self.number(tokens[position + 1]) * self.units["capacitance"]
+                load = self.number(tokens[position + 1], "capacitance")
                 position += 2
             elif keyword == "*D" and position + 1 < len(tokens):
                 cell = tokens[position + 1]
@@ -427,14 +472,13 @@ class _Reader:
             raise self.error(f"{section} entry {name} listed twice")
         self.element_ids.add(name)
 
-        quantity = {"*CAP": "capacitance", "*RES": "resistance", "*INDUC": "inductance"}[section]
-        value = self.number(value) * self.units[quantity]
+        value = self.number(value, QUANTITIES[section])
         if value < 0 or (value == 0 and section != "*CAP"):
             raise self.error(f"{section} entry {name} has value {value:g}")
 
         node1 = self.expand(node1)
         node2 = None if node2 is None else self.expand(node2)
-        if node1 == node2 and section != "*CAP":
+        if node1 == node2:
             raise self.error(f"{section} entry {name} has both ends on {node1}")
         element = Element(name, node1, node2, value, self.line)
         getattr(self.net, ELEMENT_SECTIONS[section]).append(element)
@@ -452,51 +496,39 @@ class _Reader:
         self.state = "nets"
 
     def close_net(self, net):
-        wired = set()
-        for element in net.resistors + net.inductors:
-            wired.update((element.node1, element.node2))
-        own = {pin.name for pin in net.pins} | wired | {net.name}
+        pins = {pin.name for pin in net.pins}
         prefix = net.name + self.delimiter
+        wires = net.resistors + net.inductors
+        wired = set(map(operator.attrgetter("node1"), wires))
+        wired.update(map(operator.attrgetter("node2"), wires))
 
-        # orient coupling capacitors, our end first
-        for capacitor in net.capacitors:
-            if capacitor.node2 is None:
-                if capacitor.node1 not in own and not capacitor.node1.startswith(prefix):
-                    raise self.error(
-                        f"capacitor {capacitor.name} node {capacitor.node1} is not on net {net.name}",
-                        capacitor.line,
-                    )
-                continue
-            ends = (capacitor.node1 in own, capacitor.node2 in own)
-            if not any(ends):
-                ends = (capacitor.node1.startswith(prefix), capacitor.node2.startswith(prefix))
-            if all(ends):
-                continue
-            if not any(ends):
-                raise self.error(
-                    f"capacitor {capacitor.name} touches no node of net {net.name}", capacitor.line
-                )
-            if ends[1]:
-                capacitor.node1, capacitor.node2 = capacitor.node2, capacitor.node1
-            capacitor.coupled = True
+        # wires end on this net's pins and internal nodes
+        outside = re.compile(rf"^(?!{re.escape(prefix)})(.+)$", re.MULTILINE)
+        foreign = set(outside.findall("\n".join(wired))) - pins
+        if foreign:
+            line, kind, element = min(
+                (element.line, kind, element)
+                for kind, elements in (("resistor", net.resistors), ("inductor", net.inductors))
+                for element in elements
+                if element.node1 in foreign or element.node2 in foreign
+            )
+            node = element.node1 if element.node1 in foreign else element.node2
+            raise self.error(
+                f"{kind} {element.name} ends on {node}, which is not a pin or node of net {net.name}", line
+            )
 
-        # every node on a wire
-        if not net.is_lumped():
+        if wires:
             for pin in net.pins:
                 if pin.name not in wired:
-                    raise self.error(
-                        f"pin {pin.name} of net {net.name} is on no resistor or inductor", pin.line
-                    )
-            for capacitor in net.capacitors:
-                nodes = [capacitor.node1]
-                if capacitor.node2 is not None and not capacitor.coupled:
-                    nodes.append(capacitor.node2)
-                for node in nodes:
-                    if node not in wired:
-                        raise self.error(
-                            f"node {node} of net {net.name} is on no resistor or inductor",
-                            capacitor.line,
-                        )
+                    raise self.error(f"pin {pin.name} of net {net.name} is on no resistor or inductor", pin.line)
+
+        # grounded capacitors on wired nodes, the usual case, need no look one by one
+        home = wired if wires else pins
+        capacitors = net.capacitors
+        if any(map(operator.attrgetter("node2"), capacitors)) or not home.issuperset(
+            map(operator.attrgetter("node1"), capacitors)
+        ):
+            self.place_capacitors(net, home, pins, prefix)
 
         # driver
         drivers = [
@@ -516,18 +548,61 @@ class _Reader:
         net.driver = drivers[0]
 
         # total capacitance
-        total = sum(capacitor.value for capacitor in net.capacitors)
-        if abs(total - net.total_capacitance) > TOTAL_CAP_TOLERANCE * abs(net.total_capacitance):
+        total = sum(map(operator.attrgetter("value"), net.capacitors))
+        if not abs(total - net.total_capacitance) <= TOTAL_CAP_TOLERANCE * abs(net.total_capacitance):
             raise self.error(
                 f"net {net.name} total capacitance {net.total_capacitance:.6g} fF"
                 f" but its capacitors add up to {total:.6g} fF",
                 net.line,
             )
 
-    def number(self, token):
+    def place_capacitors(self, net, home, pins, prefix):
+        """Check that each capacitor has an end on home, the nodes that carry
+        this net, and turn coupling capacitors our end first.
+        """
+
+        def ours(node):
+            return node in pins or node.startswith(prefix)
+
+        for capacitor in net.capacitors:
+            node1, node2 = capacitor.node1, capacitor.node2
+            if node1 in home:
+                if node2 is None or node2 in home:
+                    continue
+                far = node2
+            elif node2 is not None and node2 in home:
+                far = node1
+                capacitor.node1, capacitor.node2 = node2, node1
+            else:
+                stray = [node for node in (node1, node2) if node is not None and ours(node)]
+                if stray:
+                    far = stray[0]
+                elif node2 is None:
+                    raise self.error(
+                        f"capacitor {capacitor.name} node {node1} is not on net {net.name}", capacitor.line
+                    )
+                else:
+                    raise self.error(f"capacitor {capacitor.name} touches no node of net {net.name}", capacitor.line)
+
+            # the far end of a coupling capacitor is on another net
+            if ours(far):
+                if home is pins:
+                    message = f"net {net.name} has internal node {far} but no resistor or inductor"
+                else:
+                    message = f"node {far} of net {net.name} is on no resistor or inductor"
+                raise self.error(message, capacitor.line)
+            capacitor.coupled = True
+
+    def number(self, token, quantity=None):
+        """A finite number, scaled from the header's unit of quantity if given."""
         if not NUMBER.fullmatch(token):
             raise self.error(f"cannot read a number from {token}")
-        return float(token)
+        value = float(token)
+        if quantity is not None:
+            value *= self.units[quantity]
+        if not math.isfinite(value):
+            raise self.error(f"number {token} is out of range")
+        return value
 
     def finish(self):
         if self.state == "start":
