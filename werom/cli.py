@@ -7,16 +7,19 @@ import sys
 
 from werom.errors import WeromError
 
-# each module adds its own subcommands with register(subparsers)
-COMMAND_MODULES = [
-    "werom.commands",
-    "werom.extract",
-    "werom.plot",
-    "werom.characterise.command",
-    "werom.checks.command",
-    "werom.fieldsolve",
-    "werom.cases",
-]
+# Each module adds its own subcommands with register(subparsers). Only the module of
+# the command being run is imported, because the others pull in scipy, matplotlib and
+# the characterisation, so the line of each command in werom --help is kept here too.
+COMMANDS = {
+    "reduce": ("werom.commands", "reduce the nets of a SPEF file into models.json and report.txt"),
+    "run": ("werom.commands", "reduce a SPEF file and write every view of its nets (today models.json and report.txt)"),
+    "extract": ("werom.extract", "write Magic's resistance extraction of a routed layout as SPEF"),
+    "plot": ("werom.plot", "pole plots and step-response plots (model against ngspice) as PNG"),
+    "characterise": ("werom.characterise.command", "characterise the driver cells at one corner in ngspice"),
+    "check": ("werom.checks.command", "run one of werom's own checks"),
+    "fieldsolve": ("werom.fieldsolve", "capacitance per um of long wires from a 2-D field solve of the ITF stack"),
+    "cases": ("werom.cases", "reduce our own RLC case files"),
+}
 
 
 def version():
@@ -26,21 +29,39 @@ def version():
         return "unknown (not installed)"
 
 
-def build_parser():
+def build_parser(command=None):
+    """The werom parser, with every command module imported when command is None.
+
+    Given a command, only its module is imported and registers its subcommands in
+    full; every other command stands in the list with its help line alone.
+    """
     parser = argparse.ArgumentParser(
         prog="werom",
         description="Reduced-order models of on-chip nets (PVL with the partial Pade update) and the driver cells behind them.",
     )
     parser.add_argument("--version", action="version", version=f"%(prog)s {version()}", help="print the version and exit")
     subparsers = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="the command to run")
-    for module_name in COMMAND_MODULES:
-        module = importlib.import_module(module_name)
-        module.register(subparsers)
+    wanted = COMMANDS[command][0] if command in COMMANDS else None
+    registered = set()
+    for name, (module_name, help_text) in COMMANDS.items():
+        if module_name in registered:
+            continue
+        if command is None or module_name == wanted:
+            importlib.import_module(module_name).register(subparsers)
+            registered.add(module_name)
+        else:
+            subparsers.add_parser(name, help=help_text)
     return parser
 
 
+def command_word(argv):
+    """The command of a command line, or "" when it names none; top-level options take no value."""
+    return next((word for word in argv if not word.startswith("-")), "")
+
+
 def main(argv=None):
-    parser = build_parser()
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = build_parser(command_word(argv))
     args = parser.parse_args(argv)
     try:
         status = args.handler(args)
