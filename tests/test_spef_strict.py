@@ -3,10 +3,11 @@ from pathlib import Path
 import pytest
 
 from werom.errors import SpefError
-from werom.spef import read_spef
+from werom.spef import _read, read_spef
 
 CASES = Path(__file__).parent / "cases"
 REFUSED = CASES / "spef_refused"
+GCD = Path(__file__).parent / "fixtures" / "gcd" / "gcd.spef"
 
 # file, a fragment of the line at fault, and the message
 REFUSED_CASES = {
@@ -102,11 +103,13 @@ def line_of(text, fragment):
 
 
 def expect_error(path, line, message):
-    with pytest.raises(SpefError, match=message) as error:
-        read_spef(path)
-    assert error.value.path == str(path)
-    assert error.value.line == line
-    assert str(error.value).startswith(f"{path}:{line}: ")
+    """Both readers refuse path at line with message."""
+    for bulk in (True, False):
+        with pytest.raises(SpefError, match=message) as error:
+            _read(path, bulk)
+        assert error.value.path == str(path)
+        assert error.value.line == line
+        assert str(error.value).startswith(f"{path}:{line}: ")
 
 
 def test_base_text_reads(tmp_path):
@@ -245,3 +248,52 @@ def test_cut_after_a_net_reads_with_fewer_nets(tmp_path):
     spef = read_spef(write(tmp_path, text))
     assert spef.net_count == 1
     assert list(spef.nets) == ["in_a"]
+
+
+# the bulk path on long sections
+
+
+def line_net(resistors):
+    nodes = ["u0:Y"] + [f"n:{position}" for position in range(1, resistors)] + ["u1:A"]
+    capacitors = [f"{position} {node} 0.5" for position, node in enumerate(nodes[1:], 1)]
+    wires = [f"{position} {first} {second} 0.01" for position, (first, second) in enumerate(zip(nodes, nodes[1:]), 1)]
+    return (
+        HEADER
+        + f"\n*D_NET n {0.5 * resistors}\n\n*CONN\n*I u0:Y O\n*I u1:A I\n\n*CAP\n"
+        + "\n".join(capacitors)
+        + "\n\n*RES\n"
+        + "\n".join(wires)
+        + "\n\n*END\n"
+    )
+
+
+def test_long_section_reads_as_line_by_line(tmp_path):
+    path = write(tmp_path, line_net(500))
+    bulk, lines = _read(path, True), _read(path, False)
+    assert bulk.nets == lines.nets
+    assert bulk.nets["n"].resistors[-1].line == len(line_net(500).splitlines()) - 2
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("250 n:249 n:250 0.01", "250 n:249 n:250 0.01 7", r"cannot parse \*RES entry"),
+        ("250 n:249 n:250 0.01", "250 n:249 n:250 1_0", "cannot read a number"),
+        ("250 n:249 n:250 0.01", "250 n:249 n:250 -0.01", "has value"),
+        ("250 n:249 n:250 0.01", "250 n:249 n:250 0", "has value 0"),
+        ("250 n:249 n:250 0.01", "250 n:249 n:249 0.01", "both ends on n:249"),
+        ("250 n:249 n:250 0.01", "250 n:249 *3:250 0.01", r"\*3 is not in \*NAME_MAP"),
+        ("250 n:249 n:250 0.01", "250 n:249 n:250 0.01 // a comment\n10 n:1 n:2 0.1", r"\*RES entry 10 listed twice"),
+        ("250 n:249 n:250 0.01", '250 n:249 "n:250" 0.01\n10 n:1 n:2 0.1', r"\*RES entry 10 listed twice"),
+        ("250 n:250 0.5", "250 n:250 n:250 0.5", r"\*CAP entry 250 has both ends"),
+        ("250 n:250 0.5", "250 n:250 0.5 0.5 0.5", r"cannot parse \*CAP entry"),
+    ],
+)
+def test_fault_deep_in_a_long_section(tmp_path, old, new, message):
+    text = edit(line_net(500), old, new)
+    expect_error(write(tmp_path, text), line_of(text, new.split("\n")[-1]), message)
+
+
+@pytest.mark.parametrize("path", [CASES / "nets" / "line_10000.spef", CASES / "netbench.spef", GCD])
+def test_files_read_as_line_by_line(path):
+    assert _read(path, True).nets == _read(path, False).nets

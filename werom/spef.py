@@ -1,10 +1,13 @@
 """SPEF reader (IEEE 1481) for the nets that werom reduces."""
 
+import gc
 import math
 import operator
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from werom import units
 from werom.circuit import Capacitor, Circuit, Inductor, Resistor
@@ -49,10 +52,12 @@ TOKEN = re.compile(
     r'(?P<quoted>"[^"]*")|(?P<comment>//.*)|(?P<word>(?:[^\s"/]|/(?!/))+)|(?P<bad>\S)'
 )
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+NUMERALS = re.compile(r"[0-9eE.+-]*")
 # tab and the line end are the only control characters a file may hold
 CONTROL = re.compile(r"[\x00-\x08\x0b-\x1f\x7f-\x9f]")
 NAME_REFERENCE = re.compile(r"\*(\d+)(.*)")
 KEYWORD = re.compile(r"\*[A-Z_]+")
+KEYWORD_LINE = re.compile(r"\n[ \t]*\*")
 
 
 @dataclass
@@ -186,13 +191,25 @@ def read_spef(path):
     when the file has that section, and are taken as they stand when it has
     none.
     """
+    return _read(path, bulk=True)
+
+
+def _read(path, bulk):
     path = str(path)
     try:
         data = Path(path).read_bytes()
     except OSError as error:
         raise WeromError(f"{path}: cannot read: {error.strerror}") from None
 
-    return _Reader(path).read(decode(path, data))
+    # Every element is a new object that holds no cycle, and on a net of 1e5 nodes the
+    # collector's passes over them took as long as the parse, so it is held off meanwhile.
+    collecting = gc.isenabled()
+    gc.disable()
+    try:
+        return _Reader(path, bulk).read(decode(path, data))
+    finally:
+        if collecting:
+            gc.enable()
 
 
 def decode(path, data):
@@ -225,8 +242,9 @@ def split_line(text):
 
 
 class _Reader:
-    def __init__(self, path):
+    def __init__(self, path, bulk=True):
         self.path = path
+        self.bulk = bulk
         self.header = {}
         self.units = {}
         self.name_map = {}
@@ -239,6 +257,7 @@ class _Reader:
         self.sections = set()
         self.element_ids = set()
         self.pin_names = set()
+        self.expanded = {}
         self.line = 0
 
     def error(self, message, line=None):
@@ -248,6 +267,24 @@ class _Reader:
         position = 0
         number = 0
         while position < len(text):
+            if self.bulk and self.state in ELEMENT_SECTIONS:
+                keyword = KEYWORD_LINE.search(text, position - 1)
+                stop = keyword.start() + 1 if keyword else len(text)
+                if stop > position:
+                    chunk = text[position:stop]
+                    count = chunk.count("\n")
+                    if not chunk.endswith("\n"):
+                        count += 1
+
+                    # the line path finds the line of whatever the bulk path refused
+                    if not self.read_elements(chunk, number + 1):
+                        for offset, line in enumerate(chunk.split("\n")[:count], 1):
+                            self.read_line(number + offset, line)
+                    number += count
+                    self.line = number
+                    position = stop
+                    continue
+
             end = text.find("\n", position)
             if end < 0:
                 end = len(text)
@@ -379,15 +416,23 @@ class _Reader:
         self.ports[name] = tokens[1]
 
     def expand(self, token):
+        name = self.lookup(token)
+        if name is not None:
+            return name
+        match = NAME_REFERENCE.fullmatch(token)
+        if not match:
+            raise self.error(f"cannot parse name {token}")
+        raise self.error(f"*{int(match.group(1))} is not in *NAME_MAP")
+
+    def lookup(self, token):
+        """The name that token stands for, or None if it cannot be expanded."""
         if not token.startswith("*"):
             return token
         match = NAME_REFERENCE.fullmatch(token)
         if not match:
-            raise self.error(f"cannot parse name {token}")
-        index = int(match.group(1))
-        if index not in self.name_map:
-            raise self.error(f"*{index} is not in *NAME_MAP")
-        return self.name_map[index] + match.group(2)
+            return None
+        name = self.name_map.get(int(match.group(1)))
+        return None if name is None else name + match.group(2)
 
     # nets
 
@@ -482,6 +527,95 @@ class _Reader:
             raise self.error(f"{section} entry {name} has both ends on {node1}")
         element = Element(name, node1, node2, value, self.line)
         getattr(self.net, ELEMENT_SECTIONS[section]).append(element)
+
+    def read_elements(self, chunk, first_line):
+        """Element lines of one section at once, the first of them at first_line.
+
+        Returns False, with nothing stored, on anything the line path would
+        refuse or read differently, so that the caller can read the lines one
+        by one and report the first fault with its line.
+        """
+        # in ASCII text without control characters str.split() splits where TOKEN does
+        if not chunk.isascii() or '"' in chunk or "//" in chunk:
+            return False
+        body = chunk.lstrip()
+        first_line += chunk.count("\n", 0, len(chunk) - len(body))
+        body = body.rstrip()
+        if not body:
+            return True
+
+        section = self.state
+        widths = (3, 4) if section == "*CAP" else (4,)
+        columns = self.split_columns(body, widths)
+        if columns is None:
+            return False
+        names, first, second, values, numbers = columns
+        if numbers is None:
+            numbers = range(first_line, first_line + len(names))
+        else:
+            numbers = [first_line + number for number in numbers]
+        if len(set(names)) < len(names) or not self.element_ids.isdisjoint(names):
+            return False
+
+        # Over these characters numpy and float() take exactly the strings that NUMBER matches.
+        if not NUMERALS.fullmatch("".join(values)):
+            return False
+        try:
+            scaled = np.array(values, dtype=np.float64)
+        except ValueError:
+            return False
+        unit = self.units[QUANTITIES[section]]
+        if scaled.min() < 0 or not math.isfinite(float(scaled.max()) * unit):
+            return False
+        scaled *= unit
+        if section != "*CAP" and not scaled.all():
+            return False
+
+        # mapped names expanded
+        if "*" in body:
+            expanded = self.expanded
+            for token in set(first).union(second):
+                if token is not None and token.startswith("*") and token not in expanded:
+                    expanded[token] = self.lookup(token)
+                    if expanded[token] is None:
+                        return False
+            first = [expanded.get(token, token) for token in first]
+            second = [expanded.get(token, token) for token in second]
+        if any(map(operator.eq, first, second)):
+            return False
+
+        elements = list(map(Element, names, first, second, scaled.tolist(), numbers))
+        getattr(self.net, ELEMENT_SECTIONS[section]).extend(elements)
+        self.element_ids.update(names)
+        return True
+
+    @staticmethod
+    def split_columns(body, widths):
+        """Name, node, node and value columns of the lines of body, and the
+        offsets of the lines that hold them (None when every line does), or
+        None if a line has a width not in widths.
+        """
+        # Each LF becomes a NUL token, so that lines of one width sit at a fixed stride.
+        # NUL is refused in the file and cannot be a token of its own.
+        tokens = body.replace("\n", " \0 ").split()
+        lines = body.count("\n") + 1
+        for width in widths:
+            stride = width + 1
+            if len(tokens) == stride * lines - 1 and tokens[width::stride].count("\0") == lines - 1:
+                second = tokens[2::stride] if width == 4 else [None] * lines
+                return tokens[0::stride], tokens[1::stride], second, tokens[width - 1 :: stride], None
+
+        # lines of mixed widths, or blank ones
+        rows = [line.split() for line in body.split("\n")]
+        numbers = [offset for offset, row in enumerate(rows) if row]
+        rows = [row for row in rows if row]
+        if not set(map(len, rows)) <= set(widths):
+            return None
+        names = [row[0] for row in rows]
+        first = [row[1] for row in rows]
+        second = [row[2] if len(row) == 4 else None for row in rows]
+        values = [row[-1] for row in rows]
+        return names, first, second, values, numbers
 
     def read_net_end(self, tokens):
         if self.net is None:
