@@ -11,7 +11,7 @@ Inside werom every quantity is in kΩ, fF, nH, ps, mS, mA and V. R·C and L/R th
 Step 1: assembly
 ----------------
 
-werom/spef.py reads a net and werom/mna.py writes its modified nodal equations. The unknowns are the node voltages, the inductor currents and the current of an ideal voltage source at the driver pin. Coupling capacitors are grounded at their far end, and each sink gets its receiver's pin capacitance.
+werom/spef.py reads a net and werom/mna.py writes its modified nodal equations. The unknowns are the node voltages, the inductor currents and the current of an ideal voltage source at the driver pin. Coupling capacitors are grounded at their far end, and each sink gets its receiver's pin capacitance. SPEF has no end marker, so a file cut just after the ``*END`` of a net still reads without the nets that followed, and werom reduce prints the count of nets read so that such a loss can be seen.
 
 Each sink k has the transfer function H_k(s) = V_k/V_drv. The driving-point function is reduced as
 
