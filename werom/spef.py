@@ -554,7 +554,8 @@ class _Reader:
             numbers = range(first_line, first_line + len(names))
         else:
             numbers = [first_line + number for number in numbers]
-        if len(set(names)) < len(names) or not self.element_ids.isdisjoint(names):
+        ids = set(names)
+        if len(ids) < len(names) or not self.element_ids.isdisjoint(ids):
             return False
 
         # Over these characters numpy and float() take exactly the strings that NUMBER matches.
@@ -586,7 +587,7 @@ class _Reader:
 
         elements = list(map(Element, names, first, second, scaled.tolist(), numbers))
         getattr(self.net, ELEMENT_SECTIONS[section]).extend(elements)
-        self.element_ids.update(names)
+        self.element_ids |= ids
         return True
 
     @staticmethod
