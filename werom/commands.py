@@ -469,6 +469,8 @@ def run_command(args):
 
 def _reduce_and_write(args, run, out, start):
     parsed = spef.read_spef(args.spef)
+    # SPEF has no end marker, so a cut file can only show as a smaller count
+    print(f"{parsed.net_count} nets read from {args.spef}")
     names = list(dict.fromkeys(args.net)) or parsed.net_names()
     inputs = net_inputs(parsed, names, args)
 
