@@ -2,17 +2,19 @@
 
 import math
 from dataclasses import dataclass
+from operator import attrgetter
 
 import numpy as np
-import scipy.sparse as sparse
-from scipy.sparse.linalg import LinearOperator, onenormest, splu
 
 from werom.errors import WeromError
+
+# scipy is imported where it is used, so that werom starts without it
 
 REFINE_STEPS = 5
 BACKWARD_LIMIT = 1e-13
 SCALE_FLOOR = 1e-3
 SCALING_LIMIT = 1e-6
+DENSE_SIZE = 64
 
 
 @dataclass
@@ -26,8 +28,8 @@ class MnaSystem:
     """
 
     name: str
-    G: sparse.csc_matrix
-    C: sparse.csc_matrix
+    G: "scipy.sparse.csc_matrix"
+    C: "scipy.sparse.csc_matrix"
     b: np.ndarray
     outputs: dict[str, np.ndarray]
     l_y: np.ndarray
@@ -56,10 +58,10 @@ def assemble(circuit):
     def node(name):
         return None if name is None else node_index[name]
 
-    for resistor in circuit.resistors:
-        G.conductance(node(resistor.node1), node(resistor.node2), 1.0 / resistor.value)
-    for capacitor in circuit.capacitors:
-        C.conductance(node(capacitor.node1), node(capacitor.node2), capacitor.value)
+    resistor_ends = _ends(circuit.resistors, node_index)
+    conductances = 1.0 / _values(circuit.resistors)
+    G.conductances(*resistor_ends, conductances)
+    C.conductances(*_ends(circuit.capacitors, node_index), _values(circuit.capacitors))
 
     # branch v1 - v2 = sL i, kept symmetric
     for inductor in circuit.inductors:
@@ -85,14 +87,15 @@ def assemble(circuit):
         dc_solution = np.zeros(size)
         dc_solution[:node_count] = 1.0
 
-    _check_scaling(circuit, node_index, G.matrix(size))
+    G_matrix = G.matrix(size)
+    _check_scaling(circuit, node_index, G_matrix, resistor_ends, conductances)
 
     outputs = {sink: _unit(size, node_index[sink]) for sink in circuit.sinks}
     current_index = dict(inductor_index)
     current_index["source"] = source_index
     return MnaSystem(
         name=circuit.name,
-        G=G.matrix(size),
+        G=G_matrix,
         C=C.matrix(size),
         b=b,
         outputs=outputs,
@@ -128,12 +131,24 @@ def transfer(system, s, which, source=None):
         output = np.asarray(which)
     source = np.asarray(system.b if source is None else source, dtype=complex)
 
+    G, C = small_dense(system.G), small_dense(system.C)
     points = np.atleast_1d(np.asarray(s, dtype=complex))
     values = np.empty(points.shape, dtype=complex)
     for position, point in enumerate(points):
-        matrix = system.G + point * system.C
+        matrix = G + point * C
         values[position] = output @ _factor(matrix, system.name, point).solve(source)
     return values[0] if np.ndim(s) == 0 else values
+
+
+def small_dense(matrix):
+    """The matrix as a dense array when it has at most DENSE_SIZE rows, else unchanged.
+
+    SuperLU and sparse products cost tens of microseconds a call whatever the size,
+    which is most of the time spent on a net of a few dozen nodes.
+    """
+    if not isinstance(matrix, np.ndarray) and matrix.shape[0] <= DENSE_SIZE:
+        return matrix.toarray()
+    return matrix
 
 
 def solve_output(system, s, source, output):
@@ -230,19 +245,9 @@ def _node_index(circuit):
         return {name: 0 for name in nodes}
 
     # DC path from the driver through resistors and inductors
-    neighbours = {name: [] for name in nodes}
-    for element in circuit.resistors + circuit.inductors:
-        if element.node1 is not None and element.node2 is not None:
-            neighbours[element.node1].append(element.node2)
-            neighbours[element.node2].append(element.node1)
-    reached = {circuit.driver}
-    pending = [circuit.driver]
-    while pending:
-        for neighbour in neighbours[pending.pop()]:
-            if neighbour not in reached:
-                reached.add(neighbour)
-                pending.append(neighbour)
-    floating = [name for name in nodes if name not in reached]
+    position = {name: index for index, name in enumerate(nodes)}
+    reached = _reached(circuit, nodes, position)
+    floating = [name for name, found in zip(nodes, reached) if not found]
     if floating:
         shown = ", ".join(floating[:10])
         more = f" and {len(floating) - 10} more" if len(floating) > 10 else ""
@@ -251,12 +256,11 @@ def _node_index(circuit):
         )
 
     # a loop of inductors has no DC solution for its currents
-    group = {name: name for name in nodes}
-    group[None] = None
+    group = {}
 
     def root(name):
-        while group[name] != name:
-            group[name] = group[group[name]]
+        while group.get(name, name) != name:
+            group[name] = group.get(group[name], group[name])
             name = group[name]
         return name
 
@@ -266,10 +270,41 @@ def _node_index(circuit):
             raise WeromError(f"net {circuit.name}: inductor {inductor.name} closes a loop of inductors")
         group[first] = second
 
-    return {name: position for position, name in enumerate(nodes)}
+    return position
 
 
-def _check_scaling(circuit, node_index, G):
+def _reached(circuit, nodes, position):
+    """Whether each node has a path to the driver through resistors and inductors.
+
+    scipy's graph search costs more to set up than a walk in Python on a small net.
+    """
+    elements = circuit.resistors + circuit.inductors
+    if len(nodes) <= DENSE_SIZE:
+        neighbours = {name: [] for name in nodes}
+        for element in elements:
+            if element.node1 is not None and element.node2 is not None:
+                neighbours[element.node1].append(element.node2)
+                neighbours[element.node2].append(element.node1)
+        found = {circuit.driver}
+        pending = [circuit.driver]
+        while pending:
+            for neighbour in neighbours[pending.pop()]:
+                if neighbour not in found:
+                    found.add(neighbour)
+                    pending.append(neighbour)
+        return [name in found for name in nodes]
+
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+
+    first, second = _ends(elements, position)
+    tied = (first >= 0) & (second >= 0)
+    graph = coo_matrix((np.ones(int(tied.sum())), (first[tied], second[tied])), shape=(len(nodes), len(nodes)))
+    _, component = connected_components(graph, directed=False)
+    return component == component[position[circuit.driver]]
+
+
+def _check_scaling(circuit, node_index, G, ends, conductances):
     """Fail where the smallest conductance at a node is lost in the rounding of the largest.
 
     KCL at such a node holds only to eps times the ratio of the two in double precision,
@@ -279,23 +314,30 @@ def _check_scaling(circuit, node_index, G):
     H(0) within about 4e-7 of its value; the 1e-9 that a sink's H(0) = 1 is held to is
     then checked on the stored G itself.
     """
-    largest = {}
-    smallest = {}
-    for resistor in circuit.resistors:
-        conductance = 1.0 / resistor.value
-        for node in (resistor.node1, resistor.node2):
-            if node is None:
-                continue
-            largest[node] = max(largest.get(node, 0.0), conductance)
-            smallest[node] = min(smallest.get(node, np.inf), conductance)
-    for node in largest:
-        lost = np.finfo(float).eps * largest[node] / smallest[node]
-        if lost > SCALING_LIMIT:
-            condition = Factor(G, circuit.name).condition()
-            raise WeromError(
-                f"net {circuit.name}: at node {node} conductances of {smallest[node]:.3g} and {largest[node]:.3g} mS meet, "
-                f"so KCL there holds only to {lost:.2g} relative in double precision (condition of G about {condition:.3g})"
-            )
+    if not circuit.resistors:
+        return
+    nodes = np.column_stack(ends).ravel()
+    values = np.repeat(conductances, 2)
+    present = nodes >= 0
+    nodes, values = nodes[present], values[present]
+    size = max(node_index.values()) + 1
+    largest = np.zeros(size)
+    smallest = np.full(size, np.inf)
+    np.maximum.at(largest, nodes, values)
+    np.minimum.at(smallest, nodes, values)
+
+    lost = np.finfo(float).eps * largest / smallest
+    failing = np.flatnonzero(lost > SCALING_LIMIT)
+    if failing.size:
+        # name the node that a walk over the resistors meets first
+        order, first_seen = np.unique(nodes, return_index=True)
+        node = order[np.argmin(np.where(np.isin(order, failing), first_seen, nodes.size))]
+        name = next(name for name, index in node_index.items() if index == node)
+        condition = Factor(G, circuit.name).condition()
+        raise WeromError(
+            f"net {circuit.name}: at node {name} conductances of {smallest[node]:.3g} and {largest[node]:.3g} mS meet, "
+            f"so KCL there holds only to {lost[node]:.2g} relative in double precision (condition of G about {condition:.3g})"
+        )
 
 
 def _ground_path(circuit):
@@ -305,12 +347,26 @@ def _ground_path(circuit):
     )
 
 
+def _ends(elements, index):
+    """Unknowns of node1 and node2 of each element as two arrays, -1 for ground."""
+    lookup = dict(index)
+    lookup[None] = -1
+    return tuple(
+        np.fromiter(map(lookup.__getitem__, map(attrgetter(end), elements)), dtype=np.int64, count=len(elements))
+        for end in ("node1", "node2")
+    )
+
+
+def _values(elements):
+    return np.fromiter(map(attrgetter("value"), elements), dtype=float, count=len(elements))
+
+
 def _check_elements(circuit):
-    for element in circuit.resistors + circuit.inductors:
-        if not (math.isfinite(element.value) and element.value > 0):
-            raise WeromError(f"net {circuit.name}: {element.name} has value {element.value}")
-    for element in circuit.capacitors:
-        if not (math.isfinite(element.value) and element.value >= 0):
+    for elements, positive in ((circuit.resistors + circuit.inductors, True), (circuit.capacitors, False)):
+        values = _values(elements)
+        bad = ~(np.isfinite(values) & ((values > 0) if positive else (values >= 0)))
+        if bad.any():
+            element = elements[int(np.argmax(bad))]
             raise WeromError(f"net {circuit.name}: {element.name} has value {element.value}")
 
     inductors = {inductor.name: inductor for inductor in circuit.inductors}
@@ -327,29 +383,39 @@ def _check_elements(circuit):
 
 
 class Factor:
-    """Sparse LU of G + sC whose every solve is checked by its residual and refined.
+    """LU of G + sC whose every solve is checked by its residual and refined.
 
     A solve must reach a componentwise backward error of BACKWARD_LIMIT against the
     assembled matrix, with at most REFINE_STEPS of iterative refinement, or it fails
     with the net and a condition estimate named. Badly scaled nets (1e9 ohm beside 1e-3)
     otherwise lose digits in the LU without any check noticing.
+
+    A sparse matrix is factored by SuperLU and a dense array by LAPACK.
     """
 
     def __init__(self, matrix, name="", s=0.0):
-        self.matrix = sparse.csc_matrix(matrix)
+        from scipy.sparse import csc_matrix
+        from scipy.sparse.linalg import splu
+
+        self.matrix = matrix if isinstance(matrix, np.ndarray) else csc_matrix(matrix)
         self.name = name
         self.s = s
         try:
-            self.lu = splu(self.matrix)
+            self.lu = _DenseLU(self.matrix) if isinstance(self.matrix, np.ndarray) else splu(self.matrix)
         except RuntimeError as error:
             raise WeromError(f"net {name}: G + sC is singular at s = {s} ({error})") from None
         self.absolute = abs(self.matrix)
+        self._transposed = None
         self._condition = None
 
     def solve(self, vector, trans=False):
         vector = np.asarray(vector)
-        matrix = self.matrix.T if trans else self.matrix
-        absolute = self.absolute.T if trans else self.absolute
+        if trans:
+            if self._transposed is None:
+                self._transposed = (self.matrix.T, self.absolute.T)
+            matrix, absolute = self._transposed
+        else:
+            matrix, absolute = self.matrix, self.absolute
         mode = "T" if trans else "N"
         solution = self.lu.solve(vector, trans=mode)
         error = np.inf
@@ -368,6 +434,8 @@ class Factor:
     def condition(self):
         """1-norm condition estimate of the matrix, from the LU."""
         if self._condition is None:
+            from scipy.sparse.linalg import LinearOperator, onenormest
+
             size = self.matrix.shape[0]
             inverse = LinearOperator(
                 (size, size),
@@ -388,14 +456,39 @@ def _backward_error(residual, scale):
     its row's residual is then as large as its scale.
     """
     residual = np.abs(residual)
-    largest = np.max(scale) if scale.size else 0.0
+    largest = scale.max() if scale.size else 0.0
     if largest == 0.0:
-        return 0.0 if not np.any(residual) else np.inf
-    return float(np.max(residual / np.maximum(scale, SCALE_FLOOR * largest)))
+        return 0.0 if not residual.any() else np.inf
+    return float((residual / np.maximum(scale, SCALE_FLOOR * largest)).max())
 
 
 def _factor(matrix, name, s):
     return Factor(matrix, name, s)
+
+
+_LAPACK = {}
+
+
+class _DenseLU:
+    """LAPACK's LU with partial pivoting, solved like SuperLU (trans "N" or "T")."""
+
+    def __init__(self, matrix):
+        if matrix.dtype.char not in _LAPACK:
+            from scipy.linalg import get_lapack_funcs
+
+            _LAPACK[matrix.dtype.char] = get_lapack_funcs(("getrf", "getrs"), (matrix,))
+        getrf, self._getrs = _LAPACK[matrix.dtype.char]
+        self.factors, self.pivots, info = getrf(matrix)
+        if info > 0:
+            raise RuntimeError("Factor is exactly singular")
+        self.dtype = self.factors.dtype
+
+    def solve(self, vector, trans="N"):
+        mode = 0 if trans == "N" else 1
+        if np.iscomplexobj(vector) and self.dtype.kind != "c":
+            return self.solve(vector.real, trans) + 1j * self.solve(vector.imag, trans)
+        solution, _ = self._getrs(self.factors, self.pivots, np.asarray(vector, dtype=self.dtype), trans=mode)
+        return solution
 
 
 def _unit(size, index):
@@ -405,7 +498,13 @@ def _unit(size, index):
 
 
 class _Stamps:
+    """Entries of a sparse matrix, kept in the order they are stamped.
+
+    The order fixes how sum_duplicates adds up a diagonal, and with it the last bit of G.
+    """
+
     def __init__(self):
+        self.blocks = []
         self.rows = []
         self.columns = []
         self.values = []
@@ -415,24 +514,35 @@ class _Stamps:
         self.columns.append(column)
         self.values.append(value)
 
-    def conductance(self, first, second, value):
-        if first is not None:
-            self.add(first, first, value)
-        if second is not None:
-            self.add(second, second, value)
-        if first is not None and second is not None:
-            self.add(first, second, -value)
-            self.add(second, first, -value)
+    def conductances(self, first, second, values):
+        """Two-terminal elements between unknowns first and second (-1 for ground), each stamped as
+        (first, first), (second, second), (first, second), (second, first)."""
+        self._close_block()
+        rows = np.column_stack([first, second, first, second])
+        columns = np.column_stack([first, second, second, first])
+        signed = np.column_stack([values, values, -values, -values])
+        both = (first >= 0) & (second >= 0)
+        present = np.column_stack([first >= 0, second >= 0, both, both])
+        self.blocks.append((rows[present], columns[present], signed[present]))
 
     def incidence(self, node, current, sign):
         if node is not None:
             self.add(node, current, sign)
             self.add(current, node, sign)
 
+    def _close_block(self):
+        if self.rows:
+            self.blocks.append((np.array(self.rows, dtype=np.int64), np.array(self.columns, dtype=np.int64),
+                                np.array(self.values, dtype=float)))
+            self.rows, self.columns, self.values = [], [], []
+
     def matrix(self, size):
-        matrix = sparse.coo_matrix(
-            (self.values, (self.rows, self.columns)), shape=(size, size)
-        ).tocsc()
+        from scipy.sparse import coo_matrix
+
+        self._close_block()
+        rows, columns, values = (np.concatenate([block[part] for block in self.blocks]) if self.blocks else np.zeros(0)
+                                 for part in range(3))
+        matrix = coo_matrix((values, (rows.astype(np.int64), columns.astype(np.int64))), shape=(size, size)).tocsc()
         matrix.sum_duplicates()
         matrix.eliminate_zeros()
         return matrix
