@@ -1,9 +1,9 @@
 """Two-sided Lanczos process (PVL) with rebiorthogonalisation."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
-import scipy.sparse as sparse
 
 from werom.errors import BreakdownError, WeromError
 from werom.mna import Factor
@@ -20,8 +20,11 @@ class ShiftedOperator:
     """A = -(G + s0 C)^-1 C with one sparse LU, for A v and A^T w."""
 
     def __init__(self, G, C, s0=0.0, name=""):
-        self.G = sparse.csc_matrix(G)
-        self.C = sparse.csc_matrix(C)
+        from scipy.sparse import csc_matrix
+
+        self.G = csc_matrix(G)
+        self.C = csc_matrix(C)
+        self.C_transposed = self.C.T
         self.s0 = float(s0)
         self.size = self.G.shape[0]
         try:
@@ -36,7 +39,7 @@ class ShiftedOperator:
         return -self.factor.solve(self.C @ vector)
 
     def apply_transpose(self, vector):
-        return -(self.C.T @ self.factor.solve(np.asarray(vector, dtype=float), trans=True))
+        return -(self.C_transposed @ self.factor.solve(np.asarray(vector, dtype=float), trans=True))
 
     def condition(self):
         return self.factor.condition()
@@ -46,7 +49,8 @@ class ShiftedOperator:
 class LanczosResult:
     """T is the Lanczos matrix. H and H_left hold every coefficient the right and the left
     recurrence used, rebiorthogonalisation included, so that A V = V H and A^T W = W H_left
-    hold to round-off in their first n - 1 columns."""
+    hold to round-off in their first n - 1 columns. AV and ATW are the products A v_j and
+    A^T w_j that the process formed, one column per column of V and W."""
 
     T: np.ndarray
     scale: float
@@ -60,6 +64,8 @@ class LanczosResult:
     step: int | None = None
     H: np.ndarray | None = None
     H_left: np.ndarray | None = None
+    AV: np.ndarray | None = None
+    ATW: np.ndarray | None = None
 
     @property
     def order(self):
@@ -106,8 +112,8 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         raise WeromError(f"order must be at least 1, got {order}")
     r = np.asarray(r, dtype=float)
     l = np.asarray(l, dtype=float)
-    r_norm = np.linalg.norm(r)
-    l_norm = np.linalg.norm(l)
+    r_norm = vector_norm(r)
+    l_norm = vector_norm(l)
     scale = float(l @ r)
     if r_norm == 0.0 or l_norm == 0.0 or scale == 0.0:
         raise BreakdownError(f"step 1: l^T r = {scale:g}, the function has no moment m0 to start from")
@@ -126,9 +132,11 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
     step = None
     right_basis = [V[0]]
     left_basis = [W[0]]
+    products = []
     for j in range(order):
         Av = operator.apply(V[j])
         Atw = operator.apply_transpose(W[j])
+        products.append((Av, Atw))
 
         # exhaustion is measured against orthonormal bases, because the oblique
         # projection divides by small cosines and hides it
@@ -169,8 +177,8 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
                     H[k, j] += right
                     H_left[k, j] += left
 
-        rho = np.linalg.norm(v_next)
-        xi = np.linalg.norm(w_next)
+        rho = vector_norm(v_next)
+        xi = vector_norm(w_next)
         v_next /= rho
         w_next /= xi
         delta = float(w_next @ v_next)
@@ -197,6 +205,8 @@ def pvl(operator, r, l, order, reference=None, rebiorthogonalise=True):
         scale=scale,
         V=np.column_stack(V[:size]),
         W=np.column_stack(W[:size]),
+        AV=np.column_stack([Av for Av, _ in products[:size]]),
+        ATW=np.column_stack([Atw for _, Atw in products[:size]]),
         r=r,
         l=l,
         s0=operator.s0,
@@ -211,19 +221,24 @@ def _orthonormal(vector, basis):
     for _ in range(2):
         for q in basis:
             vector -= (q @ vector) * q
-    return vector / np.linalg.norm(vector)
+    return vector / vector_norm(vector)
+
+
+def vector_norm(vector):
+    """Euclidean norm of a real vector, the same sum as np.linalg.norm without its overhead."""
+    return math.sqrt(vector @ vector)
 
 
 def _outside(vector, basis):
     """Share of a vector's norm outside the span of an orthonormal basis."""
-    size = np.linalg.norm(vector)
+    size = vector_norm(vector)
     if size == 0.0:
         return 0.0
     rest = vector.copy()
     for _ in range(2):
         for q in basis:
             rest -= (q @ rest) * q
-    return np.linalg.norm(rest) / size
+    return vector_norm(rest) / size
 
 
 def _reference_bound(operator):

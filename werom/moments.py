@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from werom.lanczos import roundoff_bound
+from werom.lanczos import roundoff_bound, vector_norm
 from werom.pade import INFINITY_TOLERANCE, infinity_mask
 
 RELATION_TOLERANCE = 1e-10
@@ -63,7 +63,7 @@ def transpose_probe(operator, size, seed=PROBE_SEED, count=PROBE_COUNT):
         y = generator.standard_normal(size)
         ax = operator.apply(x)
         aty = operator.apply_transpose(y)
-        scale = np.linalg.norm(y) * np.linalg.norm(ax) + np.linalg.norm(aty) * np.linalg.norm(x)
+        scale = vector_norm(y) * vector_norm(ax) + vector_norm(aty) * vector_norm(x)
         if scale > 0:
             worst = max(worst, abs(y @ ax - aty @ x) / scale)
     return worst
@@ -78,6 +78,10 @@ def check_relations(operator, result, check):
     leaving out the rebiorthogonalisation, put round-off times the ratio of the cosines
     into the check (3e-8 on a 1e4-node line, 5e-8 on a balanced tree). The projection
     still holds T itself to W^T A V = D T.
+
+    A V and A^T W are the products the process formed (result.AV and result.ATW), where it
+    kept them, so the recurrences hold the process to what it did. The transpose probe
+    always applies the operator afresh.
     """
     V, W, T = result.V, result.W, result.T
     n = T.shape[0]
@@ -93,7 +97,9 @@ def check_relations(operator, result, check):
     if off > bound:
         check.failures.append(f"W^T V is not diagonal ({off:.3g})")
 
-    AV = np.column_stack([operator.apply(V[:, j]) for j in range(n)])
+    AV = getattr(result, "AV", None)
+    if AV is None:
+        AV = np.column_stack([operator.apply(V[:, j]) for j in range(n)])
     error = _pairwise(W.T @ AV - diagonal @ T, w_norms, np.linalg.norm(AV, axis=0))
     check.relations["projection"] = error
     if error > bound:
@@ -109,7 +115,10 @@ def check_relations(operator, result, check):
         T_left = getattr(result, "H_left", None)
         if T_left is None:
             T_left = np.diag(1.0 / np.diag(D)) @ T.T @ D
-        ATW = np.column_stack([operator.apply_transpose(W[:, j]) for j in range(n - 1)])
+        ATW = getattr(result, "ATW", None)
+        if ATW is None:
+            ATW = np.column_stack([operator.apply_transpose(W[:, j]) for j in range(n - 1)])
+        ATW = ATW[:, : n - 1]
         error = _columnwise(ATW - W @ T_left[:, : n - 1], ATW)
         check.relations["left recurrence"] = error
         if error > bound:
@@ -160,35 +169,33 @@ def check_moments(operator, result, T_hat, moved, check, infinity=INFINITY_TOLER
     weights = S[0, :] * np.linalg.inv(S)[:, 0]
     nonzero = ~infinity_mask(eigenvalues, T_hat, infinity)
 
+    # one pass of A^j r for the moments compared and for e_(2n-m), which is for information
     vector = result.r.copy()
     power = np.zeros(n)
     power[0] = 1.0
-    for j in range(kept):
+    comparing = True
+    for j in range(kept + 1):
         if j > 0:
             vector = operator.apply(vector)
             power = T_hat @ power
         exact = result.l @ vector
         model = result.scale * power[0]
+        if j == kept:
+            check.last_error = float(abs(exact - model) / max(abs(exact), 1e-300))
+            break
+        if not comparing:
+            continue
         terms = np.abs(weights * eigenvalues**j)
         if j > 0 and np.any(nonzero):
             smallest = np.argmin(np.where(nonzero, np.abs(eigenvalues), np.inf))
             share = terms[smallest] / np.sum(terms)
             if share < WEIGHT_FLOOR and j > 1:
-                break
+                comparing = False
+                continue
         error = abs(exact - model) / max(abs(exact), 1e-300)
         check.compared.append({"j": j, "exact": float(exact), "model": float(model), "error": float(error)})
         if error > MOMENT_TOLERANCE:
             check.failures.append(f"moment m{j} differs by {error:.3g} relative")
-
-    # e_(2n-m), for information
-    vector = result.r.copy()
-    power = np.zeros(n)
-    power[0] = 1.0
-    for _ in range(kept):
-        vector = operator.apply(vector)
-        power = T_hat @ power
-    exact = result.l @ vector
-    check.last_error = float(abs(exact - result.scale * power[0]) / max(abs(exact), 1e-300))
 
 
 def moment_check(operator, result, T_hat=None, moved=0, infinity=INFINITY_TOLERANCE):
