@@ -129,14 +129,19 @@ def transfer(system, s, which, source=None):
         output = system.outputs[which]
     else:
         output = np.asarray(which)
-    source = np.asarray(system.b if source is None else source, dtype=complex)
+    source = np.asarray(system.b if source is None else source)
 
     G, C = small_dense(system.G), small_dense(system.C)
     points = np.atleast_1d(np.asarray(s, dtype=complex))
     values = np.empty(points.shape, dtype=complex)
     for position, point in enumerate(points):
-        matrix = G + point * C
-        values[position] = output @ _factor(matrix, system.name, point).solve(source)
+        # a real point gets a real LU, which gives the same numbers at about half the cost
+        if point.imag == 0 and not np.iscomplexobj(source):
+            matrix = G + point.real * C
+            values[position] = output @ _factor(matrix, system.name, point).solve(source.astype(float))
+        else:
+            matrix = G + point * C
+            values[position] = output @ _factor(matrix, system.name, point).solve(source.astype(complex))
     return values[0] if np.ndim(s) == 0 else values
 
 
