@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean
+.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench
 
 all: test
 
@@ -81,6 +81,11 @@ check-extraction: venv
 # our Liberty holds two of the layout's eight cells so far, so every cell comes from the kit here
 check-sta-layout: venv
 	$(BIN)/werom check sta --verilog $(ROUTED)/6_final.v --top $(DESIGN) --kit-only --spef $(LAYOUT)/$(DESIGN).spef --out build
+
+# werom reduce beside OpenSTA on one core; not a test, and slow (about 15 min)
+BENCH_CORE ?= 4
+bench: venv
+	$(BIN)/python bench/bench.py --core $(BENCH_CORE) --out reports/bench.txt
 
 signoff:
 	signoff run signoff/drivers.toml
