@@ -120,7 +120,9 @@ def decompose(M, start, left, s0, infinity=INFINITY_TOLERANCE):
     """
     import scipy.linalg
 
-    M = np.atleast_2d(np.asarray(M, dtype=float))
+    M = np.atleast_2d(np.asarray(M))
+    start = np.asarray(start)
+    left = np.asarray(left)
     eigenvalues, vectors = np.linalg.eig(M)
     weights = (left @ vectors) * np.linalg.solve(vectors, start)
     at_infinity = infinity_mask(eigenvalues, M, infinity)
