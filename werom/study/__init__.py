@@ -24,7 +24,8 @@ class StudyModel:
     seconds        wall time of the call
     ============== ==========================================================
 
-    A method may add its own keys (end and moved_poles for PVL).
+    A method may add its own keys (end for PVL, and kind, moved_poles and moment_check for
+    PVL with the update).
     """
 
     method: str

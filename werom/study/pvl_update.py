@@ -19,5 +19,5 @@ def model(system, source, output, order, s0=0.0):
     function = reduce_function(system, operator, source, output, kind, kind, order, s0, cap=order_cap(system))
     pade = function.model
     return study_model("pvl_update", s0, pade.poles, pade.residues, pade.direct, function.order, order, started,
-                       zeros=pade.zeros, end=function.end, moved_poles=list(function.moved_poles),
+                       zeros=pade.zeros, kind=kind, end=function.end, moved_poles=list(function.moved_poles),
                        moment_check=function.check.passed)
