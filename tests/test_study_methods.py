@@ -17,6 +17,7 @@ FACT_KEYS = {"order", "order_asked", "condition", "unstable_poles", "zeros", "se
 # three-node ladder, kOhm and fF, so times come out in ps
 R1, R2, R3 = 1.0, 2.0, 0.5
 C1, C2, C3 = 10.0, 20.0, 5.0
+C0 = 4.0
 T_ELMORE = R1 * (C1 + C2 + C3) + R2 * (C2 + C3) + R3 * C3
 NODE_DELAYS = (R1 * (C1 + C2 + C3), R1 * (C1 + C2 + C3) + R2 * (C2 + C3), T_ELMORE)
 
@@ -244,13 +245,25 @@ def test_responses_work_on_every_method(name):
     assert 0.5 * T_ELMORE < edge.delay < T_ELMORE
 
 
-def test_driving_point_function_keeps_the_total_capacitance():
-    system = mna.assemble(ladder_circuit())
+def test_driving_point_function():
+    # a pin capacitance at the driver is the direct term of Yhat
+    circuit = ladder_circuit()
+    circuit.capacitors.append(Capacitor("C0", "d", None, C0))
+    system = mna.assemble(circuit)
     b_hat, _ = mna.driving_point(system)
     for name in METHODS:
-        for order in (2, 3):
+        for order in (1, 2, 3):
             result = METHODS[name].model(system, b_hat, system.l_y, order)
-            assert result.moments(1)[0] == pytest.approx(C1 + C2 + C3, rel=1e-10)
+            assert result.moments(1)[0] == pytest.approx(C0 + C1 + C2 + C3, rel=1e-10)
+
+    for name in ("arnoldi", "pvl", "pvl_update"):
+        result = METHODS[name].model(system, b_hat, system.l_y, 4)
+        assert result.direct == pytest.approx(C0, rel=1e-9)
+        assert result.moments(1)[0] == pytest.approx(C0 + C1 + C2 + C3, rel=1e-10)
+        assert np.sort(result.poles.real) == pytest.approx(exact_ladder_poles(), rel=1e-8)
+
+    assert METHODS["pvl_update"].model(system, b_hat, system.l_y, 2).facts["kind"] == "driving_point"
+    assert METHODS["pvl_update"].model(system, system.b, system.outputs["n3"], 2).facts["kind"] == "transfer"
 
 
 # AWE on a long line
