@@ -51,7 +51,7 @@ class StudyModel:
         offset = self.s0 - np.asarray(self.poles, dtype=complex)
         values = [np.sum(self.residues * (-1.0) ** j / offset ** (j + 1)) for j in range(count)]
         values[0] += self.direct
-        return np.real_if_close(np.array(values, dtype=complex))
+        return np.real(np.array(values, dtype=complex))
 
 
 @dataclass
@@ -74,6 +74,7 @@ class Method:
     model is the method's function, model(system, source, output, order, s0=0.0) -> StudyModel.
     system is an MnaSystem of mna.assemble (or of mna.tableau where tableau is set) or a Pencil,
     source is b (b_hat for the driving-point function) and output the output vector (l_y for it).
+    A method that cannot give a model at the order asked raises WeromError or LinAlgError.
     """
 
     name: str
