@@ -1,16 +1,23 @@
 """Methods of the reference study on the circuit of the paper's section 2.4 and on hand-worked RC nets."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 import scipy.linalg
 
 from helpers import rc_line
 from test_paper_circuit import CAP, G1, G2, IND, nodal_form, tableau_form
-from werom import mna, response
+from werom import mna, reduce, response
 from werom.circuit import Capacitor, Circuit, Resistor
 from werom.errors import WeromError
+from werom.netlist import read_netlist
 from werom.pade import STABLE, classify
 from werom.study import METHODS, Pencil
+from werom.study.awe import explicit_moments
+from werom.study.pvl import order_cap
+
+CASES = Path(__file__).parent / "cases"
 
 FACT_KEYS = {"order", "order_asked", "condition", "unstable_poles", "zeros", "seconds"}
 
@@ -181,6 +188,19 @@ def test_order_three_gives_the_exact_poles(name):
     assert np.abs(result.poles.imag).max() == pytest.approx(0.0, abs=1e-12)
 
 
+@pytest.mark.parametrize("name", ["awe", "arnoldi", "prima", "pvl", "pvl_update"])
+def test_expansion_point_away_from_zero(name):
+    result = model(name, ladder_form(), 3, s0=0.05)
+    assert np.sort(result.poles.real) == pytest.approx(exact_ladder_poles(), rel=1e-8)
+
+    G, C, b, c = ladder_form()
+    moments = explicit_moments(Pencil(G, C), b, c, 2, 0.05)
+    assert moments[1] != pytest.approx(-T_ELMORE, rel=0.1)
+    elmore = model("elmore", ladder_form(), 1, s0=0.05)
+    assert elmore.moments(2) == pytest.approx(moments, rel=1e-12)
+    assert result.moments(2) == pytest.approx(moments, rel=1e-8)
+
+
 @pytest.mark.parametrize("order", [1, 2, 3])
 def test_prima_keeps_the_ladder_stable(order):
     result = model("prima", ladder_form(), order)
@@ -222,6 +242,16 @@ def test_pade_methods_give_the_same_model_from_the_assembled_net(name):
         net = METHODS[name].model(system, b, c, order)
         hand = model(name, ladder_form(), order)
         assert np.sort(net.poles.real) == pytest.approx(np.sort(hand.poles.real), rel=1e-8)
+
+
+def test_order_cap_is_the_one_of_reduce():
+    with_driver_cap = ladder_circuit()
+    with_driver_cap.capacitors.append(Capacitor("C0", "d", None, C0))
+    rlc, _ = read_netlist(CASES / "rlc" / "ladder.sp")
+    for circuit in (ladder_circuit(), with_driver_cap, rlc):
+        assert order_cap(mna.assemble(circuit)) == reduce.order_cap(circuit)
+    assert order_cap(mna.tableau(ladder_circuit())) is None
+    assert order_cap(Pencil(*ladder_form()[:2])) is None
 
 
 def test_prima_on_the_assembled_net():
