@@ -19,6 +19,7 @@ COMMANDS = {
     "check": ("werom.checks.command", "run one of werom's own checks"),
     "fieldsolve": ("werom.fieldsolve", "capacitance per um of long wires from a 2-D field solve of the ITF stack"),
     "cases": ("werom.cases", "reduce our own RLC case files"),
+    "study": ("werom.study.run", "the reference study: six reduction methods against ngspice, into reports/study.md"),
 }
 
 
