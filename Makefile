@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench
+.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
 
 all: test
 
@@ -86,6 +86,10 @@ check-sta-layout: venv
 BENCH_CORE ?= 4
 bench: venv
 	$(BIN)/python bench/bench.py --core $(BENCH_CORE) --out reports/bench.txt
+
+# Elmore, AWE, Arnoldi, PRIMA, PVL and PVL with the update against ngspice; not a test (about 2 min on two cores)
+study: venv
+	$(BIN)/werom study --out build --report reports/study.md
 
 signoff:
 	signoff run signoff/drivers.toml
