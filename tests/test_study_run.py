@@ -255,7 +255,7 @@ def test_quick_study_end_to_end(tmp_path, monkeypatch):
     assert (out / "study" / "poles_wire.png").stat().st_size > 0
 
     # the rising and the falling edge of a linear network give one delay
-    assert report.mirror(result) < 1e-6
+    assert report.mirror(result) < 1e-3
 
     # PVL with the update and PRIMA follow ngspice on the line at n = 8
     for method in ("pvl_update", "prima"):

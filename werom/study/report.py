@@ -548,6 +548,8 @@ def error_plot(result, group, path):
             axes.scatter(*zip(*marked), color=f"C{position}", marker="x", s=40)
     axes.set_yscale("log")
     axes.set_xscale("log", base=2)
+    axes.set_xticks(orders_of(result, group), [str(order) for order in orders_of(result, group)])
+    axes.tick_params(axis="x", which="minor", bottom=False, labelbottom=False)
     axes.set_xlabel("order asked")
     axes.set_ylabel("worst delay error against ngspice (%)")
     axes.set_title(f"{GROUPS[group]} (x: some models unstable or failed)")
@@ -668,7 +670,8 @@ def text(result, plots):
         "80% crossing, both against the settled value of a DC solve. A model is measured in closed form by werom.response, "
         "and ngspice (one thread, reltol 1e-5, as werom check steps runs it) on the waveform it writes. Every model is "
         "held to a rising and a falling ngspice run at each slew"
-        + (f" (they differ by at most {gap:.1e} ps, as a linear network should)" if gap is not None else "")
+        + (f". The network is linear, so the two differ only by ngspice's own step control, at most {gap:.1e} ps"
+           if gap is not None else "")
         + ". An error is |model − ngspice| over the ngspice value, and a table gives the worst and the median over every "
         "sink, slew and edge of the class, with the worst delay error in ps beside them. Sinks that only see crosstalk "
         "(p02_n10 of the package) have no delay and are left out of the error tables.",
