@@ -84,8 +84,9 @@ check-sta-layout: venv
 
 # werom reduce beside OpenSTA on one core; not a test, and slow (about 15 min)
 BENCH_CORE ?= 4
+BENCH_FLAGS ?=
 bench: venv
-	$(BIN)/python bench/bench.py --core $(BENCH_CORE) --out reports/bench.txt
+	$(BIN)/python bench/bench.py --core $(BENCH_CORE) --out reports/bench.txt $(BENCH_FLAGS)
 
 # Elmore, AWE, Arnoldi, PRIMA, PVL and PVL with the update against ngspice; not a test (about 2 min on two cores)
 study: venv

@@ -279,6 +279,8 @@ def write_report(path, context, cases, results):
         f"Run:      {context['started']} on {platform.node()}, {cpu_model()}, core {context['core']} by taskset",
         f"Tools:    werom {context['werom']} on Python {platform.python_version()}, OpenSTA {context['sta']}",
         f"Liberty:  {kit_liberty()} (OpenSTA only)",
+        f"Load:     1-minute load average {context['load'][0]:.1f} at the start and {os.getloadavg()[0]:.1f} at the end, "
+        f"on {os.cpu_count()} cores",
         "",
         "Each tool runs as a whole process on the same SPEF and the same core, and the median wall time",
         f"of {context['repeat']} runs is given in seconds. werom runs as",
@@ -460,6 +462,7 @@ def main():
         "command": f"make bench ({shlex.join(words)})" if os.environ.get("MAKELEVEL") else shlex.join(words),
         "commit": f"{measured} ({state})",
         "started": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "load": os.getloadavg(),
         "core": args.core,
         "repeat": args.repeat,
         "sizes": args.sizes,
