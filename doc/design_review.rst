@@ -71,7 +71,7 @@ First round
      - Uniform RC lines converge near order 18 in double precision, so equal-order comparisons at orders 60 and 80 cannot run on RC nets.
      - medium
      - High orders only on the RLC cases. RC comparisons go up to the converged order, which the study's tables state.
-     - reports/rlc_cases.txt states the order reached per function (orders 30, 60 and 80 on the RLC cases), and the step comparison runs RC nets at order 8. tests/test_lanczos.py shows the early exact end on RC lines. The study's own tables come with the reference study (werom:unbuilt:reference-study).
+     - reports/rlc_cases.txt states the order reached per function (orders 30, 60 and 80 on the RLC cases), and the step comparison runs RC nets at order 8. tests/test_lanczos.py shows the early exact end on RC lines. reports/study.md gives the order reached per case and method: RC lines stop at 16 to 17 when asked for 24, and the RLC cases run to 40, 60 and 80.
 
 Second round
 ------------
