@@ -20,6 +20,7 @@ COMMANDS = {
     "fieldsolve": ("werom.fieldsolve", "capacitance per um of long wires from a 2-D field solve of the ITF stack"),
     "cases": ("werom.cases", "reduce our own RLC case files"),
     "study": ("werom.study.run", "the reference study: six reduction methods against ngspice, into reports/study.md"),
+    "study-opensta": ("werom.study.opensta", "OpenSTA's delay calculators against ngspice on the sample nets' wires"),
 }
 
 
