@@ -770,6 +770,15 @@ def keys_of(order, side):
     return [(order, calculator, side) for calculator in CALCULATORS]
 
 
+def cache_text(result):
+    total = len(result.caps)
+    if result.measured == 0:
+        return (f"The pin capacitances of all {total} receiver pins came from the cache of our earlier ngspice "
+                "measurements (build/steps/receivers.json).")
+    return (f"{result.measured} of the {total} receiver pins were measured in the run, and the rest came from the cache of "
+            "our earlier ngspice measurements (build/steps/receivers.json).")
+
+
 def markdown(result, command):
     main = keys_of(MAIN_ORDER, "max")
     kit_file = kit.liberty_path(find_corner(CORNER))
@@ -788,8 +797,7 @@ def markdown(result, command):
         "at the typical corner.",
         "",
         f"This report was written by `{command}` at commit {revision()}. The run took {result.seconds:.0f} s on "
-        f"{result.cores} cores with {result.jobs} workers. {result.measured} receiver pins were measured in the run, "
-        "and the others came from the cache of our earlier measurements (build/steps/receivers.json).",
+        f"{result.cores} cores with {result.jobs} workers. {cache_text(result)}",
         "",
         "## Setup",
         "",
@@ -815,7 +823,8 @@ def markdown(result, command):
     short = sorted({row.net for row in result.rows if abs(row.spice.delay) < PERCENT_FLOOR_PS})
     lines += ["", "## Results", "",
               f"The error is OpenSTA less ngspice over all {len(result.rows)} figures of sink, edge and input slew. "
-              "Worst is the error of the largest magnitude and median is the median of the signed errors. Wire delays "
+              "Worst is the error of the largest magnitude and median is the median of the signed errors. The worst in "
+              "ps and the worst in percent are found separately, so they can come from different sinks. Wire delays "
               f"below {PERCENT_FLOOR_PS:g} ps in ngspice are left out of the percentages"
               + (f" ({', '.join(short)})." if short else "."), "",
               "### Wire delay", "", *summary_table(result, main, "delay"),
@@ -842,6 +851,14 @@ def flags(result, main):
     counts = {"ngspice": sum(bool(row.spice.flags) for row in result.rows)}
     counts |= {key[1]: sum(bool(row.sta[key].flags) for row in result.rows) for key in main}
     lines.append("Flagged figures: " + ", ".join(f"{source} {count}" for source, count in counts.items()) + ".")
+    for source in counts:
+        found = [figure for _, at, figure in flagged if at == source]
+        below = [figure.driver_slew - figure.slew for figure in found if figure.slew < figure.driver_slew]
+        early = [-figure.delay for figure in found if figure.delay < 0]
+        parts = ([f"sink slews at most {max(below):.4f} ps below the driver pin's"] if below else []) + \
+                ([f"wire delays down to {-max(early):.4f} ps"] if early else [])
+        if parts:
+            lines[-1] += f" The flagged figures of {source} have {' and '.join(parts)}."
     if flagged:
         lines += ["", "| Net | Sink | Edge | Input slew (ps) | Source | Delay (ps) | Sink slew (ps) | Driver slew (ps) | Flag |",
                   "|---|---|---|---|---|---|---|---|---|"]
@@ -910,15 +927,14 @@ def notes(result):
               "gave stale wire delays (0 ps from dmp_ceff_two_pole after dmp_ceff_elmore), so every calculator runs in "
               "a process of its own. Found level by level as the reports asked for them, arnoldi's wire delays on c2_n4 "
               "and c3_n4 came out 0 ps once another net had been reported first, so every run finds all delays at once "
-              "before it reports."]
+              "before it reports.", ""]
     shared = sorted({stage.pin(stage.input) for stage in result.stages for other in result.stages
                      if stage.pin(stage.input) in map(other.sta_sink, other.sinks)})
     if shared:
         verbs = ("ends", "starts") if len(shared) == 1 else ("end", "start")
-        lines[-1] += (f" {', '.join(shared)} {verbs[0]} one sample net and {verbs[1]} another, and the slew set there "
-                      "would replace the sink slew of the first, so such nets go to separate runs. When this was written, "
-                      "every figure of the runs equalled that of a run with its net alone.")
-    lines.append("")
+        lines += [f"{', '.join(shared)} {verbs[0]} one sample net and {verbs[1]} another. The slew set there would replace "
+                  "the sink slew of the first net, so such nets go to separate runs. When this was written, every figure "
+                  "of the runs equalled that of a run with its net alone.", ""]
     return lines
 
 
