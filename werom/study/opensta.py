@@ -411,7 +411,8 @@ class SpiceJob:
     root: str
 
     def setup(self):
-        return decks.Setup(receivers.spec(self.stage.cell), find_corner(CORNER), Path(self.netlist), list(self.ports), self.thresholds)
+        return decks.Setup(receivers.spec(self.stage.cell), find_corner(CORNER), Path(self.netlist), list(self.ports),
+                           self.thresholds)
 
     @property
     def name(self):
@@ -555,7 +556,6 @@ class Row:
         return 100 * self.error(key, what) / reference
 
 
-
 def rows(stages, spice, reports):
     found = []
     for stage in stages:
@@ -654,7 +654,8 @@ def spice_jobs(parsed, stages, caps, out, thresholds, root):
     for stage in stages:
         netlist = runner.netlist_path(out, stage.cell)
         if not netlist.is_file():
-            raise WeromError(f"no extracted netlist of {stage.cell} at {netlist}; run make lib first")
+            raise WeromError(f"no extracted netlist of {stage.cell} at {netlist}; "
+                             "make lib and make run extract the sample's cells")
         circuit, missing = parsed.circuit(stage.net, caps)
         if missing:
             raise WeromError(f"net {stage.net}: no measured pin capacitance for {', '.join(missing)}")
@@ -692,7 +693,8 @@ def study(args, say=print):
     started = time.monotonic()
     cores = len(os.sched_getaffinity(0))
     jobs = args.jobs or cores
-    for path, what in ((args.spef, "SPEF"), (args.verilog, "routed netlist"), (args.liberty, "Liberty"), (args.nets_file, "net list")):
+    inputs = ((args.spef, "SPEF"), (args.verilog, "routed netlist"), (args.liberty, "Liberty"), (args.nets_file, "net list"))
+    for path, what in inputs:
         if not Path(path).is_file():
             hint = "; run make layout first" if what == "routed netlist" else ""
             raise WeromError(f"no {what} at {path}{hint}")
