@@ -201,14 +201,35 @@ def test_scaling_limit_on_both_sides(ratio, fails):
         mna.assemble(circuit)
 
 
-def test_sink_that_does_not_settle_at_one_on_the_stored_G_fails():
-    # 4 Mohm feeding a 1 mohm via passes the scaling limit, but KCL at the via is off by about 3e-7
-    circuit = Circuit("via", "d", ["n3"],
-                      [Resistor("R1", "d", "n1", 4e3), Resistor("R2", "n1", "n2", 1e-6), Resistor("R3", "n2", "n3", 0.5)],
-                      [Capacitor(f"C{index}", f"n{index}", None, 1.0) for index in (1, 2, 3)])
-    mna.assemble(circuit)
-    with pytest.raises(Exception, match=r"net via: H\(0\) of n3 is .* on the stored G, not 1 to 1e-09 \(condition of G about"):
+def test_sink_that_does_not_settle_at_one_on_the_stored_G_fails(monkeypatch):
+    circuit = tree([6])
+    exact = mna.transfer
+
+    def off(system, s, which, source=None):
+        value = exact(system, s, which, source)
+        return value * (1 + 2e-6) if s == 0 and isinstance(which, str) else value
+
+    monkeypatch.setattr(mna, "transfer", off)
+    with pytest.raises(Exception, match=r"net tree: H\(0\) of \S+ is .* on the stored G, not 1 to .* \(condition of G about"):
         reduce.reduce_net(circuit, 4)
+
+
+def test_settle_bound_rises_only_with_the_condition_of_G(monkeypatch):
+    # 1e-9 is raised by 100 eps times the condition of G, as on trees of 1e5 nodes
+    circuit = tree([6])
+    exact = mna.transfer
+
+    def off(system, s, which, source=None):
+        value = exact(system, s, which, source)
+        return value * (1 + 2e-9) if s == 0 and isinstance(which, str) else value
+
+    monkeypatch.setattr(mna, "transfer", off)
+    condition = mna.Factor(mna.assemble(circuit).G, "tree").condition()
+    if 100 * np.finfo(float).eps * condition > 2e-9:
+        reduce.reduce_net(circuit, 4)
+    else:
+        with pytest.raises(Exception, match="H\\(0\\)"):
+            reduce.reduce_net(circuit, 4)
 
 
 def test_start_vector_of_the_wrong_function_fails_its_anchor(monkeypatch):

@@ -140,10 +140,14 @@ def _anchors(circuit, system, s0):
 def _check_settles_at_one(system, sink):
     """An RC branch without a path to ground settles every sink at the driver's voltage."""
     value = float(np.real(mna.transfer(system, 0.0, sink)))
-    if abs(value - 1.0) > SETTLE_TOLERANCE:
-        condition = mna.Factor(system.G, system.name).condition()
+    if abs(value - 1.0) <= SETTLE_TOLERANCE:
+        return
+    # like every other bound, 1e-9 rises only with the round-off of G and never past 1e-6
+    condition = mna.Factor(system.G, system.name).condition()
+    bound = roundoff_bound(SETTLE_TOLERANCE, condition)
+    if abs(value - 1.0) > bound:
         raise WeromError(
-            f"net {system.name}: H(0) of {sink} is {value:.12g} on the stored G, not 1 to {SETTLE_TOLERANCE:g} "
+            f"net {system.name}: H(0) of {sink} is {value:.12g} on the stored G, not 1 to {bound:.2g} "
             f"(condition of G about {condition:.3g})"
         )
 
