@@ -135,7 +135,7 @@ def transfer(system, s, which, source=None):
     points = np.atleast_1d(np.asarray(s, dtype=complex))
     values = np.empty(points.shape, dtype=complex)
     for position, point in enumerate(points):
-        # a real point gets a real LU, which gives the same numbers at about half the cost
+        # a real point gets a real LU, at about half the cost of a complex one
         if point.imag == 0 and not np.iscomplexobj(source):
             matrix = G + point.real * C
             values[position] = output @ _factor(matrix, system.name, point).solve(source.astype(float))
