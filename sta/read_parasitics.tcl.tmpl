@@ -1,7 +1,8 @@
 # OpenSTA read of one netlist and its annotation, filled in by werom check sta
 
 # Our Liberty goes first. OpenSTA links a cell to the first library that
-# defines it, so the kit's Liberty after ours only supplies the cells we lack.
+# defines it, but times it with the last one read (reports/study_opensta.md),
+# so this read checks links and annotation only, never our tables.
 foreach path @LIBERTY_FILES@ {
   read_liberty $path
 }
