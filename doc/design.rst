@@ -94,7 +94,7 @@ Step 5: the moment check
 
 The model must match the first 2n − m moments about s0. Explicit moments cannot show this at high j, so the check has three parts.
 
-1. W^T V is diagonal and W^T A V = D·T, the recurrences A·V(:, 1..n−1) = V·H(:, 1..n−1) and A^T·W(:, 1..n−1) = W·H'(:, 1..n−1) hold, A^T is the transpose of A, and v1 and w1 are parallel to r and l. Each product is normalised per pair, by \|w_i\|·\|A·v_j\| for the projection and by the column's own \|A·v_j\| for the recurrences. H and H' hold every coefficient the right and the left process used, rebiorthogonalisation included. The recurrences were added for review case S4, where wrong Krylov vectors passed the projected relations. Rebuilding the left coefficients as D^-1 T^T D and leaving the rebiorthogonalisation out multiplied round-off by the ratio of the cosines: 3e-8 on a line of 1e4 nodes and 5e-8 on the balanced tree of review case T2, where the coefficients the process used hold to 1e-13. The transpose is probed on three random pairs (fixed seed) as y^T(A·x) against (A^T·y)^T·x, so that an operator whose A^T multiplies and solves in the wrong order fails. The bound is 1e-10, raised only to 100·eps times the LU's condition estimate and never above 1e-6.
+1. W^T V is diagonal and W^T A V = D·T, the recurrences A·V(:, 1..n−1) = V·H(:, 1..n−1) and A^T·W(:, 1..n−1) = W·H'(:, 1..n−1) hold, A^T is the transpose of A, and v1 and w1 are parallel to r and l. Each product is normalised per pair, by \|w_i\|·\|A·v_j\| for the projection and by the column's own \|A·v_j\| for the recurrences. H and H' hold every coefficient the right and the left process used, rebiorthogonalisation included. The recurrences were added for review case S4, where wrong Krylov vectors passed the projected relations. Rebuilding the left coefficients as D^-1 T^T D and leaving the rebiorthogonalisation out multiplied round-off by the ratio of the cosines: 3e-8 on a line of 1e4 nodes and 5e-8 on the balanced tree of review case T2, where the coefficients the process used hold to 1e-13. The products A·v_j and A^T·w_j are the ones the process formed and kept, so the recurrences hold the process to what it did. The transpose is probed on three random pairs (fixed seed) as y^T(A·x) against (A^T·y)^T·x, so that an operator whose A^T multiplies and solves in the wrong order fails. The probe applies the operator afresh, and so does part 3. The bound is 1e-10, raised only to 100·eps times the LU's condition estimate and never above 1e-6.
 2. T is unreduced tridiagonal, each coupling against 1e-10 of its own column or row (as the Exact end measures a new vector against its product), and T̂ − T is zero outside rows n − m + 1 to n of its last column.
 3. The explicit moments l^T A^j r and (l^T r)·e1^T T̂^j e1 agree to 1e-8 for every j below 2n − m with j ≤ 1, and for higher j below 2n − m while the fastest pole still holds more than 1e-6 of the moment.
 

@@ -144,7 +144,7 @@ werom was run on nets it had never seen (random RC trees of 20 to 2000 nodes, li
      - The speed target could not be met by the planned measures alone.
      - medium
      - The branch split cuts the solves per function, and the comparison with OpenSTA is to be made on equal terms.
-     - The benchmark beside OpenSTA's prima and arnoldi is not built (werom:unbuilt:benchmark in signoff/pending).
+     - make bench and reports/bench.txt: whole-process and warm-worker times beside OpenSTA on lines, trees and gcd. The targets are missed (werom:miss:speed:large-nets and werom:miss:speed:gcd in signoff/pending).
 
 Review of the changed plan
 --------------------------
