@@ -49,6 +49,15 @@ def infinity_mask(eigenvalues, T, tolerance=INFINITY_TOLERANCE):
     return np.abs(eigenvalues) <= tolerance * size
 
 
+def evaluate(direct, poles, residues, s):
+    """direct + sum residues/(s - poles) at s."""
+    s = np.asarray(s, dtype=complex)
+    total = np.full(s.shape, complex(direct))
+    for pole, residue in zip(poles, residues):
+        total = total + residue / (s - pole)
+    return total
+
+
 @dataclass
 class PadeModel:
     """H(s) = direct + sum residues/(s - poles), from T, the scale l^T r and s0."""
@@ -69,11 +78,7 @@ class PadeModel:
         return self.T.shape[0]
 
     def __call__(self, s):
-        s = np.asarray(s, dtype=complex)
-        total = np.full(s.shape, complex(self.direct))
-        for pole, residue in zip(self.poles, self.residues):
-            total = total + residue / (s - pole)
-        return total
+        return evaluate(self.direct, self.poles, self.residues, s)
 
     def from_matrix(self, s):
         """The same function evaluated through T, as a cross-check."""

@@ -40,11 +40,9 @@ class StudyModel:
         return self.facts["order"]
 
     def __call__(self, s):
-        s = np.asarray(s, dtype=complex)
-        total = np.full(s.shape, complex(self.direct))
-        for pole, residue in zip(self.poles, self.residues):
-            total = total + residue / (s - pole)
-        return total
+        from werom.pade import evaluate
+
+        return evaluate(self.direct, self.poles, self.residues, s)
 
     def moments(self, count):
         """m0 .. m(count - 1) of the model about s0, H(s0 + sigma) = sum m_j sigma^j."""
