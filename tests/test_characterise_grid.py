@@ -35,6 +35,54 @@ def test_bilinear_extrapolates_from_the_nearest_cell():
     assert grid.bilinear(INDEX_1, INDEX_2, VALUES, 10.0, 0.0) == pytest.approx(1.0 - 0.5)
 
 
+# three by three, so that the last interval differs from the first in both axes
+WIDE_1 = [10.0, 20.0, 40.0]
+WIDE_2 = [1.0, 5.0, 13.0]
+WIDE = [[1.0, 3.0, 4.0], [2.0, 7.0, 11.0], [6.0, 13.0, 25.0]]
+
+
+def test_bilinear_in_the_last_cell_off_the_grid():
+    # x = 35 three quarters of the way from 20 to 40, y = 7 a quarter of the way from 5 to 13
+    low = 7.0 + (11.0 - 7.0) * 0.25
+    high = 13.0 + (25.0 - 13.0) * 0.25
+    assert grid.bilinear(WIDE_1, WIDE_2, WIDE, 35.0, 7.0) == pytest.approx(low + (high - low) * 0.75)
+
+
+def test_bilinear_extrapolates_past_the_last_value_of_both_axes():
+    # x = 50 and y = 17 lie half an interval past the last cell
+    low = 7.0 + (11.0 - 7.0) * 1.5
+    high = 13.0 + (25.0 - 13.0) * 1.5
+    assert grid.bilinear(WIDE_1, WIDE_2, WIDE, 50.0, 17.0) == pytest.approx(low + (high - low) * 1.5)
+    # and before the first value of both, from the first cell
+    low = 1.0 + (3.0 - 1.0) * -0.25
+    high = 2.0 + (7.0 - 2.0) * -0.25
+    assert grid.bilinear(WIDE_1, WIDE_2, WIDE, 5.0, 0.0) == pytest.approx(low + (high - low) * -0.5)
+
+
+@pytest.mark.parametrize("x", [0.0, 7.0, 100.0])
+def test_bilinear_on_one_row(x):
+    index, row = [1.0, 2.0, 4.0], [10.0, 20.0, 15.0]
+    assert grid.bilinear([7.0], index, [row], x, 2.0) == 20.0
+    assert grid.bilinear([7.0], index, [row], x, 1.5) == pytest.approx(15.0)
+    assert grid.bilinear([7.0], index, [row], x, 3.0) == pytest.approx(17.5)
+    assert grid.bilinear([7.0], index, [row], x, 6.0) == pytest.approx(10.0)
+    assert grid.bilinear([7.0], index, [row], x, 0.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("y", [0.0, 7.0, 100.0])
+def test_bilinear_on_one_column(y):
+    index, column = [1.0, 2.0, 4.0], [[10.0], [20.0], [15.0]]
+    assert grid.bilinear(index, [7.0], column, 2.0, y) == 20.0
+    assert grid.bilinear(index, [7.0], column, 1.5, y) == pytest.approx(15.0)
+    assert grid.bilinear(index, [7.0], column, 3.0, y) == pytest.approx(17.5)
+    assert grid.bilinear(index, [7.0], column, 6.0, y) == pytest.approx(10.0)
+    assert grid.bilinear(index, [7.0], column, 0.0, y) == pytest.approx(0.0)
+
+
+def test_bilinear_on_one_point():
+    assert grid.bilinear([7.0], [3.0], [[42.0]], 100.0, 0.0) == 42.0
+
+
 def test_bound_is_five_percent_or_two_ps():
     assert grid.bound(100.0) == pytest.approx(5.0)
     assert grid.bound(-100.0) == pytest.approx(5.0)
@@ -110,3 +158,16 @@ def test_refinement_stops_at_its_limits():
     assert refined.index_2 == [0.0, 125.0, 250.0, 500.0, 1000.0]
     capped = grid.refine([1.0, 2.0], [0.0, 1000.0], simulate, rounds=10, limit=6)
     assert not capped.settled and len(capped.index_2) == 6
+
+
+def test_refinement_stops_at_its_limit_along_index_1():
+    def simulate(points):
+        return [(1000.0 * math.sqrt(x),) for x, _ in points]
+
+    refined = grid.refine([0.0, 1000.0], [1.0, 2.0], simulate, rounds=10, limit=6)
+    assert not refined.settled
+    assert refined.index_1 == [0.0, 62.5, 125.0, 250.0, 500.0, 1000.0]
+    assert refined.index_2 == [1.0, 2.0]
+    assert refined.inserted == [("index_1", 500.0), ("index_1", 250.0), ("index_1", 125.0), ("index_1", 62.5)]
+    # the fifth round finds 31.25 wanting but has no room left for it
+    assert refined.rounds == 4

@@ -1,9 +1,10 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from werom.characterise import decks
+from werom.characterise import cells, decks, kit, runner
 from werom.characterise.cells import ArcSpec, CellSpec
 from werom.characterise.corners import corner
 from werom.characterise.liberty import Thresholds
@@ -93,3 +94,53 @@ def test_cell_rise_is_the_output_rising_as_the_input_falls(tmp_path):
     (delay, transition), = decks.arc_times(ideal_setup(), IDEAL.arcs[0], "rise", [(slew, 10.0)], lambda slew, load: 1000.0, tmp_path, "rise")
     assert delay == pytest.approx(crossing(0.5) - length / 2, rel=0.005)
     assert transition == pytest.approx(crossing(0.8) - crossing(0.2), rel=0.005)
+
+
+# production options against a converged run
+
+REPO = Path(__file__).resolve().parents[1]
+INV_4 = "sg13g2_inv_4"
+HEAVY_SLEW = 1263.0
+CONVERGED_OPTIONS = "klu method=gear reltol=1e-6 chgtol=1e-16 abstol=1e-12"
+
+
+def inv_4_setup(folder):
+    subprocess.run(["signoff", "extract", "signoff/drivers.toml", INV_4, "--to", str(folder)],
+                   cwd=REPO, check=True, capture_output=True, text=True)
+    netlist = folder / f"{INV_4}.spice"
+    typ = corner("typ")
+    thresholds, kit_cells = kit.read_liberty(typ, [INV_4])
+    setup = decks.Setup(cells.cell(INV_4), typ, netlist, kit.netlist_ports(netlist, INV_4), thresholds)
+    return setup, kit_cells[INV_4]
+
+
+def timing_window(setup, kit_cell, root):
+    """The window after the ramp that characterisation gives the rise tables."""
+    family, = runner.families(setup.cell)
+    job = runner.Job(INV_4, "typ", str(setup.netlist), tuple(setup.ports), setup.thresholds, str(root))
+    index_1, index_2 = runner.indices_of(setup.cell, family, kit_cell, setup.corner)
+    settling, _ = runner.calibrate(job, family, "rise", index_1, index_2)
+    return settling.window(runner.TIMING_WINDOW)
+
+
+@pytest.mark.ngspice
+@pytest.mark.needs("ngspice", "signoff", ngspice.models_file(), kit.liberty_path(corner("typ")))
+@pytest.mark.parametrize("load", [
+    1200.0,
+    pytest.param(432.0, marks=pytest.mark.xfail(strict=True, reason="rise_transition is 0.26% above the converged run at 432 fF")),
+])
+def test_production_options_against_a_converged_run(tmp_path, monkeypatch, load):
+    setup, kit_cell = inv_4_setup(tmp_path)
+    window = timing_window(setup, kit_cell, tmp_path)
+    arc = setup.cell.arcs[0]
+    point = [(HEAVY_SLEW, load)]
+    found, = decks.arc_times(setup, arc, "rise", point, window, tmp_path, "production")
+
+    # the largest step is the window's stop time over STEPS, so STEPS is set to give a thousandth of the ramp
+    ramp = setup.ramp(HEAVY_SLEW, "rise")
+    stop = decks.LEAD_PS + ramp + window(HEAVY_SLEW, load)
+    monkeypatch.setattr(decks, "OPTIONS", CONVERGED_OPTIONS)
+    monkeypatch.setattr(decks, "STEPS", stop / (ramp / 1000))
+    converged, = decks.arc_times(setup, arc, "rise", point, window, tmp_path, "converged")
+
+    assert found == pytest.approx(converged, rel=0.002)

@@ -3,6 +3,7 @@
 import pytest
 
 from werom.checks.pending import gate_problems, read_rows
+from werom.cli import main
 from werom.errors import WeromError
 
 
@@ -48,3 +49,23 @@ def test_garbled_key_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WeromError, match="no such file"):
         read_rows(tmp_path / "absent")
+
+
+# exit codes of werom check pending
+
+def test_command_exit_codes(tmp_path, capsys):
+    clean = _write(tmp_path, "werom:unbuilt:sdf   SDF writer not built\n")
+    assert main(["check", "pending", str(clean)]) == 0
+    assert "1 rows, 0 name an accuracy gate" in capsys.readouterr().out
+
+    gate = tmp_path / "gate"
+    gate.write_text("drivers:arcs   too far from ngspice\n")
+    assert main(["check", "pending", str(gate)]) == 1
+    assert "drivers:arcs names signoff's arcs check" in capsys.readouterr().err
+
+
+def test_command_fails_on_an_unreadable_file(tmp_path, capsys):
+    assert main(["check", "pending", str(tmp_path / "absent")]) == 1
+    assert "no such file" in capsys.readouterr().err
+    assert main(["check", "pending", str(_write(tmp_path, "werom:unbuilt:sdf\n"))]) == 1
+    assert "no reason" in capsys.readouterr().err

@@ -8,8 +8,9 @@ from werom.errors import SimulationError, WeromError
 from werom.tools import ngspice
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
-# With reltol 1e-4 and trtol 0.15 (gear), delays and slews stay within 0.2% of a run
-# with reltol 1e-6 and a step of 0.3% of the edge, at a tenth of its time.
+# We compared these options with a run at reltol 1e-6 and a largest step of a thousandth
+# of the input ramp, on sg13g2_inv_4 at typ with a rising output and 1263 ps input slew.
+# Delays agree within 0.01%. Slews come out 0.17% high at 1200 fF but 0.26% high at 432 fF.
 OPTIONS = "klu method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16 abstol=1e-12"
 STEPS = 40
 LEAD_PS = 10.0
