@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
+.PHONY: all venv run test lib lib-sample extracted views layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
 
 all: test
 
@@ -25,17 +25,51 @@ run: venv
 test: venv
 	$(BIN)/python -m pytest -q -rs
 
+CORNERS := typ slow fast
+DRIVER_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1
+# the fixed sample that CI characterises again, one cell a corner
+SAMPLE_CELLS_typ := sg13g2_xor2_1
+SAMPLE_CELLS_slow := sg13g2_nand3_1
+SAMPLE_CELLS_fast := sg13g2_inv_4
+
+# Every cell at every corner and the check at every grid-cell centre, about an hour on two
+# cores. It writes the committed libraries under liberty/, their samples and the reports.
 lib: venv
-	$(BIN)/werom characterise --corner typ --out build
+	$(foreach corner,$(CORNERS),$(call build_corner,$(corner)))
 
-check-tables: venv
-	$(BIN)/werom check tables --corner typ --out build
+define build_corner
+	$(BIN)/werom characterise --corner $(1) --out build
+	$(BIN)/werom check tables --corner $(1) --out build
+	cp build/lib/$(1)/werom_sg13g2_$(1).lib build/lib/$(1)/werom_sg13g2_$(1).points.json.gz liberty/
+	$(BIN)/werom views liberty/werom_sg13g2_$(1).lib --sample liberty/sample/werom_sg13g2_$(1).lib --cells $(SAMPLE_CELLS_$(1))
+	cp build/reports/tables_$(1).txt reports/
 
-check-power: venv
-	$(BIN)/werom check power --corner typ --out build
+endef
+
+# the sample again from ngspice, which signoff compares with liberty/sample
+lib-sample: venv
+	$(foreach corner,$(CORNERS),$(BIN)/werom characterise --corner $(corner) --cells $(SAMPLE_CELLS_$(corner)) --out build/sample$(newline))
+
+# the kit's extracted cells, which the checks simulate
+extracted: venv
+	signoff extract signoff/drivers.toml $(DRIVER_CELLS) --to build/extracted
+
+views: venv
+	$(BIN)/werom views liberty/werom_sg13g2_typ.lib --verilog build/verilog
+
+check-tables: extracted
+	$(foreach corner,$(CORNERS),$(BIN)/werom check tables --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --points fixed --out build$(newline))
+
+check-power: extracted
+	$(foreach corner,$(CORNERS),$(BIN)/werom check power --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))
 
 check-yosys: venv
-	$(BIN)/werom check yosys --out build
+	$(foreach corner,$(CORNERS),$(BIN)/werom check yosys --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))
+
+define newline
+
+
+endef
 
 # the sample nets and the RLC cases of tests/cases/rlc
 RLC_CASES := $(wildcard tests/cases/rlc/peec.sp tests/cases/rlc/package.sp tests/cases/rlc/wire.sp)

@@ -6,7 +6,7 @@
 
 xdut ${ports} ${cell}
 ${supplies}
-vin ${input} 0 pwl(0 ${v_before} 1 ${v_before})
+vin ${input} 0 pwl(0 0 1 0)
 ${side_inputs}
 cload ${output} 0 1f
 
@@ -14,6 +14,7 @@ cload ${output} 0 1f
 set num_threads=1
 save v(${input}) v(${output})
 *@ each point
+${side_levels}
 alter cload = ${load}
 alter @vin[pwl] = [ 0 ${v_before} ${t_start} ${v_before} ${t_end} ${v_after} ]
 tran ${t_step} ${t_stop} 0 ${t_max}

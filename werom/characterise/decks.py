@@ -109,77 +109,111 @@ class Setup:
         return point
 
 
-def _levels_before(setup, arc, input_edge):
-    """Side inputs at levels that let the related pin through; none for single-input cells."""
-    for levels in setup.cell.states():
-        low, high = dict(levels, **{arc.related: 0}), dict(levels, **{arc.related: 1})
-        if setup.cell.evaluate(arc.pin, low) != setup.cell.evaluate(arc.pin, high):
-            return levels
-    raise WeromError(f"{setup.cell.name}: no state lets {arc.related} through to {arc.pin}")
-
-
-def _arc_common(setup, arc, output_edge):
-    input_edge = arc.input_edge(output_edge)
+def _thresholds(setup, input_edge, output_edge):
     t = setup.thresholds
     vdd = setup.corner.vdd
     if output_edge == "rise":
         first, second = t.lower_rise, t.upper_rise
     else:
         first, second = t.upper_fall, t.lower_fall
-    common = setup.common() | {
-        "related": arc.related, "pin": arc.pin, "output_edge": output_edge, "input_edge": input_edge,
-        "input": setup.node(arc.related), "output": setup.node(arc.pin),
-        "v_before": f"{setup.edge_volts(input_edge)[0]:g}",
-        "side_inputs": setup.side_inputs(arc.related, _levels_before(setup, arc, input_edge)),
+    return {
         "v_input": f"{vdd * (t.input_rise if input_edge == 'rise' else t.input_fall) / 100:.9g}",
         "v_output": f"{vdd * (t.output_rise if output_edge == 'rise' else t.output_fall) / 100:.9g}",
         "v_first": f"{vdd * first / 100:.9g}", "v_second": f"{vdd * second / 100:.9g}",
     }
-    return common, input_edge
 
 
-def arc_times(setup, arc, output_edge, points, window, root, name):
-    """[(delay, transition)] in ps at each (slew ps, load fF) point; window(slew, load) is the time after the ramp."""
-    common, input_edge = _arc_common(setup, arc, output_edge)
-    entries = [setup.edge_point(slew, input_edge, window(slew, load), load) for slew, load in points]
+def _state_entries(setup, states, output_edge, points, window):
+    """The common values of a deck that runs every (slew, load) point in each side state, and its entries.
+
+    states are unate ArcSpecs of one related pin and pin, each with its side levels; the entries
+    run state by state, point by point, in one ngspice process.
+    """
+    first = states[0]
+    if any((arc.related, arc.pin) != (first.related, first.pin) for arc in states):
+        raise WeromError(f"{setup.cell.name}: one deck takes the states of one arc, not {', '.join(arc.name for arc in states)}")
+    common = setup.common() | {
+        "related": first.related, "pin": first.pin, "output_edge": output_edge,
+        "input": setup.node(first.related), "output": setup.node(first.pin),
+        "side_inputs": "\n".join(f"vside_{setup.node(pin)} {setup.node(pin)} 0 0" for pin in setup.cell.inputs if pin != first.related),
+    }
+    entries = []
+    for arc in states:
+        levels = arc.levels(setup.cell)
+        missing = set(setup.cell.inputs) - {arc.related} - set(levels)
+        if missing:
+            raise WeromError(f"{setup.cell.name} {arc.label}: no level for {', '.join(sorted(missing))}")
+        input_edge = arc.input_edge(output_edge)
+        side = "\n".join(f"alter vside_{setup.node(pin)} dc = {setup.corner.vdd * levels[pin]:g}" for pin in setup.cell.inputs if pin != arc.related)
+        for slew, load in points:
+            entry = setup.edge_point(slew, input_edge, window(slew, load), load)
+            entries.append(entry | _thresholds(setup, input_edge, output_edge) | {"input_edge": input_edge, "side_levels": side})
+    return common, entries
+
+
+def arc_times_states(setup, states, output_edge, points, window, root, name):
+    """[[(delay, transition)] per point] per state, in ps, from one ngspice process."""
+    common, entries = _state_entries(setup, states, output_edge, points, window)
     deck = Template("arc").fill(common, entries)
-    expected = [f"{kind}_{k}" for k in range(len(points)) for kind in ("delay", "transition")]
+    expected = [f"{kind}_{k}" for k in range(len(entries)) for kind in ("delay", "transition")]
     found = ngspice.run(deck, root, name, expected)
     results = []
-    for k in range(len(points)):
+    for k in range(len(entries)):
         transition = found[f"transition_{k}"] / setup.thresholds.derate / PS
         if transition <= 0:
             raise SimulationError(f"{name}: point {k} has a transition of {transition:g} ps; see {root}")
         results.append((found[f"delay_{k}"] / PS, transition))
-    return results
+    return [results[at * len(points):(at + 1) * len(points)] for at in range(len(states))]
 
 
-def arc_energies(setup, arc, output_edge, points, window, root, name):
-    """[internal energy in fJ] at each (slew ps, load fF) point.
+def arc_times(setup, arc, output_edge, points, window, root, name):
+    """[(delay, transition)] in ps at each (slew ps, load fF) point of one unate arc in one side state;
+    window(slew, load) is the time after the ramp."""
+    return arc_times_states(setup, [arc], output_edge, points, window, root, name)[0]
+
+
+def arc_energies_states(setup, states, output_edge, points, window, root, name):
+    """[[internal energy in fJ] per point] per state, from one ngspice process.
 
     An edge's energy is the mean of what the supply gives and what ground takes, times vdd, less
     leakage and half the load's CV^2. The input's coupling to the rails moves charge between the
     two edges, and the mean shares it fairly; over a rise and a fall the sum is the supply's
     energy less the load's CV^2 either way.
     """
-    common, input_edge = _arc_common(setup, arc, output_edge)
-    entries = [setup.edge_point(slew, input_edge, window(slew, load), load) for slew, load in points]
+    common, entries = _state_entries(setup, states, output_edge, points, window)
     deck = Template("energy").fill(common, entries)
-    expected = [f"{kind}_{k}" for k in range(len(points)) for kind in ("supply", "supply_end", "ground", "ground_end")]
+    expected = [f"{kind}_{k}" for k in range(len(entries)) for kind in ("supply", "supply_end", "ground", "ground_end")]
     found = ngspice.run(deck, root, name, expected)
     vdd = setup.corner.vdd
     results = []
-    for k, (entry, (_, load)) in enumerate(zip(entries, points)):
+    for k, entry in enumerate(entries):
+        load = float(entry["load"]) / FF
         last = float(entry["t_last"])
         given = -(found[f"supply_{k}"] - found[f"supply_end_{k}"] * last)
         taken = found[f"ground_{k}"] - found[f"ground_end_{k}"] * last
         results.append((vdd * (given + taken) / 2 - load * FF * vdd ** 2 / 2) / FF)
-    return results
+    return [results[at * len(points):(at + 1) * len(points)] for at in range(len(states))]
 
 
-def pin_capacitance(setup, pin, slew, load, window, root, name):
-    """(rise, fall) capacitance of an input pin in fF: the charge its source gives over the swing."""
-    levels = next(state for state in setup.cell.states() if state[pin] == 0)
+def arc_energies(setup, arc, output_edge, points, window, root, name):
+    """[internal energy in fJ] at each (slew ps, load fF) point of one unate arc in one side state."""
+    return arc_energies_states(setup, [arc], output_edge, points, window, root, name)[0]
+
+
+def sensitising_levels(cell, pin):
+    """Levels of the other inputs in the first side state that lets pin through to an output,
+    so that the pin's charge includes the Miller charge of a switching output."""
+    for output in cell.outputs:
+        states = cell.side_states(pin, output)
+        if states:
+            return states[0]
+    return {other: 0 for other in cell.inputs if other != pin}
+
+
+def pin_capacitance(setup, pin, slew, load, window, root, name, levels=None):
+    """(rise, fall) capacitance of an input pin in fF: the charge its source gives over the swing,
+    with the other inputs at levels (default: the first state that lets the pin switch an output)."""
+    levels = sensitising_levels(setup.cell, pin) if levels is None else levels
     common = setup.common() | {
         "pin": pin, "input": setup.node(pin),
         "side_inputs": setup.side_inputs(pin, levels),

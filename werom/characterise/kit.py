@@ -11,11 +11,13 @@ from werom.tools.ngspice import kit_root
 
 @dataclass
 class KitCell:
-    """Index values of the kit's tables for one cell, in ps and fF, by (related pin, pin)."""
+    """Index values of the kit's delay tables for one cell, in ps and fF, by (related pin, pin).
+
+    Its energy tables take the index of their template, which is the same as the delay tables'.
+    """
 
     name: str
     delay_index: dict
-    energy_index: dict
 
 
 def stdcell_folder():
@@ -55,19 +57,14 @@ def read_liberty(corner, names):
     found = {}
     for name in names:
         group = liberty.parse(_cell_block(text, name, source), source)[0]
-        delay_index, energy_index = {}, {}
+        delay_index = {}
         for pin in group.all("pin"):
             for timing in pin.all("timing"):
                 table = timing.first("cell_rise") or timing.first("cell_fall")
                 if table is not None:
                     found_table = liberty.read_table(table, source, time, load, time)
-                    delay_index[(timing.attributes.get("related_pin"), pin.name)] = (found_table.index_1, found_table.index_2)
-            for power in pin.all("internal_power"):
-                table = power.first("rise_power") or power.first("fall_power")
-                if table is not None:
-                    found_table = liberty.read_table(table, source, time, load, load)
-                    energy_index[(power.attributes.get("related_pin"), pin.name)] = (found_table.index_1, found_table.index_2)
-        found[name] = KitCell(name, delay_index, energy_index)
+                    delay_index.setdefault((timing.attributes.get("related_pin"), pin.name), (found_table.index_1, found_table.index_2))
+        found[name] = KitCell(name, delay_index)
     return thresholds, found
 
 

@@ -7,6 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from werom.characterise.cells import read_when, sdf_cond_text, when_text
 from werom.characterise.grid import bilinear
 from werom.errors import WeromError
 
@@ -177,11 +178,18 @@ class Table:
 
 @dataclass
 class Arc:
+    """A timing group and its internal power; when holds (pin, level) pairs of its side state, or nothing."""
+
     related: str
     pin: str
     sense: str
     tables: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
+    when: tuple = ()
+
+    @property
+    def label(self):
+        return f"{self.related}->{self.pin}" + (f" when {when_text(dict(self.when))}" if self.when else "")
 
 
 @dataclass
@@ -375,6 +383,9 @@ def write(library, path, header):
                 for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
                     out += ["      timing () {", f'        related_pin : "{arc.related}";',
                             f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                    if arc.when:
+                        out += [f'        when : "{when_text(dict(arc.when))}";',
+                                f'        sdf_cond : "{sdf_cond_text(dict(arc.when))}";']
                     for kind in TIMING_TABLES:
                         if kind in arc.tables:
                             rows, columns = _shape(arc.tables[kind])
@@ -382,6 +393,8 @@ def write(library, path, header):
                     out.append("      }")
                     if arc.energy:
                         out += ["      internal_power () {", f'        related_pin : "{arc.related}";', "        related_pg_pin : VDD;"]
+                        if arc.when:
+                            out.append(f'        when : "{when_text(dict(arc.when))}";')
                         for kind in ENERGY_TABLES:
                             if kind in arc.energy:
                                 rows, columns = _shape(arc.energy[kind])
@@ -452,6 +465,7 @@ def read(path):
                       group.attributes.get("comment", ""))
     for cell_group in group.all("cell"):
         cell = Cell(cell_group.name, _number(cell_group, "area", source), [])
+        inputs = [pin.name for pin in cell_group.all("pin") if pin.attributes.get("direction") == "input"]
         for leak in cell_group.all("leakage_power"):
             cell.leakage.append((leak.attributes.get("when", ""), _number(leak, "value", source) * leakage))
         for pin_group in cell_group.all("pin"):
@@ -471,6 +485,13 @@ def read(path):
                 if "related_pin" not in timing.attributes or "timing_sense" not in timing.attributes:
                     raise LibertyError(f"{source}:{timing.line}: timing of pin {pin.name} needs related_pin and timing_sense")
                 arc = Arc(timing.attributes["related_pin"], pin.name, timing.attributes["timing_sense"])
+                if "when" in timing.attributes:
+                    arc.when = read_when(timing.attributes["when"], inputs, f"{source}:{timing.line}")
+                    if sdf_cond_text(dict(arc.when)) != timing.attributes.get("sdf_cond"):
+                        raise LibertyError(f"{source}:{timing.line}: sdf_cond of pin {pin.name} when {timing.attributes['when']!r} "
+                                           f"is {timing.attributes.get('sdf_cond')!r}, not {sdf_cond_text(dict(arc.when))!r}")
+                if any((other.related, other.pin, other.when) == (arc.related, arc.pin, arc.when) for other in cell.arcs):
+                    raise LibertyError(f"{source}:{timing.line}: a second timing group of {arc.label} in {cell.name}")
                 for kind in TIMING_TABLES:
                     table = timing.first(kind)
                     if table is not None:
@@ -480,9 +501,10 @@ def read(path):
                 cell.arcs.append(arc)
             for power in pin_group.all("internal_power"):
                 related = power.attributes.get("related_pin")
-                arc = next((arc for arc in cell.arcs if arc.pin == pin.name and arc.related == related), None)
+                when = read_when(power.attributes["when"], inputs, f"{source}:{power.line}") if "when" in power.attributes else ()
+                arc = next((arc for arc in cell.arcs if arc.pin == pin.name and arc.related == related and arc.when == when), None)
                 if arc is None:
-                    raise LibertyError(f"{source}:{power.line}: internal_power of pin {pin.name} names no timed related_pin")
+                    raise LibertyError(f"{source}:{power.line}: internal_power of pin {pin.name} names no timed related_pin and when")
                 for kind in ENERGY_TABLES:
                     table = power.first(kind)
                     if table is not None:

@@ -1,5 +1,6 @@
 """Characterisation of cells at one corner: a pool of workers, each table in one ngspice process a round."""
 
+import gzip
 import json
 import os
 import shutil
@@ -15,10 +16,22 @@ from werom.characterise.corners import corner as find_corner
 from werom.errors import SimulationError, WeromError
 
 # windows after the input ramp, in multiples of the calibrated settling time
-CALIBRATION_WINDOW_PS = 20000.0
+CALIBRATION_WINDOW_PS = 100000.0
 TIMING_WINDOW = 2.0
 ENERGY_WINDOW = 8.0
 WINDOW_FLOOR_PS = 20.0
+
+
+# Both indexes reach at least this far past the kit's range (design review W3): a nand3_1 at
+# the slow corner on 2 mm gives a 5.15 ns sink slew, and long nets load past 0.3 pF.
+EXTENDED_SLEW_PS = 6000.0
+EXTENDED_LOAD_FF = 600.0
+
+
+def extend(index, least):
+    """The index with least appended where its last value falls short of it."""
+    index = sorted(index)
+    return index + [least] if index[-1] < least else index
 
 
 @dataclass(frozen=True)
@@ -34,6 +47,33 @@ class Job:
 
     def setup(self):
         return decks.Setup(cell_specs.cell(self.cell), find_corner(self.corner), Path(self.netlist), list(self.ports), self.thresholds)
+
+
+@dataclass(frozen=True)
+class Family:
+    """The timing groups of one related pin and pin: a default arc and, where more than one side
+    state lets the related pin through, one arc per state. They share one grid per edge."""
+
+    related: str
+    pin: str
+    default: cell_specs.ArcSpec
+    states: tuple
+
+    @property
+    def name(self):
+        return f"{self.related}->{self.pin}"
+
+    @property
+    def conditional(self):
+        return len(self.states) > 1
+
+
+def families(spec):
+    found = []
+    for arc in spec.arcs:
+        if not arc.when:
+            found.append(Family(arc.related, arc.pin, arc, tuple(arc.states(spec))))
+    return found
 
 
 @dataclass(frozen=True)
@@ -53,42 +93,62 @@ class Settling:
         return lambda slew, load: times * self.at(load) + WINDOW_FLOOR_PS
 
 
-def _stem(job, arc, edge, what):
-    return f"{job.cell}.{arc.related}{arc.pin}.{edge}.{what}"
+def _stem(job, family, edge, what):
+    return f"{job.cell}.{family.related}{family.pin}.{edge}.{what}"
 
 
-def calibrate(job, arc_at, edge, index_1, index_2):
+def calibrate(job, family, edge, index_1, index_2):
+    """Settling of the slowest side state at the smallest slew, lightest and heaviest load."""
     setup = job.setup()
-    arc = setup.cell.arcs[arc_at]
     points = [(index_1[0], index_2[0]), (index_1[0], index_2[-1])]
-    found = decks.arc_times(setup, arc, edge, points, lambda slew, load: CALIBRATION_WINDOW_PS, job.root, _stem(job, arc, edge, "calibrate"))
-    light, heavy = (abs(delay) + transition for delay, transition in found)
+    found = decks.arc_times_states(setup, list(family.states), edge, points, lambda slew, load: CALIBRATION_WINDOW_PS,
+                                   job.root, _stem(job, family, edge, "calibrate"))
+    light = max(abs(state[0][0]) + state[0][1] for state in found)
+    heavy = max(abs(state[1][0]) + state[1][1] for state in found)
     if heavy > CALIBRATION_WINDOW_PS / 4:
-        raise SimulationError(f"{job.cell} {arc.name} {edge}: settles in {heavy:.0f} ps, too slow for the calibration window")
+        raise SimulationError(f"{job.cell} {family.name} {edge}: settles in {heavy:.0f} ps, too slow for the calibration window")
     return Settling(index_2[0], index_2[-1], light, heavy), points
 
 
-def timing(job, arc_at, edge, index_1, index_2, settling):
+def timing(job, family, edge, index_1, index_2, settling):
+    """The refined grid of every side state; each point's values are (delay, transition) per state in turn."""
     setup = job.setup()
-    arc = setup.cell.arcs[arc_at]
     rounds = []
 
     def simulate(points):
         rounds.append(len(points))
-        stem = _stem(job, arc, edge, f"round{len(rounds)}")
-        return decks.arc_times(setup, arc, edge, points, settling.window(TIMING_WINDOW), job.root, stem)
+        stem = _stem(job, family, edge, f"round{len(rounds)}")
+        found = decks.arc_times_states(setup, list(family.states), edge, points, settling.window(TIMING_WINDOW), job.root, stem)
+        return [tuple(value for state in found for value in state[at]) for at in range(len(points))]
 
     start = time.monotonic()
     refined = grid.refine(index_1, index_2, simulate)
     return {"refined": refined, "processes": rounds, "seconds": time.monotonic() - start}
 
 
-def energy(job, arc_at, edge, index_1, index_2, settling):
+def slowest(values):
+    """(delay, transition) of the state with the largest delay, from (delay, transition) per state in turn; the first of equals."""
+    pairs = [values[at:at + 2] for at in range(0, len(values), 2)]
+    return tuple(grid.worst(pairs, key=lambda pair: pair[0]))
+
+
+def state_tables(refined, family):
+    """{state index or None for the default: (delay rows, transition rows)} of a refined family grid."""
+    tables = {}
+    for at in range(len(family.states)):
+        tables[at] = refined.values(2 * at), refined.values(2 * at + 1)
+    rows = [[slowest(refined.known[(x, y)]) for y in refined.index_2] for x in refined.index_1]
+    tables[None] = [[pair[0] for pair in row] for row in rows], [[pair[1] for pair in row] for row in rows]
+    return tables
+
+
+def energy(job, family, edge, index_1, index_2, settling):
+    """Energy rows of each side state on the grid."""
     setup = job.setup()
-    arc = setup.cell.arcs[arc_at]
     points = [(slew, load) for slew in index_1 for load in index_2]
-    values = decks.arc_energies(setup, arc, edge, points, settling.window(ENERGY_WINDOW), job.root, _stem(job, arc, edge, "energy"))
-    return [values[row * len(index_2):(row + 1) * len(index_2)] for row in range(len(index_1))]
+    found = decks.arc_energies_states(setup, list(family.states), edge, points, settling.window(ENERGY_WINDOW), job.root,
+                                      _stem(job, family, edge, "energy"))
+    return [[values[row * len(index_2):(row + 1) * len(index_2)] for row in range(len(index_1))] for values in found]
 
 
 def capacitance(job, pin, slew, load, settle):
@@ -128,6 +188,14 @@ class Tasks:
             self.pool.shutdown(cancel_futures=True)
 
 
+def indices_of(spec, family, kit_cell, corner):
+    """(index_1, index_2) of a family's tables: the kit's range of that arc, extended."""
+    delay = kit_cell.delay_index.get((family.related, family.pin))
+    if delay is None:
+        raise WeromError(f"the kit's {corner.kit_liberty} has no timing table of {spec.name} {family.name}")
+    return extend(delay[0], EXTENDED_SLEW_PS), extend(delay[1], EXTENDED_LOAD_FF)
+
+
 def characterise(names, corner_name, out, workers, say=print):
     """Characterise the cells and return (Library, {cell: {arc: {edge: simulated points}}})."""
     corner = find_corner(corner_name)
@@ -138,52 +206,50 @@ def characterise(names, corner_name, out, workers, say=print):
         shutil.rmtree(root)
     root.mkdir(parents=True)
 
-    jobs, indices = {}, {}
+    jobs, indices, groups = {}, {}, {}
     for spec in specs:
         path = netlist_path(out, spec.name)
         jobs[spec.name] = Job(spec.name, corner.name, str(path.resolve()), tuple(kit.netlist_ports(path, spec.name)), thresholds, str(root))
-        for at, arc in enumerate(spec.arcs):
-            delay = kit_cells[spec.name].delay_index.get((arc.related, arc.pin))
-            if delay is None:
-                raise WeromError(f"the kit's {corner.kit_liberty} has no timing table of {spec.name} {arc.name}")
-            indices[(spec.name, at)] = delay, kit_cells[spec.name].energy_index.get((arc.related, arc.pin), delay)
+        groups[spec.name] = families(spec)
+        for family in groups[spec.name]:
+            indices[(spec.name, family)] = indices_of(spec, family, kit_cells[spec.name], corner)
 
     settlings, refined, energies, capacitances, leakages = {}, {}, {}, {}, {}
-    simulated = {spec.name: {arc.name: {edge: set() for edge in EDGES} for arc in spec.arcs} for spec in specs}
+    simulated = {spec.name: {family.name: {edge: set() for edge in EDGES} for family in groups[spec.name]} for spec in specs}
     tasks = Tasks(workers)
     started = time.monotonic()
 
-    def calibrated(spec, at, edge, result):
+    def calibrated(spec, family, edge, result):
         settling, points = result
-        settlings[(spec.name, at, edge)] = settling
-        simulated[spec.name][spec.arcs[at].name][edge].update(points)
-        (index_1, index_2), energy_index = indices[(spec.name, at)]
+        settlings[(spec.name, family, edge)] = settling
+        simulated[spec.name][family.name][edge].update(points)
+        index_1, index_2 = indices[(spec.name, family)]
         job = jobs[spec.name]
-        tasks.submit(lambda result: timed(spec, at, edge, result), timing, job, at, edge, index_1, index_2, settling)
-        tasks.submit(lambda result: energies.__setitem__((spec.name, at, edge), result), energy, job, at, edge, *energy_index, settling)
-        if len([key for key in settlings if key[0] == spec.name]) == len(spec.arcs) * len(EDGES):
+        tasks.submit(lambda result: timed(spec, family, edge, result), timing, job, family, edge, index_1, index_2, settling)
+        tasks.submit(lambda result: energies.__setitem__((spec.name, family, edge), result), energy, job, family, edge, index_1, index_2, settling)
+        if len([key for key in settlings if key[0] == spec.name]) == len(groups[spec.name]) * len(EDGES):
             for pin in spec.inputs:
-                related = [at for at, arc in enumerate(spec.arcs) if arc.related == pin]
-                settle = max(settlings[(spec.name, at, edge)].light for at in related for edge in EDGES)
-                slews, loads = indices[(spec.name, related[0])][0]
+                related = [family for family in groups[spec.name] if family.related == pin]
+                settle = max(settlings[(spec.name, family, edge)].light for family in related for edge in EDGES)
+                slews, loads = indices[(spec.name, related[0])]
                 tasks.submit(lambda result, pin=pin: capacitances.__setitem__((spec.name, pin), result),
                              capacitance, job, pin, slews[0], loads[0], settle)
 
-    def timed(spec, at, edge, result):
+    def timed(spec, family, edge, result):
         found = result["refined"]
-        refined[(spec.name, at, edge)] = found
-        simulated[spec.name][spec.arcs[at].name][edge].update(found.known)
+        refined[(spec.name, family, edge)] = found
+        simulated[spec.name][family.name][edge].update(found.known)
         note = "" if found.settled else f", stopped at the limit of {found.rounds} rounds"
-        say(f"werom: {spec.name} {spec.arcs[at].name} {edge}: {len(found.index_1)}x{len(found.index_2)} grid, "
+        say(f"werom: {spec.name} {family.name} {edge}: {len(family.states)} states, {len(found.index_1)}x{len(found.index_2)} grid, "
             f"{len(found.known)} points in {len(result['processes'])} runs, {result['seconds']:.1f} s{note}")
 
     # the biggest cells first, since their tables take longest
     for spec in sorted(specs, key=lambda spec: -os.path.getsize(jobs[spec.name].netlist)):
-        for at in range(len(spec.arcs)):
-            (index_1, index_2), _ = indices[(spec.name, at)]
+        for family in groups[spec.name]:
+            index_1, index_2 = indices[(spec.name, family)]
             for edge in EDGES:
-                tasks.submit(lambda result, spec=spec, at=at, edge=edge: calibrated(spec, at, edge, result),
-                             calibrate, jobs[spec.name], at, edge, index_1, index_2)
+                tasks.submit(lambda result, spec=spec, family=family, edge=edge: calibrated(spec, family, edge, result),
+                             calibrate, jobs[spec.name], family, edge, index_1, index_2)
         tasks.submit(lambda result, spec=spec: leakages.__setitem__(spec.name, result), leakage, jobs[spec.name])
     tasks.drain()
     say(f"werom: {len(specs)} cells at {corner.name} in {time.monotonic() - started:.1f} s")
@@ -194,39 +260,59 @@ def characterise(names, corner_name, out, workers, say=print):
         cell = liberty.Cell(spec.name, kit.area(spec.name), [], leakage=leakages[spec.name])
         for pin in spec.inputs:
             rise, fall = capacitances[(spec.name, pin)]
-            slews = [indices[(spec.name, at)][0][0][-1] for at, arc in enumerate(spec.arcs) if arc.related == pin]
+            slews = [indices[(spec.name, family)][0][-1] for family in groups[spec.name] if family.related == pin]
             cell.pins.append(liberty.Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall, max_transition=max(slews)))
         for output in spec.outputs:
-            loads = [indices[(spec.name, at)][0][1][-1] for at, arc in enumerate(spec.arcs) if arc.pin == output]
+            loads = [indices[(spec.name, family)][1][-1] for family in groups[spec.name] if family.pin == output]
             cell.pins.append(liberty.Pin(output, "output", function=spec.functions[output], max_capacitance=max(loads)))
-        for at, arc in enumerate(spec.arcs):
-            found = liberty.Arc(arc.related, arc.pin, arc.sense)
-            _, (energy_1, energy_2) = indices[(spec.name, at)]
+        for family in groups[spec.name]:
+            energy_1, energy_2 = indices[(spec.name, family)]
+            written = {}
             for edge in EDGES:
-                grid_of = refined[(spec.name, at, edge)]
-                found.tables[f"cell_{edge}"] = liberty.Table(grid_of.index_1, grid_of.index_2, grid_of.values(0))
-                found.tables[f"{edge}_transition"] = liberty.Table(grid_of.index_1, grid_of.index_2, grid_of.values(1))
-                found.energy[f"{edge}_power"] = liberty.Table(energy_1, energy_2, energies[(spec.name, at, edge)])
-            cell.arcs.append(found)
+                grid_of = refined[(spec.name, family, edge)]
+                tables = state_tables(grid_of, family)
+                for at, (delays, transitions) in tables.items():
+                    arc = family.default if at is None else family.states[at]
+                    if at is not None and not family.conditional:
+                        continue
+                    found = written.setdefault(at, liberty.Arc(arc.related, arc.pin, arc.sense, when=arc.when))
+                    found.tables[f"cell_{edge}"] = liberty.Table(grid_of.index_1, grid_of.index_2, delays)
+                    found.tables[f"{edge}_transition"] = liberty.Table(grid_of.index_1, grid_of.index_2, transitions)
+                rows = energies[(spec.name, family, edge)]
+                for at, values in enumerate(rows):
+                    key = at if family.conditional else None
+                    written[key].energy[f"{edge}_power"] = liberty.Table(energy_1, energy_2, values)
+            cell.arcs += [written[at] for at in range(len(family.states)) if family.conditional] + [written[None]]
         library.cells.append(cell)
     points = {name: {arc: {edge: sorted(found) for edge, found in edges.items()} for arc, edges in arcs.items()}
               for name, arcs in simulated.items()}
     return library, points
 
 
+def points_path(library_path):
+    """The record of simulated points beside a library: NAME.points.json.gz."""
+    return Path(library_path).with_suffix(".points.json.gz")
+
+
 def write_points(points, path):
-    """The (slew ps, load fF) points that characterisation simulated, for the check of unseen points."""
+    """The (slew ps, load fF) points that characterisation simulated, for the check of unseen points.
+
+    The record is compact JSON, gzipped with no time stamp so that a rebuild gives the same bytes.
+    """
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps({"units": ["ps", "fF"], "cells": points}, indent=1) + "\n")
+    text = json.dumps({"units": ["ps", "fF"], "cells": points}, separators=(",", ":"), sort_keys=True)
+    with open(path, "wb") as raw, gzip.GzipFile(filename="", mode="wb", fileobj=raw, mtime=0) as packed:
+        packed.write(text.encode())
 
 
 def read_points(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        with gzip.open(path, "rt") as packed:
+            data = json.loads(packed.read())
         return {cell: {arc: {edge: [tuple(map(float, point)) for point in found] for edge, found in edges.items()}
                        for arc, edges in arcs.items()} for cell, arcs in data["cells"].items()}
     except FileNotFoundError:
         raise WeromError(f"no record of the characterisation's points at {path}; run werom characterise first") from None
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
+    except (OSError, EOFError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise WeromError(f"{path} is not a record of simulated points: {error}") from None

@@ -1,0 +1,55 @@
+Driver cells
+============
+
+We characterise the six cells that drive and load the nets of our layouts, at three corners, with our own ngspice decks on the kit's extracted layouts (the netlists that ``signoff extract`` writes, so that signoff simulates the same transistors and parasitics). The kit's Liberty gives only the starting index ranges and the thresholds. Every number in our tables comes from our runs.
+
+=======  ==========  ======  =======
+Corner   Section     VDD     Temp.
+=======  ==========  ======  =======
+typ      mos_tt      1.20 V  25 °C
+slow     mos_ss      1.08 V  125 °C
+fast     mos_ff      1.32 V  −40 °C
+=======  ==========  ======  =======
+
+Each corner has one library, werom_sg13g2_CORNER, with its own operating_conditions, nom_process, nom_voltage and nom_temperature.
+
+Arcs and side states
+--------------------
+
+The arcs of a cell follow from its function (werom/characterise/cells.py). For each input and output we list the levels of the other inputs at which the input switches the output. Where there is one such side state, the arc is written once, with no ``when``. Where there are several, each state gets its own timing group with ``when`` and ``sdf_cond``, and a default group without them holds the slowest state.
+
+==============  ============  ==============================================  ==================
+Cell            Related pin   Side states                                     Default sense
+==============  ============  ==============================================  ==================
+sg13g2_inv_4    A             none                                            negative_unate
+sg13g2_buf_8    A             none                                            positive_unate
+sg13g2_nand3_1  A, B, C       the other inputs high                           negative_unate
+sg13g2_a21oi_1  A1, A2        the other A input high, B1 low                  negative_unate
+sg13g2_a21oi_1  B1            A1 A2 = 00, 01, 10                              negative_unate
+sg13g2_mux2_1   A0, A1        S selecting the input, other data input 0 or 1  positive_unate
+sg13g2_mux2_1   S             A0 A1 = 01 (positive), 10 (negative)            non_unate
+sg13g2_xor2_1   A, B          other input 0 (positive) or 1 (negative)        non_unate
+==============  ============  ==============================================  ==================
+
+All states of one related pin share one grid per output edge, so that the default table can be taken point by point. At each grid point the default holds the delay and the transition of the state with the largest delay. Internal power is written per state with the same ``when``, and the default group has none. A single-state arc has one unconditional internal_power group.
+
+Decks
+-----
+
+The input is a straight ramp whose 20% to 80% time is the table's input transition (decks/arc.sp.tmpl). One ngspice process runs every point of a refinement round for every side state of an edge. It steps the load, the ramp and the side-input sources with ``alter`` between transients, because starting ngspice and loading the PSP models costs as much as several transients. Each transient runs for the ramp plus twice the settling time of the slowest state, interpolated in load between two calibration runs at the smallest slew. Those runs use a 100 ns window, since a nand3_1 with 600 fF at the smallest slew takes more than 8 ns to settle.
+
+Pin capacitance is the charge that the pin's source gives over the swing, with the other inputs in the first side state that lets the pin switch the output. Leakage is the supply current in every input state. It leaves out the gate current of the inputs (a listed miss).
+
+Grids
+-----
+
+Each table starts from the kit's index of that arc, and both indexes are extended to at least 6 ns and 600 fF. On the slow corner a nand3_1 on 2 mm gives a 5.15 ns sink slew where the kit stops at 2.5 ns and 300 fF, and OpenSTA's straight-line extension past the last two points was 18% off there (design review W3). The largest net of netbench is 102 fF before its pins, so these ranges cover our own nets.
+
+The grid is then refined by midpoints. A round simulates the midpoint of every interval of one index at every value of the other, and inserts the midpoints where linear interpolation misses the simulation by more than 0.3 of the bound of max(5%, 2 ps). The error at a cell centre is roughly the sum of the two axes' errors, so each axis gets well under half the bound. Refinement stops when no midpoint misses, after five rounds, or at 24 values an index.
+
+Libraries in the repository
+---------------------------
+
+``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. It takes about an hour on two cores, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written table at five unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells and of one cell in the middle. The last cell lies in the extension on both axes.
+
+The Verilog view of each cell is written from the typical library by ``werom views --verilog``. Its specify block has one conditional path per side state and an ``ifnone`` path for the default, each taken from the tables at the kit's third slew and third load.
