@@ -1,11 +1,12 @@
 import argparse
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from werom.characterise import decks, liberty
-from werom.characterise.cells import ArcSpec, CellSpec
+from werom.characterise.cells import CELLS, ArcSpec, CellSpec
 from werom.characterise.corners import corner
 from werom.checks import power
 from werom.errors import SimulationError, WeromError
@@ -20,8 +21,9 @@ LEAKAGE = {"!A": 1.5e-7, "A": 2.2e-7}
 RISE_CAPACITANCE, FALL_CAPACITANCE = 12.0, 12.4
 
 
-def table(offset, scale=1.0):
-    return liberty.Table(list(INDEX_1), list(INDEX_2), [[offset + scale * (0.5 * x + 0.7 * y) for y in INDEX_2] for x in INDEX_1])
+def table(offset, scale=1.0, bend=0.0):
+    return liberty.Table(list(INDEX_1), list(INDEX_2),
+                         [[offset + scale * (0.5 * x + 0.7 * y) + bend * y * y for y in INDEX_2] for x in INDEX_1])
 
 
 def library(energy=True, leakage=LEAKAGE):
@@ -90,6 +92,15 @@ def test_worst_figure_in_either_order():
     energy = power.Figure("cell", "energy", "fJ", 97.0, 100.0, power.ENERGY_BOUND)
     for figures in ([leakage, energy], [energy, leakage]):
         assert power.worst(figures) is leakage
+
+
+def test_worst_of_equal_ratios_is_the_first():
+    # +1% of 2% and -2.5% of 5% both use half their bound, exactly
+    leakage = power.Figure("cell", "leakage", "pW", 101.0, 100.0, power.LEAKAGE_BOUND)
+    energy = power.Figure("cell", "energy", "fJ", 97.5, 100.0, power.ENERGY_BOUND)
+    assert leakage.ratio == energy.ratio == 0.5
+    assert power.worst([leakage, energy]) is leakage
+    assert power.worst([energy, leakage]) is energy
 
 
 # rail charges to figures
@@ -212,6 +223,251 @@ def test_garbled_or_failed_ngspice_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice.subprocess, "run", ngspice_printing("supply = 1.8e-10\n", code=1))
     with pytest.raises(SimulationError, match="exited with code 1"):
         power.simulate_leakage(setup, {"A": 1}, tmp_path, "leakage")
+
+
+# windows
+
+def test_energy_windows_follow_the_heaviest_load(tmp_path):
+    # Delays that bend with load tell the heaviest load of the table from any other. At the
+    # smallest slew (18.6 ps) the output rise settles in 35.002 ps at 1 fF and 1011.648 ps at
+    # 432 fF, the fall in 32.002 ps and 1008.648 ps, and the energy point's 259.2 fF lies
+    # 258.2/431 of the way between.
+    found = library()
+    arc = found.cells[0].arcs[0]
+    arc.tables = {"cell_rise": table(10.0, bend=0.001), "rise_transition": table(5.0, bend=0.001),
+                  "cell_fall": table(8.0, bend=0.001), "fall_transition": table(4.0, bend=0.001)}
+    build(tmp_path, found)
+    work = power.plan(found, {("sg13g2_inv_4", "A"): 12.2}, tmp_path, corner("typ"))
+    tasks = {task.kind: task for task, _ in work}
+
+    share = 258.2 / 431.0
+    rise = 2 * (8 * (35.002 + (1011.648 - 35.002) * share) + 20)
+    fall = 2 * (8 * (32.002 + (1008.648 - 32.002) * share) + 20)
+    _, slew, load, windows = tasks["energy"].arguments
+    assert (slew, load) == (329.4, 259.2)
+    assert windows == pytest.approx((rise, fall), rel=1e-12)
+
+    light = 2 * (8 * 35.002 + 20)
+    pin, slew, load, windows = tasks["capacitance"].arguments
+    assert (pin, slew, load) == ("A", pytest.approx(186.0), 1.0)
+    assert windows == pytest.approx((light, light), rel=1e-12)
+
+
+# cells with side states
+
+def state_library(names=("sg13g2_nand3_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1")):
+    """Our library as characterisation lays it out: energy on every arc of one side state and
+    none on the default arc of a related pin with more than one."""
+    cells = []
+    for number, name in enumerate(names):
+        spec = CELLS[name]
+        pins = [liberty.Pin(pin, "input", rise_capacitance=2.0 + number, fall_capacitance=2.1 + number) for pin in spec.inputs]
+        pins += [liberty.Pin(pin, "output", function=spec.functions[pin], max_capacitance=432.0) for pin in spec.outputs]
+        leakage = [(spec.when(levels), (1.0 + at) * 1e-7) for at, levels in enumerate(spec.states())]
+        arcs = []
+        for at, arc_spec in enumerate(spec.arcs):
+            arc = liberty.Arc(arc_spec.related, arc_spec.pin, arc_spec.sense, when=arc_spec.when)
+            arc.tables = {"cell_rise": table(10.0 + at), "rise_transition": table(5.0), "cell_fall": table(8.0 + at), "fall_transition": table(4.0)}
+            if arc_spec.when or len(spec.side_states(arc_spec.related, arc_spec.pin)) == 1:
+                arc.energy = {"rise_power": table(2.0 + at, 0.01), "fall_power": table(3.0 + at, 0.01)}
+            arcs.append(arc)
+        cells.append(liberty.Cell(name, 5.0, pins, arcs, leakage))
+    return liberty.Library("werom_sg13g2_typ", 1.0, 1.2, 25.0, liberty.Thresholds(), cells)
+
+
+def build_states(tmp_path, found=None):
+    found = found or state_library()
+    lib = tmp_path / "lib" / "typ" / "werom_sg13g2_typ.lib"
+    liberty.write(found, lib, "Generated by werom for a test")
+    for cell in found.cells:
+        ports = " ".join(CELLS[cell.name].inputs + CELLS[cell.name].outputs)
+        netlist = tmp_path / "extracted" / f"{cell.name}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(f".subckt {cell.name} {ports} VDD VSS\n.ends\n")
+    return argparse.Namespace(corner="typ", out=str(tmp_path), jobs=2, liberty=[])
+
+
+class Written:
+    """ngspice that gives back what the library wrote; a class, so the pool can pickle it."""
+
+    def __init__(self, library):
+        self.cells = {cell.name: cell for cell in library.cells}
+
+    def __call__(self, task):
+        cell = self.cells[task.cell.name]
+        if task.kind == "leakage":
+            levels, = task.arguments
+            return dict(cell.leakage)[task.cell.when(levels)]
+        if task.kind == "capacitance":
+            pin = cell.pin(task.arguments[0])
+            return pin.rise_capacitance, pin.fall_capacitance
+        state, slew, load, _ = task.arguments
+        arc = next(arc for arc in cell.arcs
+                   if (arc.related, arc.pin) == (state.related, state.pin) and arc.when in (state.when, ()) and arc.energy)
+        rise, fall = arc.energy["rise_power"].at(slew, load), arc.energy["fall_power"].at(slew, load)
+        return {"rise": rise, "fall": fall, "supply": rise + fall}
+
+
+def planned(tmp_path, found):
+    capacitances = {(cell.name, pin.name): pin.capacitance for cell in found.cells for pin in cell.pins if pin.direction == "input"}
+    return power.plan(found, capacitances, tmp_path, corner("typ"))
+
+
+def test_every_arc_with_energy_is_planned_in_its_own_state(tmp_path):
+    found = state_library()
+    build_states(tmp_path, found)
+    energy = [task for task, _ in planned(tmp_path, found) if task.kind == "energy"]
+    carrying = [(cell.name, arc.related, arc.pin, arc.when) for cell in found.cells for arc in cell.arcs if arc.energy]
+    assert len(carrying) == 18
+
+    seen = []
+    for task in energy:
+        state = task.arguments[0]
+        assert state.sense in ("positive_unate", "negative_unate")
+        single = len(task.cell.side_states(state.related, state.pin)) == 1
+        seen.append((task.cell.name, state.related, state.pin, () if single else state.when))
+    assert seen == carrying
+    assert len({task.name for task in energy}) == len(energy)
+
+
+def decks_of(tasks, monkeypatch):
+    """{task name: deck} of each task, run through the check's own deck writers."""
+    written = {}
+
+    def run(deck, root, name, expected):
+        written[name] = deck
+        return {value: 0.0 for value in expected}
+
+    monkeypatch.setattr(ngspice, "run", run)
+    for task in tasks:
+        power.simulate(task)
+    return {task.name: written[task.name] for task in tasks}
+
+
+def sources(deck):
+    return [line for line in deck.splitlines() if line.startswith(("vside_", "alter @vin"))]
+
+
+def test_mux2_select_states_get_their_own_side_levels_and_edges(tmp_path, monkeypatch):
+    found = state_library(("sg13g2_mux2_1",))
+    build_states(tmp_path, found)
+    work = planned(tmp_path, found)
+    select = [(task, figures) for task, figures in work if task.kind == "energy" and task.arguments[0].related == "S"]
+    assert [figures[0][0] for _, figures in select] == ["S->X when !A0&A1 rise_power (329.4 ps, 259.2 fF)",
+                                                        "S->X when A0&!A1 rise_power (329.4 ps, 259.2 fF)"]
+
+    # S rising lets A1 through, so the output rises on a rising S when !A0&A1 and on a falling S when A0&!A1
+    written = decks_of([task for task, _ in select], monkeypatch)
+    low_high, high_low = (sources(deck) for deck in written.values())
+    assert low_high[:2] == ["vside_a0 a0 0 0", "vside_a1 a1 0 1.2"]
+    assert high_low[:2] == ["vside_a0 a0 0 1.2", "vside_a1 a1 0 0"]
+    assert low_high[2].startswith("alter @vin[pwl] = [ 0 0 1e-11 0 ")
+    assert high_low[2].startswith("alter @vin[pwl] = [ 0 1.2 1e-11 1.2 ")
+
+
+def test_capacitance_takes_the_side_state_of_characterisation(tmp_path, monkeypatch):
+    # the first side state in the cell's own input order that lets the pin switch its output,
+    # even where the Liberty lists the pins in another order
+    found = state_library(("sg13g2_mux2_1", "sg13g2_nand3_1"))
+    for cell in found.cells:
+        cell.pins.reverse()
+    build_states(tmp_path, found)
+    tasks = [task for task, _ in planned(tmp_path, found) if task.kind == "capacitance"]
+    written = decks_of(tasks, monkeypatch)
+    assert {name: sources(deck)[:-1] for name, deck in written.items()} == {
+        "sg13g2_mux2_1.A0.capacitance": ["vside_a1 a1 0 0", "vside_s s 0 0"],
+        "sg13g2_mux2_1.A1.capacitance": ["vside_a0 a0 0 0", "vside_s s 0 1.2"],
+        "sg13g2_mux2_1.S.capacitance": ["vside_a0 a0 0 0", "vside_a1 a1 0 1.2"],
+        "sg13g2_nand3_1.A.capacitance": ["vside_b b 0 1.2", "vside_c c 0 1.2"],
+        "sg13g2_nand3_1.B.capacitance": ["vside_a a 0 1.2", "vside_c c 0 1.2"],
+        "sg13g2_nand3_1.C.capacitance": ["vside_a a 0 1.2", "vside_b b 0 1.2"],
+    }
+
+
+def test_a_library_of_the_new_cells_that_agrees_passes(tmp_path, capsys):
+    found = state_library()
+    args = build_states(tmp_path, found)
+    assert power.run(args, simulate=Written(found)) == 0
+    report = (tmp_path / "reports" / "power_typ.txt").read_text()
+    # 28 leakage states, 11 pins of three figures and 18 arcs of three figures
+    assert "115 figures of 4 cells: all within their bounds" in report
+    assert "B1->Y when A1&!A2 fall_power (329.4 ps, 259.2 fF)" in report
+    assert "A->X when B rise+fall supply" in report
+    assert "MISS" not in report
+    assert capsys.readouterr().out.count(": worst ") == 4
+
+
+def test_a_conditional_figure_just_past_its_bound_fails(tmp_path, capsys):
+    found = state_library(("sg13g2_xor2_1",))
+    args = build_states(tmp_path, found)
+    simulated = state_library(("sg13g2_xor2_1",))
+    arc = next(arc for arc in simulated.cells[0].arcs if arc.when == (("A", 1),))
+    arc.energy["fall_power"] = liberty.Table(arc.energy["fall_power"].index_1, arc.energy["fall_power"].index_2,
+                                             [[value / 1.0501 for value in row] for row in arc.energy["fall_power"].values])
+    assert power.run(args, simulate=Written(simulated)) == 1
+    missed = [line for line in (tmp_path / "reports" / "power_typ.txt").read_text().splitlines() if line.endswith("MISS")]
+    assert len(missed) == 1 and "B->X when A fall_power" in missed[0]
+    assert "worst B->X when A fall_power" in capsys.readouterr().out
+
+
+def test_the_liberty_option_names_the_library(tmp_path):
+    parser = argparse.ArgumentParser()
+    power.register(parser.add_subparsers())
+    found = state_library(("sg13g2_nand3_1",))
+    build_states(tmp_path, found)
+    elsewhere = tmp_path / "elsewhere.lib"
+    (tmp_path / "lib" / "typ" / "werom_sg13g2_typ.lib").rename(elsewhere)
+    args = parser.parse_args(["power", "--out", str(tmp_path), "--jobs", "1", "--liberty", str(elsewhere)])
+    assert args.liberty == [str(elsewhere)]
+    assert power.run(args, simulate=Written(found)) == 0
+    assert f"library {elsewhere}" in (tmp_path / "reports" / "power_typ.txt").read_text()
+    args = parser.parse_args(["power", "--out", str(tmp_path), "--liberty", str(tmp_path / "missing.lib")])
+    with pytest.raises(WeromError, match="no Liberty at"):
+        power.run(args, simulate=Written(found))
+
+
+def mux2_arc(found, related, when):
+    return next(arc for arc in found.cells[0].arcs if arc.related == related and arc.when == when)
+
+
+def only_rise_power(found):
+    del mux2_arc(found, "S", (("A0", 0), ("A1", 1))).energy["fall_power"]
+
+
+def default_with_energy(found):
+    mux2_arc(found, "S", ()).energy = dict(mux2_arc(found, "S", (("A0", 0), ("A1", 1))).energy)
+
+
+def state_left_out(found):
+    found.cells[0].arcs.remove(mux2_arc(found, "S", (("A0", 1), ("A1", 0))))
+
+
+def partial_when(found):
+    mux2_arc(found, "S", (("A0", 1), ("A1", 0))).when = (("A0", 1),)
+
+
+def blocking_when(found):
+    mux2_arc(found, "S", (("A0", 1), ("A1", 0))).when = (("A0", 1), ("A1", 1))
+
+
+def garbled_function(found):
+    found.cells[0].pin("X").function = "(!S&A0)|(S&A2)"
+
+
+@pytest.mark.parametrize("change, error", [
+    (only_rise_power, "S->X when !A0&A1 has no fall_power"),
+    (default_with_energy, "internal_power with no when stands for 2 side states"),
+    (state_left_out, "no internal_power of S->X when A0&!A1"),
+    (partial_when, "when does not give exactly the levels of A0, A1"),
+    (blocking_when, "S does not switch X when A0&A1"),
+    (garbled_function, "pin X has function"),
+])
+def test_a_garbled_state_fails(tmp_path, change, error):
+    found = state_library(("sg13g2_mux2_1",))
+    change(found)
+    args = build_states(tmp_path, found)
+    with pytest.raises(WeromError, match=re.escape(error)):
+        power.run(args, simulate=Written(found))
 
 
 # against a hand calculation

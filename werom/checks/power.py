@@ -9,10 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from werom.characterise import decks, kit, liberty, runner
-from werom.characterise.cells import EDGES
+from werom.characterise.cells import CELLS, EDGES, ArcSpec, CellSpec, when_text
 from werom.characterise.corners import CORNERS, corner as find_corner
-from werom.checks.tables import cell_from_liberty
-from werom.checks.corner import corner_libraries
+from werom.checks.corner import add_arguments, corner_libraries
 from werom.errors import SimulationError, WeromError
 from werom.tools import ngspice
 
@@ -184,15 +183,6 @@ def _pulse(setup, slew, first_edge, windows):
     }, (half, end - half)
 
 
-def sensitising(cell, arc):
-    """Side input levels that let the related pin through to the output."""
-    for levels in cell.states():
-        low, high = dict(levels, **{arc.related: 0}), dict(levels, **{arc.related: 1})
-        if cell.evaluate(arc.pin, low) != cell.evaluate(arc.pin, high):
-            return levels
-    raise WeromError(f"{cell.name}: no state lets {arc.related} through to {arc.pin}")
-
-
 def simulate_leakage(setup, levels, root, name):
     """Power in mW drawn from the supply with the inputs held at levels {pin: 0 or 1}."""
     vdd = setup.corner.vdd
@@ -204,7 +194,7 @@ def simulate_leakage(setup, levels, root, name):
 def simulate_capacitance(setup, pin, slew, load, windows, root, name):
     """(rise, fall) capacitance of an input pin in fF from one pulse; windows in ps after each ramp."""
     vdd = setup.corner.vdd
-    levels = next(state for state in setup.cell.states() if state[pin] == 0)
+    levels = decks.sensitising_levels(setup.cell, pin)
     times, (first, second) = _pulse(setup, slew, "rise", windows)
     values = _common(setup) | times | {
         "pin": pin, "input": setup.node(pin), "v_high": f"{vdd:g}",
@@ -224,10 +214,12 @@ def pin_capacitances(found, first, second, vdd):
 
 
 def simulate_energy(setup, arc, slew, load, windows, root, name):
-    """{rise, fall, supply} in fJ at one point: output rise, then fall, windows in ps after each ramp."""
+    """{rise, fall, supply} in fJ at one point of an arc in one side state: output rise, then fall,
+    windows in ps after each ramp."""
     vdd = setup.corner.vdd
-    levels = sensitising(setup.cell, arc)
-    times, (first, second) = _pulse(setup, slew, arc.input_edge("rise"), windows)
+    levels = arc.levels(setup.cell)
+    state, = arc.states(setup.cell)
+    times, (first, second) = _pulse(setup, slew, state.input_edge("rise"), windows)
     values = _common(setup) | times | {
         "related": arc.related, "pin": arc.pin,
         "input": setup.node(arc.related), "output": setup.node(arc.pin),
@@ -293,6 +285,42 @@ def read_when(when, inputs, where):
     return {pin: levels[pin] for pin in inputs}
 
 
+def cell_spec(cell):
+    """The CellSpec of a Liberty cell, with the when of each of its timing groups."""
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    outputs = tuple(pin.name for pin in cell.pins if pin.direction == "output")
+    functions = {pin.name: pin.function for pin in cell.pins if pin.direction == "output"}
+
+    # Characterisation takes the first side state in its own input order, so a cell that werom
+    # knows keeps that order even where the Liberty lists its pins otherwise.
+    known = CELLS.get(cell.name)
+    if known is not None and set(known.inputs) == set(inputs):
+        inputs = list(known.inputs)
+
+    arcs = tuple(ArcSpec(arc.related, arc.pin, arc.sense, arc.when) for arc in cell.arcs)
+    spec = CellSpec(cell.name, tuple(inputs), outputs, functions, (), arcs)
+    for output in outputs:
+        try:
+            for levels in spec.states():
+                spec.evaluate(output, levels)
+        except (KeyError, NameError, SyntaxError, TypeError):
+            raise WeromError(f"{cell.name}: pin {output} has function {functions[output]!r}, "
+                             f"which is not an expression of {', '.join(inputs)}") from None
+    return spec
+
+
+def energy_state(spec, arc, where):
+    """The unate ArcSpec of a timing group that carries energy, with its side levels as when."""
+    others = set(spec.inputs) - {arc.related}
+    if arc.when and {pin for pin, _ in arc.when} != others:
+        raise WeromError(f"{where}: when does not give exactly the levels of {', '.join(sorted(others))}")
+    states = ArcSpec(arc.related, arc.pin, arc.sense, arc.when).states(spec)
+    if len(states) != 1:
+        raise WeromError(f"{where}: internal_power with no when stands for {len(states)} side states; "
+                         "give one internal_power per when")
+    return states[0]
+
+
 def written_capacitances(path):
     """{(cell, pin): capacitance in fF} of the plain capacitance attribute, which liberty.read leaves out."""
     source = str(path)
@@ -334,7 +362,7 @@ def plan(library, capacitances, out, corner):
     root = str(Path(out) / "check-power" / corner.name)
     work = []
     for cell in library.cells:
-        spec = cell_from_liberty(cell)
+        spec = cell_spec(cell)
         netlist = runner.netlist_path(out, cell.name)
         ports = tuple(kit.netlist_ports(netlist, cell.name))
         common = (spec, str(netlist.resolve()), ports, library.thresholds, corner.name)
@@ -374,22 +402,38 @@ def plan(library, capacitances, out, corner):
             work.append((Task("capacitance", *common, arguments, root, f"{cell.name}.{pin.name}.capacitance"), figures))
 
         # internal energy
-        for at, arc in enumerate(cell.arcs):
-            where = f"{cell.name} {arc.related}->{arc.pin}"
-            rise, fall = arc.energy.get("rise_power"), arc.energy.get("fall_power")
-            if rise is None or fall is None:
-                raise WeromError(f"{where} has no rise_power and fall_power")
+        covered = set()
+        for arc in cell.arcs:
+            where = f"{cell.name} {arc.label}"
+            missing = [kind for kind in liberty.ENERGY_TABLES if kind not in arc.energy]
+
+            # A default arc over several side states has its energy in the arcs of each state.
+            if len(missing) == len(liberty.ENERGY_TABLES) and not arc.when and len(spec.side_states(arc.related, arc.pin)) > 1:
+                continue
+            if missing:
+                raise WeromError(f"{where} has no {' and '.join(missing)}")
+            rise, fall = arc.energy["rise_power"], arc.energy["fall_power"]
             if (rise.index_1, rise.index_2) != (fall.index_1, fall.index_2):
                 raise WeromError(f"{where}: rise_power and fall_power have different grids")
+            state = energy_state(spec, arc, where)
+            covered.add((state.related, state.pin, state.when))
+
             slew, load, row, column = energy_point(rise, where)
             windows = tuple(WINDOW_TIMES * settling(arc, edge, where).window(runner.ENERGY_WINDOW)(slew, load) for edge in EDGES)
-            label = f"{arc.related}->{arc.pin} %s ({slew:g} ps, {load:g} fF)"
+            label = f"{arc.label} %s ({slew:g} ps, {load:g} fF)"
             figures = [(label % "rise_power", "fJ", rise.values[row][column], ENERGY_BOUND, lambda result: result["rise"]),
                        (label % "fall_power", "fJ", fall.values[row][column], ENERGY_BOUND, lambda result: result["fall"]),
                        (label % "rise+fall supply", "fJ", rise.values[row][column] + fall.values[row][column], ENERGY_BOUND,
                         lambda result: result["supply"])]
-            arguments = (spec.arcs[at], slew, load, windows)
-            work.append((Task("energy", *common, arguments, root, f"{cell.name}.{arc.related}{arc.pin}.energy"), figures))
+            name = ".".join([cell.name, arc.related + arc.pin, *(f"{pin}{level}" for pin, level in arc.when), "energy"])
+            work.append((Task("energy", *common, (state, slew, load, windows), root, name), figures))
+
+        for output in spec.outputs:
+            for related in spec.inputs:
+                for levels in spec.side_states(related, output):
+                    if (related, output, tuple(sorted(levels.items()))) not in covered:
+                        when = f" when {when_text(levels)}" if levels else ""
+                        raise WeromError(f"{cell.name} has no internal_power of {related}->{output}{when}")
     return work
 
 
@@ -408,8 +452,7 @@ def check(library, capacitances, out, corner, jobs, simulate=simulate):
 
 def register(check_subparsers):
     parser = check_subparsers.add_parser("power", help="simulate leakage, pin capacitance and internal energy of the Liberty again")
-    parser.add_argument("--corner", default="typ", choices=list(CORNERS), help="corner (default typ)")
-    parser.add_argument("--out", default="build", help="build folder (default build)")
+    add_arguments(parser, CORNERS)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
     parser.set_defaults(handler=run)
 
