@@ -1,4 +1,4 @@
-"""werom check yosys: a small design maps onto every library we wrote."""
+"""werom check yosys: the mapping design lands on the six driver cells of one corner's library."""
 
 import json
 import re
@@ -6,121 +6,153 @@ import sys
 from pathlib import Path
 
 from werom.characterise import liberty
+from werom.characterise.corners import CORNERS, corner as find_corner
+from werom.checks.corner import add_arguments
 from werom.errors import WeromError
 from werom.tools import yosys
 
-DESIGN = Path(__file__).resolve().parents[2] / "sta" / "map_top.v"
-SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "map.ys.tmpl"
-TOP = "map_top"
+DESIGN = Path(__file__).resolve().parents[2] / "tests" / "cases" / "yosys" / "six_cells.v"
+TOP = "six_cells"
+DESIGN_CELLS = ("sg13g2_inv_4", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1")
 
-# abc wants a richer library than an inverter and a buffer
-ABC_FUNCTIONS = 3
+# ABC refuses a library without a two-input AND, NAND, OR or NOR, and the driver cells have none.
+# We hand it a NAND2 from a second library, ten times slower and larger than anything of ours,
+# so that it can start. The NAND2 is not ours, so a netlist that uses it fails as a foreign cell.
+HELPER_CELL = "werom_abc_nand2"
+HELPER_SCALE = 10.0
 
 
 def _normal(function):
     return re.sub(r"[\s()]", "", function)
 
 
-def single_input_cells(library):
-    """The inverter and the buffer of a library, as (cell, input, output) or None."""
-    found = {"inverter": None, "buffer": None}
-    for cell in library.cells:
-        inputs = [pin for pin in cell.pins if pin.direction == "input"]
-        outputs = [pin for pin in cell.pins if pin.direction == "output"]
-        if len(inputs) != 1 or len(outputs) != 1:
-            continue
-        function = _normal(outputs[0].function)
-        kind = {f"!{inputs[0].name}": "inverter", inputs[0].name: "buffer"}.get(function)
-        if kind and found[kind] is None:
-            found[kind] = (cell.name, inputs[0].name, outputs[0].name)
-    return found["inverter"], found["buffer"]
+def buffer_pins(library, path):
+    """(cell, input, output) of sg13g2_buf_8, which insbuf places on the feed-through."""
+    cell = library.cell("sg13g2_buf_8")
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    outputs = [pin for pin in cell.pins if pin.direction == "output"]
+    if len(inputs) != 1 or len(outputs) != 1 or _normal(outputs[0].function) != inputs[0]:
+        raise WeromError(f"{path}: sg13g2_buf_8 is not a buffer by its pins and function")
+    return cell.name, inputs[0], outputs[0].name
 
 
-def techmap_text(inverter, buffer):
-    lines = ["// written by werom check yosys"]
-    for gate, cell in (("$_NOT_", inverter), ("$_BUF_", buffer)):
-        if cell is None:
-            continue
-        name, pin_in, pin_out = cell
-        lines += [
-            f"module \\{gate} (A, Y);",
-            "  input A;",
-            "  output Y;",
-            f"  {name} _TECHMAP_REPLACE_ (.{pin_in}(A), .{pin_out}(Y));",
-            "endmodule",
-        ]
-    return "\n".join(lines) + "\n"
+def read_library(path, corner):
+    """The library at path, if it is of the corner and holds every cell of the design."""
+    library = liberty.read(path)
+    if abs(library.voltage - corner.vdd) > 1e-9 or abs(library.temperature - corner.temp) > 1e-9:
+        raise WeromError(f"{path} is for {library.voltage:g} V and {library.temperature:g} C, not corner {corner.name}")
+    names = {cell.name for cell in library.cells}
+    absent = [name for name in DESIGN_CELLS if name not in names]
+    if absent:
+        raise WeromError(f"{path}: the library lacks {', '.join(absent)}, which the mapping design needs")
+    return library
 
 
-def unmapped(stat_text, cell_names, source):
-    """Cells of the mapped design that are not library cells, and the count of those that are."""
+def helper_library(library):
+    """A library of one NAND2 whose tables are a scaled copy of one of our arcs."""
+    arc = next(arc for cell in library.cells for arc in cell.arcs if not arc.when and arc.tables)
+    tables = {kind: liberty.Table(table.index_1, table.index_2, [[value * HELPER_SCALE for value in row] for row in table.values])
+              for kind, table in arc.tables.items()}
+    capacitance = max(pin.capacitance for cell in library.cells for pin in cell.pins if pin.direction == "input")
+    area = max(cell.area for cell in library.cells) * HELPER_SCALE
+    pins = [liberty.Pin(name, "input", rise_capacitance=capacitance, fall_capacitance=capacitance) for name in ("A", "B")]
+    pins.append(liberty.Pin("Y", "output", function="!(A&B)"))
+    arcs = [liberty.Arc(name, "Y", "negative_unate", tables) for name in ("A", "B")]
+    return liberty.Library("werom_abc_helper", library.process, library.voltage, library.temperature,
+                           library.thresholds, [liberty.Cell(HELPER_CELL, area, pins, arcs)])
+
+
+def map_script(library_path, helper_path, stat_path, buffer):
+    name, pin_in, pin_out = buffer
+    return "\n".join([
+        f"read_liberty -lib {library_path}",
+        f"read_liberty -lib {helper_path}",
+        f"read_verilog {DESIGN}",
+        f"synth -top {TOP} -flatten",
+        f"abc -liberty {library_path} -liberty {helper_path}",
+        "opt_clean -purge",
+        f"insbuf -buf {name} {pin_in} {pin_out}",
+        "opt_clean -purge",
+        "check -assert",
+        f"tee -o {stat_path} stat -json",
+    ]) + "\n"
+
+
+def cell_counts(stat_text, source):
+    """{cell type: count} of the mapped top module."""
     try:
         stat = json.loads(stat_text)
         module = stat["modules"].get(f"\\{TOP}") or stat["modules"][TOP]
-        cells = module["num_cells_by_type"] if "num_cells_by_type" in module else module["cells"]
-    except (ValueError, KeyError, TypeError) as error:
+        counts = module["num_cells_by_type"] if "num_cells_by_type" in module else module["cells"]
+        if not isinstance(counts, dict):
+            raise TypeError(f"cell counts are a {type(counts).__name__}")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise WeromError(f"{source}: cannot read the cell statistics: {error}") from None
-    foreign = {kind: count for kind, count in cells.items() if kind not in cell_names}
-    mapped = sum(count for kind, count in cells.items() if kind in cell_names)
-    return foreign, mapped
+    return counts
+
+
+def problems(counts, warnings):
+    """What is wrong with a mapped netlist: cells not of the design's six, any of the six unused, and Yosys warnings."""
+    found = []
+    foreign = {kind: count for kind, count in counts.items() if kind not in DESIGN_CELLS}
+    if foreign:
+        found.append("foreign cells " + ", ".join(f"{kind} x{count}" for kind, count in sorted(foreign.items())))
+    unused = [name for name in DESIGN_CELLS if counts.get(name, 0) < 1]
+    if unused:
+        found.append("no " + ", ".join(unused) + " in the mapped design")
+    found += [f"yosys: {line}" for line in warnings]
+    return found
 
 
 def warnings_of(log_text):
     return [line for line in log_text.splitlines() if line.startswith("Warning:")]
 
 
-def check_library(path, out):
-    library = liberty.read(path)
-    inverter, buffer = single_input_cells(library)
-    if inverter is None or buffer is None:
-        raise WeromError(f"{path}: the library has no inverter or no buffer, which the mapping design needs")
-    folder = (Path(out) / "yosys" / Path(path).stem).resolve()
+def check_library(path, corner, out):
+    """({cell type: count}, Yosys warnings) of the design mapped onto the library at path."""
+    library = read_library(path, corner)
+    buffer = buffer_pins(library, path)
+    folder = (Path(out) / "yosys" / corner.name / Path(path).stem).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    functions = {_normal(pin.function) for cell in library.cells for pin in cell.pins if pin.direction == "output"}
-    if len(functions) >= ABC_FUNCTIONS:
-        mapping = f"abc -liberty {Path(path).resolve()}"
-    else:
-        (folder / "cells_map.v").write_text(techmap_text(inverter, buffer))
-        mapping = "techmap -map cells_map.v"
+    helper_path = folder / "abc_helper.lib"
+    liberty.write(helper_library(library), helper_path, "NAND2 that lets ABC accept the driver library. werom check yosys fails if a netlist uses it")
     stat_path = folder / "stat.json"
     if stat_path.exists():
         stat_path.unlink()
-    script = SCRIPT.read_text().format(
-        liberty=Path(path).resolve(), design=DESIGN, top=TOP, mapping=mapping,
-        buffer=buffer[0], buffer_in=buffer[1], buffer_out=buffer[2], stat=stat_path,
-    )
-    log = yosys.run(script, folder, "map")
+    log = yosys.run(map_script(Path(path).resolve(), helper_path, stat_path, buffer), folder, "map")
     if not stat_path.is_file():
         raise WeromError(f"{folder}: yosys wrote no cell statistics")
-    foreign, mapped = unmapped(stat_path.read_text(), {cell.name for cell in library.cells}, stat_path)
-    return foreign, mapped, warnings_of(log)
+    return cell_counts(stat_path.read_text(), stat_path), warnings_of(log)
+
+
+def library_paths(args, corner):
+    if args.liberty:
+        return [Path(path) for path in args.liberty]
+    folder = Path(args.out) / "lib" / corner.name
+    paths = sorted(folder.glob("*.lib"))
+    if not paths:
+        raise WeromError(f"no Liberty in {folder}; run werom characterise --corner {corner.name} first")
+    return paths
 
 
 def run(args):
-    paths = sorted(Path(args.out).glob("lib/*/*.lib")) if not args.liberty else [Path(p) for p in args.liberty]
-    if not paths:
-        raise WeromError(f"no library under {args.out}/lib to map onto")
+    corner = find_corner(args.corner)
     failed = 0
-    for path in paths:
-        foreign, mapped, warnings = check_library(path, args.out)
-        problems = []
-        if foreign:
-            problems.append("unmapped cells " + ", ".join(f"{kind} x{count}" for kind, count in sorted(foreign.items())))
-        if mapped == 0:
-            problems.append("no library cell in the mapped design")
-        problems += [f"yosys: {line}" for line in warnings]
-        if problems:
+    for path in library_paths(args, corner):
+        counts, warnings = check_library(path, corner, args.out)
+        found = problems(counts, warnings)
+        if found:
             failed += 1
-            for problem in problems:
+            for problem in found:
                 print(f"MISS {path}: {problem}", file=sys.stderr)
         else:
-            print(f"pass {path}: {mapped} cells, all from the library")
+            listing = ", ".join(f"{name} x{counts[name]}" for name in DESIGN_CELLS)
+            print(f"pass {path}: {sum(counts.values())} cells, all from the library ({listing})")
     return 1 if failed else 0
 
 
 def register(checks):
-    parser = checks.add_parser("yosys", help="map a small design onto every library written")
-    parser.add_argument("--out", default="build", help="build folder holding lib/CORNER/*.lib; Yosys runs go to OUT/yosys (default build)")
-    parser.add_argument("--liberty", action="append", default=[], help="library to map onto instead of build/lib/*/*.lib")
+    parser = checks.add_parser("yosys", help="map a small design onto the six driver cells of one corner's library")
+    add_arguments(parser, CORNERS)
     parser.set_defaults(handler=run)
