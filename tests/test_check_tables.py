@@ -134,12 +134,14 @@ def test_a_library_of_another_corner_is_refused(tmp_path):
 
 # side states
 
-def xor_library(default_offset):
-    """xor2 with A->X tables per state of B and a default whose delays are offset from the tables' base."""
+def xor_library(default_delay, default_slew=None):
+    """xor2 with A->X tables per state of B and a default at the given offsets of the tables' base."""
     arcs = []
-    for when, sense, offset in (((("B", 0),), "positive_unate", 10.0), ((("B", 1),), "negative_unate", 30.0), ((), "non_unate", default_offset)):
+    default_slew = default_delay / 2 if default_slew is None else default_slew
+    for when, sense, delay, slew in (((("B", 0),), "positive_unate", 10.0, 5.0), ((("B", 1),), "negative_unate", 30.0, 15.0),
+                                     ((), "non_unate", default_delay, default_slew)):
         arc = liberty.Arc("A", "X", sense, when=when)
-        arc.tables = {"cell_rise": table(offset), "rise_transition": table(offset / 2)}
+        arc.tables = {"cell_rise": table(delay), "rise_transition": table(slew)}
         arcs.append(arc)
     cell = liberty.Cell("sg13g2_xor2_1", 7.0, [liberty.Pin("A", "input", rise_capacitance=4.0, fall_capacitance=4.0),
                                                liberty.Pin("B", "input", rise_capacitance=4.0, fall_capacitance=4.0),
@@ -148,11 +150,11 @@ def xor_library(default_offset):
 
 
 def state_run(offsets, keep, netlist, ports, thresholds, corner_name, cell, states, edge, tables_of, points, root, name):
-    """A run in which the state of B = level takes its delays and slews from table(offsets[level])."""
+    """A run in which the state of B = level takes its delays and slews from table(offsets[level][0 or 1])."""
     found = []
     for state in states[:keep]:
-        offset = offsets[dict(state.when)["B"]]
-        found.append([(table(offset).at(*point), table(offset / 2).at(*point)) for point in points])
+        delay, slew = offsets[dict(state.when)["B"]]
+        found.append([(table(delay).at(*point), table(slew).at(*point)) for point in points])
     return found
 
 
@@ -160,8 +162,8 @@ def by_state(offsets, keep=None):
     return functools.partial(state_run, offsets, keep)
 
 
-def xor_verdicts(tmp_path, default_offset, offsets):
-    library = xor_library(default_offset)
+def xor_verdicts(tmp_path, offsets, default_delay, default_slew=None):
+    library = xor_library(default_delay, default_slew)
     grid_points = [(x, y) for x in INDEX_1 for y in INDEX_2]
     seen = {"sg13g2_xor2_1": {"A->X": {"rise": grid_points}}}
     netlist = tmp_path / "extracted" / "sg13g2_xor2_1.spice"
@@ -177,24 +179,32 @@ def test_one_run_takes_every_state_of_a_related_pin():
     assert len(group.kinds) == 6
 
 
-@pytest.mark.parametrize("offsets", [{0: 10.0, 1: 30.0}, {0: 30.0, 1: 10.0}])
-def test_default_is_judged_by_the_slowest_state_in_either_order(tmp_path, offsets):
-    verdicts = xor_verdicts(tmp_path, 30.0, offsets)
+@pytest.mark.parametrize("offsets", [{0: (10.0, 5.0), 1: (30.0, 15.0)}, {0: (30.0, 15.0), 1: (10.0, 5.0)}])
+def test_default_is_judged_by_the_largest_state_in_either_order(tmp_path, offsets):
+    verdicts = xor_verdicts(tmp_path, offsets, 30.0, 15.0)
     assert verdicts[("A->X", "cell_rise")].passed
     assert verdicts[("A->X", "rise_transition")].passed
     conditional = verdicts[("A->X when !B", "cell_rise")]
-    assert conditional.passed is (offsets[0] == 10.0)
+    assert conditional.passed is (offsets[0] == (10.0, 5.0))
+
+
+@pytest.mark.parametrize("offsets", [{0: (30.0, 5.0), 1: (10.0, 15.0)}, {0: (10.0, 15.0), 1: (30.0, 5.0)}])
+def test_default_slew_is_the_largest_even_from_the_faster_state(tmp_path, offsets):
+    verdicts = xor_verdicts(tmp_path, offsets, 30.0, 15.0)
+    assert verdicts[("A->X", "cell_rise")].passed and verdicts[("A->X", "rise_transition")].passed
+    slower_slew = xor_verdicts(tmp_path, offsets, 30.0, 5.0)
+    assert not slower_slew[("A->X", "rise_transition")].passed
 
 
 def test_default_at_the_faster_state_fails(tmp_path):
-    verdicts = xor_verdicts(tmp_path, 10.0, {0: 10.0, 1: 30.0})
+    verdicts = xor_verdicts(tmp_path, {0: (10.0, 5.0), 1: (30.0, 15.0)}, 10.0)
     assert not verdicts[("A->X", "cell_rise")].passed
     assert verdicts[("A->X when !B", "cell_rise")].passed
     assert verdicts[("A->X when B", "cell_rise")].passed
 
 
 def test_a_run_short_of_a_state_fails(tmp_path):
-    one_state = by_state({0: 10.0, 1: 30.0}, keep=1)
+    one_state = by_state({0: (10.0, 5.0), 1: (30.0, 15.0)}, keep=1)
     library = xor_library(30.0)
     seen = {"sg13g2_xor2_1": {"A->X": {"rise": []}}}
     netlist = tmp_path / "extracted" / "sg13g2_xor2_1.spice"

@@ -5,11 +5,13 @@ import io
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from werom import commands, receivers, reduce
+from werom.characterise import liberty
 from werom.cli import build_parser, main
 from werom.commands import command_line, liberty_pin_caps, parse_pin_caps, receiver_key
 from werom.errors import WeromError
@@ -105,9 +107,20 @@ def test_band_error_of_every_reduced_function(tmp_path):
             assert f"{band['largest_error']:.2e}" in text
 
 
+def two_cell_liberty(folder):
+    """Our typical library with inv_4 and buf_8 alone, so that the other receivers must be measured."""
+    library = liberty.read(LIBERTY)
+    library.cells = [library.cell("sg13g2_inv_4"), library.cell("sg13g2_buf_8")]
+    path = Path(folder) / "two_cells.lib"
+    liberty.write(library, path, "inv_4 and buf_8 of our typical library, for a test")
+    return str(path)
+
+
 def test_liberty_pin_caps_are_by_cell_and_pin():
     caps = liberty_pin_caps([LIBERTY])
-    assert set(caps) == {"sg13g2_inv_4/A", "sg13g2_buf_8/A"}
+    assert set(caps) == {"sg13g2_inv_4/A", "sg13g2_buf_8/A", "sg13g2_nand3_1/A", "sg13g2_nand3_1/B", "sg13g2_nand3_1/C",
+                         "sg13g2_a21oi_1/A1", "sg13g2_a21oi_1/A2", "sg13g2_a21oi_1/B1", "sg13g2_mux2_1/A0", "sg13g2_mux2_1/A1",
+                         "sg13g2_mux2_1/S", "sg13g2_xor2_1/A", "sg13g2_xor2_1/B"}
     # inv_4's input is a few fF, buf_8's smaller
     assert 5.0 < caps["sg13g2_inv_4/A"] < 20.0
     assert 1.0 < caps["sg13g2_buf_8/A"] < caps["sg13g2_inv_4/A"]
@@ -261,12 +274,13 @@ def test_source_of_every_pin_cap(tmp_path, monkeypatch):
     asked = fake_measurement(monkeypatch, measured)
     build = tmp_path / "build"
     out = tmp_path / "out"
-    assert main(["run", NETBENCH, "--net", "c1_n1", "--liberty", LIBERTY, "--pin-cap", "sg13g2_xor2_1/B=4.5",
+    two_cells = two_cell_liberty(tmp_path)
+    assert main(["run", NETBENCH, "--net", "c1_n1", "--liberty", two_cells, "--pin-cap", "sg13g2_xor2_1/B=4.5",
                  "--measure-receivers", "--build", str(build), "--jobs", "1", "--out", str(out)]) == 0
 
     # only the cells that neither our Liberty nor --pin-cap gives are measured, under --build
     assert asked == [(sorted(tuple(key.split("/")) for key in measured), str(build))]
-    ours = liberty_pin_caps([LIBERTY])
+    ours = liberty_pin_caps([two_cells])
     sources = {receiver["key"]: (receiver["capacitance_fF"], receiver["source"]) for receiver in models(out)["nets"][0]["receivers"]}
     assert sources == {
         "sg13g2_xor2_1/B": (4.5, "--pin-cap"),

@@ -15,7 +15,8 @@ class ArcSpec:
     """One timing group: related pin to pin, with its side state (when) or none for the default.
 
     when holds (pin, level) pairs of the other inputs. A default arc (no when) stands for every
-    side state that lets the related pin through, and its tables are the slowest of them.
+    side state that lets the related pin through, and its tables hold the largest delay and the
+    largest transition over them at each point.
     """
 
     related: str

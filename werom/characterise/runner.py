@@ -111,7 +111,12 @@ def calibrate(job, family, edge, index_1, index_2):
 
 
 def timing(job, family, edge, index_1, index_2, settling):
-    """The refined grid of every side state; each point's values are (delay, transition) per state in turn."""
+    """The refined grid of every side state and of the default.
+
+    Each point's values are (delay, transition) per state in turn, then the largest delay and
+    the largest transition over the states, so that refinement also resolves the bends where
+    one state overtakes another.
+    """
     setup = job.setup()
     rounds = []
 
@@ -119,26 +124,25 @@ def timing(job, family, edge, index_1, index_2, settling):
         rounds.append(len(points))
         stem = _stem(job, family, edge, f"round{len(rounds)}")
         found = decks.arc_times_states(setup, list(family.states), edge, points, settling.window(TIMING_WINDOW), job.root, stem)
-        return [tuple(value for state in found for value in state[at]) for at in range(len(points))]
+        return [tuple(value for state in found for value in state[at]) + largest([state[at] for state in found]) for at in range(len(points))]
 
     start = time.monotonic()
     refined = grid.refine(index_1, index_2, simulate)
     return {"refined": refined, "processes": rounds, "seconds": time.monotonic() - start}
 
 
-def slowest(values):
-    """(delay, transition) of the state with the largest delay, from (delay, transition) per state in turn; the first of equals."""
-    pairs = [values[at:at + 2] for at in range(0, len(values), 2)]
-    return tuple(grid.worst(pairs, key=lambda pair: pair[0]))
+def largest(pairs):
+    """(largest delay, largest transition) over the (delay, transition) of each side state."""
+    return max(pair[0] for pair in pairs), max(pair[1] for pair in pairs)
 
 
 def state_tables(refined, family):
     """{state index or None for the default: (delay rows, transition rows)} of a refined family grid."""
     tables = {}
-    for at in range(len(family.states)):
+    count = len(family.states)
+    for at in range(count):
         tables[at] = refined.values(2 * at), refined.values(2 * at + 1)
-    rows = [[slowest(refined.known[(x, y)]) for y in refined.index_2] for x in refined.index_1]
-    tables[None] = [[pair[0] for pair in row] for row in rows], [[pair[1] for pair in row] for row in rows]
+    tables[None] = refined.values(2 * count), refined.values(2 * count + 1)
     return tables
 
 

@@ -16,7 +16,7 @@ def add_arguments(parser, corners):
 
 
 def corner_libraries(args, check_name):
-    """(corner, [(path, library)]) for the --liberty files or OUT/lib/CORNER/*.lib, with a fresh run folder for the check."""
+    """(corner, [(path, library)]) for the --liberty files or OUT/lib/CORNER/*.lib; the check's old run folder is removed."""
     corner = find_corner(args.corner)
     if args.jobs < 1:
         raise WeromError("--jobs must be 1 or more")

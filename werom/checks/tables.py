@@ -157,10 +157,10 @@ def compare(table, points, measured):
 
 def measured_for(arc, spec, states, found):
     """(delay, transition) per point that an arc's tables are judged by: its own state's, or for a
-    default arc the slowest of the states it stands for, by delay, the first of equals."""
+    default arc the largest delay and the largest transition over the states it stands for."""
     wanted = ArcSpec(arc.related, arc.pin, arc.sense, arc.when).states(spec)
     columns = [found[states.index(state)] for state in wanted]
-    return [grid.worst([column[k] for column in columns], key=lambda pair: pair[0]) for k in range(len(found[0]))]
+    return [runner.largest([column[k] for column in columns]) for k in range(len(found[0]))]
 
 
 def check(library, seen, out, corner, jobs, say=print, simulate=_simulate, choose=grid.centres):
