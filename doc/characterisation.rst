@@ -16,7 +16,7 @@ Each corner has one library, werom_sg13g2_CORNER, with its own operating_conditi
 Arcs and side states
 --------------------
 
-The arcs of a cell follow from its function (werom/characterise/cells.py). For each input and output we list the levels of the other inputs at which the input switches the output. Where there is one such side state, the arc is written once, with no ``when``. Where there are several, each state gets its own timing group with ``when`` and ``sdf_cond``, and a default group without them holds the slowest state.
+The arcs of a cell follow from its function (werom/characterise/cells.py). For each input and output we list the levels of the other inputs at which the input switches the output. Where there is one such side state, the arc is written once, with no ``when``. Where there are several, each state gets its own timing group with ``when`` and ``sdf_cond``, and a default group without them holds the slowest case.
 
 ==============  ============  ==============================================  ==================
 Cell            Related pin   Side states                                     Default sense
@@ -31,7 +31,9 @@ sg13g2_mux2_1   S             A0 A1 = 01 (positive), 10 (negative)            no
 sg13g2_xor2_1   A, B          other input 0 (positive) or 1 (negative)        non_unate
 ==============  ============  ==============================================  ==================
 
-All states of one related pin share one grid per output edge, so that the default table can be taken point by point. At each grid point the default holds the delay and the transition of the state with the largest delay. Internal power is written per state with the same ``when``, and the default group has none. A single-state arc has one unconditional internal_power group.
+All states of one related pin share one grid per output edge, so that the default can be taken point by point. At each grid point the default's delay is the largest delay over the states, and its transition is the largest transition over the states, which need not come from the same state. Our first build took the transition of the state with the largest delay. Where two states swap places between grid points that transition jumps, and no grid can interpolate it: the centre check missed by up to 28 times the bound on xor2_1 (0.16 ns against 0.72 ns at 5.1 ns input slew). The largest transition is continuous. Its bends, and those of the largest delay where one state overtakes another, are refined like any other figure, since refinement judges the default's two figures beside those of every state.
+
+Internal power is written per state with the same ``when``, and the default group has none. A single-state arc has one unconditional internal_power group.
 
 Decks
 -----

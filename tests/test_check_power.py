@@ -21,6 +21,12 @@ LEAKAGE = {"!A": 1.5e-7, "A": 2.2e-7}
 RISE_CAPACITANCE, FALL_CAPACITANCE = 12.0, 12.4
 
 
+
+def empty_pending(folder):
+    path = Path(folder) / "pending"
+    path.write_text("# open items\n")
+    return str(path)
+
 def table(offset, scale=1.0, bend=0.0):
     return liberty.Table(list(INDEX_1), list(INDEX_2),
                          [[offset + scale * (0.5 * x + 0.7 * y) + bend * y * y for y in INDEX_2] for x in INDEX_1])
@@ -43,7 +49,7 @@ def build(tmp_path, found=None):
     netlist = tmp_path / "extracted" / "sg13g2_inv_4.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(".subckt sg13g2_inv_4 Y A VDD VSS\n.ends\n")
-    return argparse.Namespace(corner="typ", out=str(tmp_path), jobs=2)
+    return argparse.Namespace(corner="typ", out=str(tmp_path), jobs=2, pending=empty_pending(tmp_path))
 
 
 class Agreeing:
@@ -185,7 +191,7 @@ def test_plain_capacitance_just_past_its_bound_fails(tmp_path, written, error):
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(WeromError, match="no Liberty"):
-        power.run(argparse.Namespace(corner="typ", out=str(tmp_path), jobs=1), simulate=Agreeing())
+        power.run(argparse.Namespace(corner="typ", out=str(tmp_path), jobs=1, pending=empty_pending(tmp_path)), simulate=Agreeing())
 
 
 def test_a_cell_without_a_figure_fails(tmp_path):
@@ -284,7 +290,7 @@ def build_states(tmp_path, found=None):
         netlist = tmp_path / "extracted" / f"{cell.name}.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(f".subckt {cell.name} {ports} VDD VSS\n.ends\n")
-    return argparse.Namespace(corner="typ", out=str(tmp_path), jobs=2, liberty=[])
+    return argparse.Namespace(corner="typ", out=str(tmp_path), jobs=2, liberty=[], pending=empty_pending(tmp_path))
 
 
 class Written:
@@ -491,3 +497,22 @@ def test_ideal_inverter_energy_and_capacitance(tmp_path):
     rise, fall = power.simulate_capacitance(setup, "A", 200.0, 1.0, (200.0, 200.0), tmp_path, "capacitance")
     assert rise == pytest.approx(pin, rel=0.005)
     assert fall == pytest.approx(pin, rel=0.005)
+
+
+# misses listed in pending
+
+def test_a_listed_miss_does_not_fail_but_an_unlisted_or_stale_row_does():
+    miss = power.Figure("sg13g2_a21oi_1", "A1 fall_capacitance", "fF", 3.1585, 3.0951, 2.0)
+    other = power.Figure("sg13g2_a21oi_1", "A2 fall_capacitance", "fF", 3.00, 3.01, 2.0)
+    assert not miss.passed and other.passed
+    key = power.miss_key("typ", miss)
+    assert key == "werom:miss:power:typ:sg13g2_a21oi_1:A1_fall_capacitance"
+    known, failed, stale = power.listed_misses([other, miss], "typ", [(3, key, "floating node")])
+    assert known == [miss] and failed == [] and stale == []
+    known, failed, stale = power.listed_misses([other, miss], "typ", [])
+    assert known == [] and failed == [miss]
+    passing = power.Figure("sg13g2_a21oi_1", "A1 fall_capacitance", "fF", 3.10, 3.0951, 2.0)
+    known, failed, stale = power.listed_misses([passing], "typ", [(3, key, "floating node")])
+    assert stale == [key]
+    known, failed, stale = power.listed_misses([miss], "slow", [(3, key, "floating node")])
+    assert failed == [miss] and stale == []

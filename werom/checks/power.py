@@ -11,6 +11,7 @@ from pathlib import Path
 from werom.characterise import decks, kit, liberty, runner
 from werom.characterise.cells import CELLS, EDGES, ArcSpec, CellSpec, when_text
 from werom.characterise.corners import CORNERS, corner as find_corner
+from werom.checks.pending import read_rows
 from werom.checks.corner import add_arguments, corner_libraries
 from werom.errors import SimulationError, WeromError
 from werom.tools import ngspice
@@ -454,7 +455,22 @@ def register(check_subparsers):
     parser = check_subparsers.add_parser("power", help="simulate leakage, pin capacitance and internal energy of the Liberty again")
     add_arguments(parser, CORNERS)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
+    parser.add_argument("--pending", default="signoff/pending", help="file of open items, for listed misses (default signoff/pending)")
     parser.set_defaults(handler=run)
+
+
+def miss_key(corner, figure):
+    """The pending key of a figure's miss: werom:miss:power:CORNER:CELL:FIGURE, with the figure's spaces as underscores."""
+    return f"werom:miss:power:{corner}:{figure.cell}:{figure.name.replace(' ', '_')}"
+
+
+def listed_misses(figures, corner, rows):
+    """(figures missed but listed, figures missed and not listed, listed keys of the corner with no miss)."""
+    listed = {key for _, key, _ in rows if key.startswith(f"werom:miss:power:{corner}:")}
+    missed = [figure for figure in figures if not figure.passed]
+    known = [figure for figure in missed if miss_key(corner, figure) in listed]
+    stale = sorted(listed - {miss_key(corner, figure) for figure in missed})
+    return known, [figure for figure in missed if figure not in known], stale
 
 
 def run(args, simulate=simulate):
@@ -473,8 +489,11 @@ def run(args, simulate=simulate):
         found = worst(figure for figure in figures if figure.cell == cell)
         print(f"werom: {cell}: worst {found.name}, written {found.written:.6g} {found.unit}, ngspice {found.simulated:.6g} {found.unit}, "
               f"error {found.error:+.3f}% of {found.bound:g}%" + ("" if found.passed else ", MISS"))
-    failed = [figure for figure in figures if not figure.passed]
-    summary = f"{len(figures)} figures of {len(cells)} cells: " + (f"{len(failed)} miss their bound" if failed else "all within their bounds")
+    known, failed, stale = listed_misses(figures, corner.name, read_rows(args.pending))
+    summary = (f"{len(figures)} figures of {len(cells)} cells: "
+               + (f"{len(failed)} miss their bound" if failed else "all within their bounds")
+               + (f", {len(known)} listed misses in {args.pending}" if known else "")
+               + (f", {len(stale)} stale rows in {args.pending} ({', '.join(stale)})" if stale else ""))
 
     report = Path(args.out) / "reports" / f"power_{corner.name}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -482,7 +501,8 @@ def run(args, simulate=simulate):
     header = f"{'cell':<14} {'figure':<{width}} {'written':>12} {'ngspice':>12} {'':<3} {'error':>9} {'bound':>5}"
     lines = [f"werom check power --corner {corner.name}: leakage, pin capacitance and internal energy against ngspice",
              *(f"library {path}" for path in paths), "", header,
-             *(figure.line(width) for figure in figures), "", summary, f"{time.monotonic() - started:.1f} s"]
+             *(figure.line(width) + ("  (listed)" if figure in known else "") for figure in figures), "", summary,
+             f"{time.monotonic() - started:.1f} s"]
     report.write_text("\n".join(lines) + "\n")
     print(f"werom: {summary}; report in {report}")
-    return 1 if failed else 0
+    return 1 if failed or stale else 0

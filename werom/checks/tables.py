@@ -1,5 +1,6 @@
 """werom check tables: every delay and slew table against ngspice at the centres of its grid cells."""
 
+import json
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -51,6 +52,12 @@ class Verdict:
     @property
     def passed(self):
         return self.worst.ratio <= 1.0
+
+    def record(self):
+        point = self.worst
+        return {"cell": self.cell, "arc": self.arc, "kind": self.kind, "points": len(self.points), "passed": self.passed,
+                "worst": {"slew_ps": point.slew, "load_fF": point.load, "table_ps": point.table, "ngspice_ps": point.measured,
+                          "error_ps": point.error, "error_pct": point.percent, "share_of_bound": point.ratio}}
 
     def line(self):
         point = self.worst
@@ -234,5 +241,8 @@ def run(args, simulate=_simulate):
              *(verdict.line() for verdict in verdicts), "", summary,
              f"{time.monotonic() - started:.1f} s"]
     report.write_text("\n".join(lines) + "\n")
+    record = {"corner": corner.name, "points": args.points, "commit": revision(), "libraries": [str(path) for path in read],
+              "tables": [verdict.record() for verdict in verdicts]}
+    report.with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"werom: {summary}; report in {report}")
     return 1 if failed else 0
