@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib lib-sample extracted views layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
+.PHONY: all venv run test lib lib-sample extracted views drivers-report layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
 
 all: test
 
@@ -17,7 +17,7 @@ venv: $(BIN)/werom
 # the embedded sample: our own layout's SPEF and its fixed list of nets
 SAMPLE_SPEF := tests/cases/netbench.spef
 SAMPLE_NETS := $(shell sed -e 's/\#.*//' tests/cases/netbench_sample_nets.txt)
-# receivers our Liberty lacks are measured with our own ngspice runs, cached in build/steps
+# a receiver that our Liberty lacks would be measured with our own ngspice runs, cached in build/steps
 run: venv
 	$(BIN)/werom run $(SAMPLE_SPEF) $(addprefix --net ,$(SAMPLE_NETS)) --liberty liberty/werom_sg13g2_typ.lib \
 		--measure-receivers --build build --out build/run
@@ -65,6 +65,9 @@ check-power: extracted
 
 check-yosys: venv
 	$(foreach corner,$(CORNERS),$(BIN)/werom check yosys --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))
+
+drivers-report: venv
+	$(BIN)/werom drivers-report
 
 define newline
 

@@ -55,3 +55,12 @@ Libraries in the repository
 ``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. It takes about an hour on two cores, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written table at five unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells and of one cell in the middle. The last cell lies in the extension on both axes.
 
 The Verilog view of each cell is written from the typical library by ``werom views --verilog``. Its specify block has one conditional path per side state and an ``ifnone`` path for the default, each taken from the tables at the kit's third slew and third load.
+
+Measured
+--------
+
+The libraries committed at 2d075a1 came from three ``werom characterise`` runs of three workers each, side by side on one machine, which took 501 s to 524 s each. The three one-cell samples that CI builds took 325 s, 130 s and 60 s of CPU time (xor2_1 at typ, nand3_1 at slow, inv_4 at fast). reports/drivers.txt gives the grids, the worst error at an unseen point and the kit median for every cell and corner. Every table lies within 55% of the bound at the centre of every grid cell.
+
+Signoff's kit medians (typ 3.20%, slow 2.79%, fast 3.19%) do not move with the extension. We derived copies of the three libraries with every index value past the kit's last one removed and ran ``signoff run --only reference`` on them. The medians agree to every printed digit, and the comparison files (build/signoff/NAME/models/reference.CORNER.csv) hold the same rows in both runs, 11375 at typ. The comparison is made at our own grid points inside the kit's range, whose values are the same simulations in both libraries, so the extension adds nothing to it. The extension is judged by our own check at the centres, which includes the last interval of each axis.
+
+Two figures miss our own bounds. The fall_capacitance of a21oi_1 pin A1 at typ is 2.05% above check power's second run against its 2% bound. With A2 high, the node between the A1/A2 and B1 pull-ups floats after A1 rises and drains over nanoseconds, so the pin's charge depends on its history, and characterisation starts each edge from a DC point where the check runs one pulse. Leakage counts the supply current only. Both stand in signoff/pending.

@@ -516,3 +516,7 @@ def test_a_listed_miss_does_not_fail_but_an_unlisted_or_stale_row_does():
     assert stale == [key]
     known, failed, stale = power.listed_misses([miss], "slow", [(3, key, "floating node")])
     assert failed == [miss] and stale == []
+    nand = power.Figure("sg13g2_nand3_1", "A fall_capacitance", "fF", 3.0, 3.0, 2.0)
+    assert power.listed_misses([nand], "typ", [(3, key, "floating node")]) == ([], [], [])
+    renamed = "werom:miss:power:typ:sg13g2_a21oi_1:A1_capacitance"
+    assert power.listed_misses([miss], "typ", [(3, key, "x"), (4, renamed, "y")]) == ([miss], [], [renamed])

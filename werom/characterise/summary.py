@@ -6,6 +6,7 @@ from pathlib import Path
 from werom.characterise import grid, liberty, runner
 from werom.characterise.corners import CORNERS
 from werom.errors import WeromError
+from werom.tools.revision import revision
 
 
 def register(subparsers):
@@ -69,7 +70,8 @@ def run(args):
     lines = ["Driver libraries: grids, the worst unseen-point error and the kit median, per corner and cell", "",
              "Grids are the shapes of the delay tables (input transition by load) after refinement. The unseen points",
              "are the centres of every grid cell (werom check tables --points centres), judged against max(5%, 2 ps).",
-             f"The kit medians are signoff's, from {args.signoff}.", ""]
+             f"The kit medians are signoff's, from {args.signoff}.",
+             f"Made by werom drivers-report at commit {revision()}.", ""]
     for name in corners:
         path = Path(args.liberty_dir) / f"werom_sg13g2_{name}.lib"
         library = liberty.read(path)

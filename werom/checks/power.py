@@ -465,8 +465,10 @@ def miss_key(corner, figure):
 
 
 def listed_misses(figures, corner, rows):
-    """(figures missed but listed, figures missed and not listed, listed keys of the corner with no miss)."""
-    listed = {key for _, key, _ in rows if key.startswith(f"werom:miss:power:{corner}:")}
+    """(figures missed but listed, figures missed and not listed, listed keys of a checked cell with no miss)."""
+    cells = {figure.cell for figure in figures}
+    prefix = f"werom:miss:power:{corner}:"
+    listed = {key for _, key, _ in rows if key.startswith(prefix) and key[len(prefix):].split(":")[0] in cells}
     missed = [figure for figure in figures if not figure.passed]
     known = [figure for figure in missed if miss_key(corner, figure) in listed]
     stale = sorted(listed - {miss_key(corner, figure) for figure in missed})

@@ -8,10 +8,24 @@ Two commands set up a fresh machine. Each creates the virtual environment in .ve
 
 | Command | What it does |
 |---|---|
-| `make run` | reduces the fixed sample nets (tests/cases/netbench_sample_nets.txt) of the embedded sample, the SPEF of our own test layout (tests/cases/netbench.spef), into build/run (models.json and report.txt), with the receivers that our Liberty lacks measured by our own ngspice runs |
+| `make run` | reduces the fixed sample nets (tests/cases/netbench_sample_nets.txt) of the embedded sample, the SPEF of our own test layout (tests/cases/netbench.spef), into build/run (models.json and report.txt), with the receiver pin capacitances of our typical Liberty |
 | `make test` | runs the test suite |
 
-Further targets are `make layout` (routes flow/designs/netbench with OpenROAD-flow-scripts, extracts it with Magic and writes build/layout/netbench/netbench.spef), `make check-layout`, `make check-extraction` and `make check-sta-layout` on that build, `make lib` (characterises the driver cells at the typical corner into build/lib/typ/werom_sg13g2_typ.lib and build/verilog/), `make check-tables` (the tables against fresh ngspice runs at points the characterisation never simulated) and `make signoff`.
+Further targets are `make layout` (routes flow/designs/netbench with OpenROAD-flow-scripts, extracts it with Magic and writes build/layout/netbench/netbench.spef), `make check-layout`, `make check-extraction` and `make check-sta-layout` on that build, `make lib`, `make lib-sample`, `make views`, `make check-tables`, `make check-power`, `make check-yosys` and `make signoff`.
+
+## Driver libraries
+
+The six driver cells (sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xor2_1) are characterised at typ, slow and fast with our own ngspice decks, as doc/characterisation.rst describes. The libraries are committed under liberty/ as generated files, one per corner, with the record of the points each one simulated.
+
+| Command | What it does |
+|---|---|
+| `make lib` | characterises every cell at every corner, checks every table at the centre of each grid cell, and writes liberty/, liberty/sample/ and reports/tables_CORNER.txt (about an hour on two cores) |
+| `make lib-sample` | characterises one cell a corner afresh into build/sample, which signoff compares with liberty/sample |
+| `make views` | writes each cell's Verilog view from the typical library into build/verilog |
+| `make check-tables` | every table of the three libraries at five points a table that the characterisation never simulated |
+| `make check-power` | leakage, pin capacitance and internal energy against a second simulation |
+| `make check-yosys` | maps a small design of all six cells onto each corner's library |
+| `make drivers-report` | writes reports/drivers.txt from the centre checks and signoff's kit medians |
 
 ## Reducing nets
 
@@ -37,7 +51,7 @@ Inside werom every quantity is in kΩ, fF, nH, ps, mS and V, so R·C and L/R com
 
 ## Tools it needs
 
-Python 3.11 with numpy, scipy, matplotlib and tqdm (pinned in pyproject.toml), pytest, ngspice 45 with the OSDI models of the ihp-sg13g2 kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and KLayout, Magic, OpenSTA, Yosys, and `signoff`, the project's sign-off tool. .ci/run installs what is missing and calls `make test`, rebuilds the layout and compares its SPEF with the committed one, reduces the sample nets, builds the library, runs our own checks and `signoff run signoff/drivers.toml`. Only a last line of `SIGNOFF PASS` from signoff is signed off. What is not met or not built yet stands in signoff/pending, which CI prints.
+Python 3.11 with numpy, scipy, matplotlib and tqdm (pinned in pyproject.toml), pytest, ngspice 45 with the OSDI models of the ihp-sg13g2 kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and KLayout, Magic, OpenSTA, Yosys, and `signoff`, the project's sign-off tool. .ci/run installs what is missing and calls `make test`, rebuilds the layout and compares its SPEF with the committed one, reduces the sample nets, characterises the fixed sample of the driver libraries, runs our own checks and `signoff run signoff/drivers.toml`. Only a last line of `SIGNOFF PASS` from signoff is signed off. What is not met or not built yet stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -48,6 +62,6 @@ Python 3.11 with numpy, scipy, matplotlib and tqdm (pinned in pyproject.toml), p
 | werom/characterise/, decks/ | characterisation of the driver cells and the SPICE deck templates |
 | werom/checks/ | our own checks (`werom check ...`) |
 | signoff/ | drivers.toml, the locked drivers.limits.toml and pending |
-| liberty/ | the committed Liberty sample, rebuilt and compared by signoff |
-| doc/ | design notes (design.rst, layout.rst) and the design review table |
+| liberty/ | the committed driver libraries of the three corners, and liberty/sample, which CI rebuilds and signoff compares |
+| doc/ | design notes (design.rst, layout.rst, characterisation.rst) and the design review table |
 | tests/ | pytest tests, tests/cases (inputs we write), tests/fixtures (inputs from elsewhere) |
