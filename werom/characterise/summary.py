@@ -15,6 +15,7 @@ def register(subparsers):
     parser.add_argument("--liberty-dir", default="liberty", help="folder of werom_sg13g2_CORNER.lib (default liberty)")
     parser.add_argument("--tables", default="build/reports", help="folder of check tables' tables_CORNER.json (default build/reports)")
     parser.add_argument("--signoff", default="build/signoff/drivers/report.json", help="signoff's report.json with the kit medians")
+    parser.add_argument("--signoff-run", help="how the signoff report was made, for the header (default: its path)")
     parser.add_argument("--out", default="reports/drivers.txt", help="report to write (default reports/drivers.txt)")
     parser.set_defaults(handler=run)
 
@@ -70,7 +71,7 @@ def run(args):
     lines = ["Driver libraries: grids, the worst unseen-point error and the kit median, per corner and cell", "",
              "Grids are the shapes of the delay tables (input transition by load) after refinement. The unseen points",
              "are the centres of every grid cell (werom check tables --points centres), judged against max(5%, 2 ps).",
-             f"The kit medians are signoff's, from {args.signoff}.",
+             f"The kit medians are signoff's, from {getattr(args, 'signoff_run', None) or args.signoff}.",
              f"Made by werom drivers-report at commit {revision()}.", ""]
     for name in corners:
         path = Path(args.liberty_dir) / f"werom_sg13g2_{name}.lib"
