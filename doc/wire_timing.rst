@@ -1,0 +1,40 @@
+Wire timing
+===========
+
+A wire's delay is the 50% time at a sink minus the 50% time at its driver pin, for the waveform that the real driver produces on the real net. werom drives each reduced net with a current-source model (CSM) of its driver cell and writes the result as SDF INTERCONNECT entries, with the sink slews in a Tcl file for OpenSTA.
+
+Current-source models
+---------------------
+
+``werom characterise`` writes, beside each corner's Liberty, a file werom_sg13g2_CORNER.csm.json with a model of every driver arc: each related pin, in each of its side states, to each output.
+
+A cell is cut into stages, its channel-connected components: transistors joined through their sources and drains, with the rails left out. A stage's output is a node of the component that is a gate of another stage or an output pin. An arc's stages are those whose output switches when the related pin does, found from two DC operating points with the side inputs at their levels. An input of a stage that switches is a table axis, and one that does not is held at its DC level. Most stages have one switching input. mux2_1's select path and xor2_1 with B low have a stage with two, so their tables have three axes.
+
+Each stage gets its output current I(v_in, v_out) from a DC sweep of a deck that holds that stage's transistors alone, with sources on its gates and its output. The grid runs from −0.1 V to VDD + 0.1 V on every axis, because a long net overshoots the rails. Each stage also gets a capacitance from its output to ground and a Miller capacitance from each switching input to its output.
+
+The file holds, in werom's units (V, mA, fF, ps):
+
+============  =====================================================================================
+Key           Contents
+============  =====================================================================================
+corner, vdd   the corner's name and supply
+arcs          a list, one entry per cell, related pin, pin and side state
+arc           cell, related, pin, when (list of [pin, level]), sense, stages in order from the input
+stage         output (node name), inputs (switching node names, the related pin first), axes (one
+              list of volts per input, then one for the output), current (nested lists, mA into the
+              output node), c_out (fF), c_miller (fF, one per input)
+============  =====================================================================================
+
+Integration
+-----------
+
+werom/driver.py integrates the stages and the net together. The net's driving-point model is Ŷ(s) = D + Σ k_j/(s − p_j), the charge drawn per volt, so the current into the net is the time derivative of D·v + Σ k_j·x_j with dx_j/dt = p_j·x_j + v. Each stage's output obeys
+
+    (c_out + Σ c_miller + D_net) dv/dt = I(v_in, v) + Σ c_miller dv_in/dt − i_net
+
+where D_net and i_net belong to the last stage only. The sink waveforms follow from the pin waveform through each H_k. Delay and slew are measured as in werom/response.py. The input of each driver is the waveform werom computed at that pin for the net upstream, and only primary inputs get ramps.
+
+Views
+-----
+
+werom/sdf.py writes SDF 3.0, one file per corner, with an INTERCONNECT entry per driver and load pin, rise and fall, each a min:typ:max triple over the driver's arcs at the waveforms that reach them. The Tcl file holds one ``set_assigned_transition`` per sink pin and edge, with -min and -max values that match the triple.
