@@ -1,0 +1,4 @@
+# Primary inputs of netbench for werom run: straight ramps of this 20% to 80% slew
+corner = "typ"
+order = 8
+input_slew_ps = 60.0
