@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib lib-sample extracted views drivers-report layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
+.PHONY: all venv run test lib lib-sample extracted views drivers-report check-stamps layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
 
 all: test
 
@@ -40,7 +40,7 @@ lib: venv
 define build_corner
 	$(BIN)/werom characterise --corner $(1) --out build
 	$(BIN)/werom check tables --corner $(1) --out build
-	cp build/lib/$(1)/werom_sg13g2_$(1).lib build/lib/$(1)/werom_sg13g2_$(1).points.json.gz liberty/
+	cp build/lib/$(1)/werom_sg13g2_$(1).lib build/lib/$(1)/werom_sg13g2_$(1).points.json.gz build/lib/$(1)/werom_sg13g2_$(1).stamps.json liberty/
 	$(BIN)/werom views liberty/werom_sg13g2_$(1).lib --sample liberty/sample/werom_sg13g2_$(1).lib --cells $(SAMPLE_CELLS_$(1))
 	cp build/reports/tables_$(1).txt reports/
 
@@ -62,6 +62,9 @@ check-tables: extracted
 
 check-power: extracted
 	$(foreach corner,$(CORNERS),$(BIN)/werom check power --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))
+
+check-stamps: extracted
+	$(foreach corner,$(CORNERS),$(BIN)/werom check stamps --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))
 
 check-yosys: venv
 	$(foreach corner,$(CORNERS),$(BIN)/werom check yosys --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))

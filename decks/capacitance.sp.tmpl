@@ -14,6 +14,7 @@ ${output_loads}
 set num_threads=1
 save i(vin)
 *@ each point
+${side_levels}
 alter @vin[pwl] = [ 0 ${v_before} ${t_start} ${v_before} ${t_end} ${v_after} ]
 tran ${t_step} ${t_stop} 0 ${t_max}
 meas tran charge_${k} integ i(vin) from=0 to=${t_last}

@@ -27,7 +27,8 @@ def library():
     cells = [
         liberty.Cell("sg13g2_inv_4", 10.8864, [liberty.Pin("A", "input", rise_capacitance=12.2, fall_capacitance=12.4, max_transition=6000.0),
                                                liberty.Pin("Y", "output", function="!A", max_capacitance=1200.0)], [inv], [("!A", 2e-7), ("A", 3e-7)]),
-        liberty.Cell("sg13g2_xor2_1", 16.3296, [liberty.Pin("A", "input", rise_capacitance=4.9, fall_capacitance=4.8),
+        liberty.Cell("sg13g2_xor2_1", 16.3296, [liberty.Pin("A", "input", rise_capacitance=4.9, fall_capacitance=4.8,
+                                                            rise_capacitance_range=(2.5, 4.9), fall_capacitance_range=(2.4, 4.85)),
                                                 liberty.Pin("B", "input", rise_capacitance=4.6, fall_capacitance=4.7),
                                                 liberty.Pin("X", "output", function="A^B")], xor_arcs, [("!A&!B", 1e-7)]),
     ]
@@ -50,6 +51,8 @@ def test_a_written_library_reads_back_to_the_same_text(tmp_path):
         ("negative_unate", (("B", 1),), ["fall_power", "rise_power"]),
         ("non_unate", (), [])]
     assert 'sdf_cond : "B == 1\'b1";' in first.read_text()
+    assert "rise_capacitance_range (0.0025, 0.0049);" in first.read_text()
+    assert liberty.read(first).cell("sg13g2_xor2_1").pin("A").fall_capacitance_range == pytest.approx((2.4, 4.85))
 
 
 def test_the_sample_holds_the_cells_asked_for_with_their_figures(tmp_path):
@@ -90,6 +93,8 @@ def test_a_library_of_no_corner_is_refused(tmp_path):
     ('when : "!B";\n        sdf_cond : "B == 1\'b0";', 'when : "B";\n        sdf_cond : "B == 1\'b1";', "a second timing group of A->X when B"),
     ('        when : "B";\n        rise_power', '        when : "!A";\n        rise_power', "names no timed related_pin and when"),
     ('when : "B";', 'when : "B|A";', "not a conjunction"),
+    ("rise_capacitance_range (0.0025, 0.0049);", "rise_capacitance_range (0.0049, 0.0025);", "least and a largest"),
+    ("rise_capacitance_range (0.0025, 0.0049);", "rise_capacitance_range (0.0025);", "least and a largest"),
 ])
 def test_garbled_states_are_refused(tmp_path, old, new, message):
     path = tmp_path / "werom_sg13g2_typ.lib"

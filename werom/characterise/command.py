@@ -6,7 +6,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from werom.characterise import kit, liberty, runner, verilog
+from werom.characterise import kit, liberty, runner, stamps, verilog
 from werom.characterise.cells import CELLS, cell
 from werom.characterise.corners import CORNERS, corner as find_corner
 from werom.errors import WeromError
@@ -73,6 +73,7 @@ def run(args):
     path = library_path(args.out, corner)
     liberty.write(library, path, header)
     runner.write_points(points, points_path(args.out, corner))
+    stamps.write(stamps.stamps_path(path), corner, stamps.stamp(names, corner, lambda name: runner.netlist_path(args.out, name)))
     written = [path]
     if corner.name == VERILOG_CORNER:
         written += write_verilog(library, corner, Path(args.out) / "verilog", header)

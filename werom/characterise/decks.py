@@ -214,19 +214,31 @@ def pin_capacitance(setup, pin, slew, load, window, root, name, levels=None):
     """(rise, fall) capacitance of an input pin in fF: the charge its source gives over the swing,
     with the other inputs at levels (default: the first state that lets the pin switch an output)."""
     levels = sensitising_levels(setup.cell, pin) if levels is None else levels
+    return pin_capacitances(setup, pin, slew, load, window, root, name, [levels])[0]
+
+
+def pin_capacitances(setup, pin, slew, load, window, root, name, states):
+    """[(rise, fall) capacitance in fF] of an input pin with the other inputs at each of states, from one ngspice process."""
+    others = [other for other in setup.cell.inputs if other != pin]
+    for levels in states:
+        if set(levels) != set(others):
+            raise WeromError(f"{setup.cell.name} pin {pin}: side levels {levels} do not give every other input")
     common = setup.common() | {
         "pin": pin, "input": setup.node(pin),
-        "side_inputs": setup.side_inputs(pin, levels),
+        "side_inputs": "\n".join(f"vside_{setup.node(other)} {setup.node(other)} 0 0" for other in others),
         "output_loads": "\n".join(f"cload_{setup.node(out)} {setup.node(out)} 0 {load * FF:.12g}" for out in setup.cell.outputs),
     }
-    entries = [setup.edge_point(slew, edge, window) for edge in ("rise", "fall")]
+    entries = []
+    for levels in states:
+        side = "\n".join(f"alter vside_{setup.node(other)} dc = {setup.corner.vdd * levels[other]:g}" for other in others)
+        entries += [setup.edge_point(slew, edge, window) | {"side_levels": side} for edge in ("rise", "fall")]
     deck = Template("capacitance").fill(common, entries)
-    found = ngspice.run(deck, root, name, [f"{kind}_{k}" for k in range(2) for kind in ("charge", "standing")])
+    found = ngspice.run(deck, root, name, [f"{kind}_{k}" for k in range(len(entries)) for kind in ("charge", "standing")])
     values = []
     for k, entry in enumerate(entries):
         charge = found[f"charge_{k}"] - found[f"standing_{k}"] * float(entry["t_last"])
         values.append(abs(charge) / setup.corner.vdd / FF)
-    return tuple(values)
+    return [(values[2 * at], values[2 * at + 1]) for at in range(len(states))]
 
 
 def leakage(setup, states, root, name):

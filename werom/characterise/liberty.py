@@ -201,6 +201,8 @@ class Pin:
     fall_capacitance: float = 0.0
     max_transition: float = 0.0
     max_capacitance: float = 0.0
+    rise_capacitance_range: tuple = ()
+    fall_capacitance_range: tuple = ()
 
     @property
     def capacitance(self):
@@ -374,6 +376,10 @@ def write(library, path, header):
                 out += [f"      capacitance : {_format(pin.capacitance / load_scale)};",
                         f"      rise_capacitance : {_format(pin.rise_capacitance / load_scale)};",
                         f"      fall_capacitance : {_format(pin.fall_capacitance / load_scale)};"]
+                for kind in ("rise_capacitance_range", "fall_capacitance_range"):
+                    if getattr(pin, kind):
+                        low, high = getattr(pin, kind)
+                        out.append(f"      {kind} ({_format(low / load_scale)}, {_format(high / load_scale)});")
                 if pin.max_transition:
                     out.append(f"      max_transition : {_format(pin.max_transition / time_scale)};")
             else:
@@ -476,6 +482,14 @@ def read(path):
             if direction == "input":
                 pin.rise_capacitance = _number(pin_group, "rise_capacitance", source) * load
                 pin.fall_capacitance = _number(pin_group, "fall_capacitance", source) * load
+                for kind in ("rise_capacitance_range", "fall_capacitance_range"):
+                    found = pin_group.complex_args(kind)
+                    if not found:
+                        continue
+                    values = numbers(",".join(found[0]), source, kind) if len(found) == 1 else []
+                    if len(values) != 2 or values[0] > values[1]:
+                        raise LibertyError(f"{source}:{pin_group.line}: {kind} of pin {pin_group.name} needs a least and a largest value")
+                    setattr(pin, kind, (values[0] * load, values[1] * load))
                 if "max_transition" in pin_group.attributes:
                     pin.max_transition = _number(pin_group, "max_transition", source) * time
             elif "max_capacitance" in pin_group.attributes:

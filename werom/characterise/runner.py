@@ -1,6 +1,7 @@
 """Characterisation of cells at one corner: a pool of workers, each table in one ngspice process a round."""
 
 import gzip
+import itertools
 import json
 import os
 import shutil
@@ -156,9 +157,26 @@ def energy(job, family, edge, index_1, index_2, settling):
 
 
 def capacitance(job, pin, slew, load, settle):
+    """Pin charge per swing in every state of the other inputs.
+
+    (rise, fall) in the first state that lets the pin switch an output, as the Liberty's
+    rise_capacitance and fall_capacitance, and (least over every state, largest over the switching
+    states) of each edge as its ranges. A receiver whose output holds still draws far less than
+    one that switches (mux2_1 A1 at typ, 2.5 fF against 4.1 fF), which the range's least value carries.
+    """
     setup = job.setup()
     window = ENERGY_WINDOW * settle + WINDOW_FLOOR_PS
-    return decks.pin_capacitance(setup, pin, slew, load, window, job.root, f"{job.cell}.{pin}.capacitance")
+    others = [other for other in setup.cell.inputs if other != pin]
+    states = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+    values = decks.pin_capacitances(setup, pin, slew, load, window, job.root, f"{job.cell}.{pin}.capacitance", states)
+    switching = [state for state in states if any(state in setup.cell.side_states(pin, output) for output in setup.cell.outputs)]
+    first = decks.sensitising_levels(setup.cell, pin)
+    chosen = values[states.index(first)]
+    ranges = []
+    for edge in range(2):
+        switched = [values[states.index(state)][edge] for state in switching] or [chosen[edge]]
+        ranges.append((min(value[edge] for value in values), max(switched)))
+    return chosen, tuple(ranges)
 
 
 def leakage(job):
@@ -263,9 +281,10 @@ def characterise(names, corner_name, out, workers, say=print):
     for spec in specs:
         cell = liberty.Cell(spec.name, kit.area(spec.name), [], leakage=leakages[spec.name])
         for pin in spec.inputs:
-            rise, fall = capacitances[(spec.name, pin)]
+            (rise, fall), (rise_range, fall_range) = capacitances[(spec.name, pin)]
             slews = [indices[(spec.name, family)][0][-1] for family in groups[spec.name] if family.related == pin]
-            cell.pins.append(liberty.Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall, max_transition=max(slews)))
+            cell.pins.append(liberty.Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall, max_transition=max(slews),
+                                         rise_capacitance_range=rise_range, fall_capacitance_range=fall_range))
         for output in spec.outputs:
             loads = [indices[(spec.name, family)][1][-1] for family in groups[spec.name] if family.pin == output]
             cell.pins.append(liberty.Pin(output, "output", function=spec.functions[output], max_capacitance=max(loads)))

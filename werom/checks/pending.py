@@ -12,7 +12,7 @@ GATE_KEYS = [
     (re.compile(r"^[^:]+:arcs(:|$)"), "signoff's arcs check"),
     (re.compile(r"^werom:check:(tables|steps|sdf|paths|playback)(:|$)"), "one of werom's accuracy checks"),
 ]
-BUILT_CHECKS = {"tables", "pending", "yosys", "power", "sta", "layout", "extraction", "steps"}
+BUILT_CHECKS = {"tables", "pending", "yosys", "power", "sta", "layout", "extraction", "steps", "stamps"}
 KEY = re.compile(r"^[A-Za-z0-9_.*\-]+(:[^\s]+)*$")
 
 
