@@ -250,3 +250,33 @@ The changes for real nets (branch split, order cap, checked solves, round-off bo
      - medium
      - The refusal moved to 1e-6, and H(0) = 1 of each RC sink is checked on the stored G to 1e-9.
      - tests/test_real_net_faults.py: the limit at a ratio of 4e9 and 5e9, and a 4 MΩ resistor feeding a 1 mΩ via, which passes the ratio and fails H(0).
+
+Review of the driver libraries
+------------------------------
+
+The six-cell, three-corner characterisation (doc/characterisation.rst: side states, a default of the largest delay and transition, extended and refined grids, committed libraries with a sample rebuilt in CI) went through a fresh review that saw only the specification, the architecture and that note, and worked its cases in ngspice on the kit's extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - One pin capacitance, measured in a state where the output switches, overstates a receiver whose output holds. A nand3_1 at typ driving eight mux2_1 A1 pins, one of them selected, rises in 180.5 ps with transistor receivers and in 258.5 ps with 8 × 4.14 fF lumped (+43%). With the held value (2.49 fF) the lumped load gives 180.0 ps.
+     - high
+     - The pin's charge is measured in every state of the other inputs. rise_capacitance and fall_capacitance stay the switching value, and rise_capacitance_range and fall_capacitance_range run from the least value over every state to the largest over the switching states, so OpenSTA's min analysis uses the held load.
+     - tests/test_characterise_views.py (ranges read back, a reversed or short range refused); the libraries of make lib; check power on the switching value
+   * - Z2
+     - With some side inputs tied, OpenSTA keeps the default arc of a pin whose other states are disabled by constants. a21oi_1 at typ with A1 tied low and B1 falling through a 2.5 ns ramp into 1 fF: the default gives 234.4 ps (state A1 A2 = 10) where the worst state that can occur gives 191.6 ps (+22%).
+     - low
+     - Every state that sensitises an arc has its own when group, so our OpenSTA timing scripts set sta_cond_default_arcs_enabled to 0. The default stays written for tools that ignore when.
+     - the SDF and path checks, which are not built yet (signoff/pending)
+   * - Z3
+     - CI rebuilds one cell a corner, so a change that drops a21oi_1's A1 A2 = 10 state of B1 would pass every stage with the committed libraries unchanged.
+     - medium
+     - Every committed cell carries a stamp, a digest of its description, its extracted netlist, the characterisation code and deck templates, the kit's model files and Liberty of the corner, and the ngspice version. werom check stamps fails CI when a stamp no longer matches the tree. The sample stays fixed, because nothing that gates CI may be chosen by a commit.
+     - tests/test_characterise_stamps.py (a changed netlist, corner, missing or extra cell); make check-stamps in CI
