@@ -8,6 +8,7 @@ import pytest
 
 from werom.characterise import kit
 from werom.characterise.corners import corner
+from werom import sdf as views
 from werom.checks import sta as check
 from werom.cli import main
 from werom.errors import WeromError
@@ -241,3 +242,117 @@ def test_kit_only_takes_no_liberty_of_ours(tmp_path):
 def test_no_liberty_without_kit_only_fails(tmp_path):
     with pytest.raises(WeromError, match="no Liberty of ours"):
         check.check_spef(CASES / "clean.spef", NETLIST, "sta_top", [], tmp_path / "sta")
+
+
+# SDF and Tcl views beside the SPEF
+
+VIEWS = Path(__file__).parent / "cases" / "sdf"
+
+
+def check_views(sdf_case, transitions_case, folder):
+    return check.check_spef(CASES / "clean.spef", NETLIST, "sta_top", LIBERTY, folder,
+                            sdf=VIEWS / sdf_case, transitions=VIEWS / transitions_case)
+
+
+def readback(delay=(11.0, 13.0), slew=(30.0, 31.0), annotated=True):
+    wire = views.Wire("u1/Y", "u2/A", "internal", annotated, {"rise": delay, "fall": (9.0, 14.0)},
+                      {"rise": slew, "fall": (35.0, 45.0)})
+    return views.ReadBack({("u1/Y", "u2/A"): wire}, None, Path())
+
+
+DELAYS = {("u1/Y", "u2/A"): ((11.0, 12.0, 13.0), (9.0, 10.0, 14.0))}
+SLEWS = {"u2/A": {"rise": (30.0, 31.0), "fall": (35.0, 45.0)}}
+
+
+@pytest.mark.parametrize("delay, slew", [((11.0009, 13.0), (30.0, 31.0)), ((11.0, 12.9991), (30.0, 31.0009))])
+def test_views_within_float_precision_pass(delay, slew):
+    assert check.view_problems(readback(delay, slew), DELAYS, SLEWS) == []
+
+
+@pytest.mark.parametrize("delay, message", [
+    ((11.0011, 13.0), "wire u1/Y -> u2/A rise: OpenSTA uses 11.0011 to 13 ps where the SDF gives 11 to 13 ps"),
+    ((10.9989, 13.0), "wire u1/Y -> u2/A rise: OpenSTA uses 10.9989 to 13 ps"),
+    ((11.0, 13.0011), "OpenSTA uses 11 to 13.0011 ps"),
+    ((11.0, 12.9989), "OpenSTA uses 11 to 12.9989 ps"),
+    ((13.0, 11.0), "OpenSTA uses 13 to 11 ps"),
+])
+def test_delays_off_the_sdf_fail(delay, message):
+    problems = check.view_problems(readback(delay=delay), DELAYS, SLEWS)
+    assert len(problems) == 1 and message in problems[0]
+
+
+@pytest.mark.parametrize("slew, message", [
+    ((30.0011, 31.0), "load u2/A rise: OpenSTA uses slews of 30.0011 to 31 ps where the Tcl gives 30 to 31 ps"),
+    ((29.9989, 31.0), "load u2/A rise: OpenSTA uses slews of 29.9989 to 31 ps"),
+    ((31.0, 30.0), "load u2/A rise: OpenSTA uses slews of 31 to 30 ps"),
+])
+def test_slews_off_the_transitions_fail(slew, message):
+    problems = check.view_problems(readback(slew=slew), DELAYS, SLEWS)
+    assert len(problems) == 1 and problems[0].startswith(message)
+
+
+def test_wire_and_load_left_out_of_the_views_fail():
+    assert check.view_problems(readback(), {}, {}) == ["wire u1/Y -> u2/A has no annotated entry in the SDF",
+                                                      "load u2/A has no assigned transition"]
+    assert check.view_problems(readback(annotated=False), DELAYS, SLEWS) == ["wire u1/Y -> u2/A has no annotated entry in the SDF"]
+    assert check.view_problems(readback(), DELAYS, {**SLEWS, "u3/A": SLEWS["u2/A"]}) == ["u3/A has an assigned transition but loads no wire"]
+
+
+def test_sdf_goes_with_its_transitions(tmp_path):
+    with pytest.raises(WeromError, match="clean.spef: an SDF file is read with its transitions file"):
+        check.check_spef(CASES / "clean.spef", NETLIST, "sta_top", LIBERTY, tmp_path, sdf=VIEWS / "sta_top.sdf")
+
+
+@pytest.mark.parametrize("sdf, transitions, message", [
+    (["a.sdf"], [], "--sdf and --transitions go together"),
+    ([], ["a.tcl"], "--sdf and --transitions go together"),
+    (["a.sdf", "b.sdf"], ["a.tcl", "b.tcl"], "2 --sdf for 1 --spef"),
+    (["a.sdf"], ["a.tcl", "b.tcl"], "2 --transitions for 1 --spef"),
+])
+def test_views_pair_with_the_spef_files(sdf, transitions, message):
+    with pytest.raises(WeromError, match=message):
+        check.paired(["a.spef"], sdf, transitions)
+
+
+def test_views_are_paired_in_order():
+    assert check.paired(["a.spef", "b.spef"], ["a.sdf", "b.sdf"], ["a.tcl", "b.tcl"]) == [
+        ("a.spef", "a.sdf", "a.tcl"), ("b.spef", "b.sdf", "b.tcl")]
+    assert check.paired(["a.spef"], [], []) == [("a.spef", None, None)]
+
+
+@pytest.mark.parametrize("sdf_case, message", [
+    ("truncated.sdf", r"truncated.sdf:21: this '\(' is never closed"),
+    ("min_above_max.sdf", "buffer_in/X -> inverter_a/A rise delay 14.75:13:12.25 is not ordered min <= typ <= max"),
+])
+def test_bad_sdf_fails_before_opensta(tmp_path, monkeypatch, sdf_case, message):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(WeromError, match=message):
+        check_views(sdf_case, "sta_top.tcl", tmp_path)
+
+
+@needs_sta
+def test_views_pass(tmp_path):
+    result = check_views("sta_top.sdf", "sta_top.tcl", tmp_path)
+    assert (result.annotated, result.wires) == (5, 6)
+
+
+@needs_sta
+def test_wire_left_out_of_the_sdf_fails(tmp_path):
+    with pytest.raises(WeromError, match=r"(?s)1 problem, .*wire inverter_a/Y -> inverter_b/A has no annotated entry in the SDF"):
+        check_views("no_inverter_b.sdf", "sta_top.tcl", tmp_path)
+
+
+@needs_sta
+def test_transition_on_a_pin_that_does_not_exist_fails(tmp_path):
+    with pytest.raises(WeromError, match=r"sta \(views\): Warning 363: ghost_pin.tcl line 14, pin 'inverter_c/A' not found"):
+        check_views("sta_top.sdf", "ghost_pin.tcl", tmp_path)
+
+
+@needs_sta
+def test_command_checks_the_views(tmp_path, capsys):
+    arguments = ["check", "sta", "--verilog", str(NETLIST), "--top", "sta_top", "--liberty", LIBERTY[0], "--out", str(tmp_path),
+                 "--spef", str(CASES / "clean.spef"), "--transitions", str(VIEWS / "sta_top.tcl")]
+    assert main(arguments + ["--sdf", str(VIEWS / "sta_top.sdf")]) == 0
+    assert capsys.readouterr().out == f"pass {CASES / 'clean.spef'}: 5 nets annotated, 6 wires timed from the SDF and Tcl views\n"
+    assert main(arguments + ["--sdf", str(VIEWS / "no_inverter_b.sdf")]) == 1
+    assert "has no annotated entry in the SDF" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-"""werom check sta: OpenSTA reads every SPEF file against our Liberty and the routed netlist."""
+"""werom check sta: OpenSTA reads every SPEF file, and the SDF and Tcl views beside it, against our Liberty and the netlist."""
 
 import os
 import re
@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from werom import sdf as views
 from werom.characterise import kit, liberty
 from werom.characterise.corners import corner as find_corner
 from werom.errors import WeromError
@@ -48,6 +49,7 @@ class Result:
     annotated: int
     kit_cells: list
     floating: list
+    wires: int = 0
 
 
 def netlist_cells(text):
@@ -165,6 +167,41 @@ def annotation_problems(annotation, drivers):
     return problems, len(loaded_nets - missing_nets), floating
 
 
+def _range(pair):
+    return f"{pair[0]:g} to {pair[1]:g} ps"
+
+
+def view_problems(readback, delays, slews):
+    """Problems where OpenSTA's wire delays and load slews are not those of the SDF and the transitions."""
+    problems = []
+    checked = set()
+    for (driver, load), wire in readback.wires.items():
+        name = f"wire {driver} -> {load}"
+        given = delays.get((driver, load))
+        if given is None or not wire.annotated:
+            problems.append(f"{name} has no annotated entry in the SDF")
+        else:
+            for edge, triple in zip(views.EDGES, given):
+                used, expected = wire.delay[edge], (triple[0], triple[2])
+                if not all(map(views.same_time, used, expected)):
+                    problems.append(f"{name} {edge}: OpenSTA uses {_range(used)} where the SDF gives {_range(expected)}")
+
+        if load in checked:
+            continue
+        checked.add(load)
+        if load not in slews:
+            problems.append(f"load {load} has no assigned transition")
+            continue
+        for edge in views.EDGES:
+            used, expected = wire.slew[edge], slews[load][edge]
+            if not all(map(views.same_time, used, expected)):
+                problems.append(f"load {load} {edge}: OpenSTA uses slews of {_range(used)} where the Tcl gives {_range(expected)}")
+
+    for pin in sorted(set(slews) - checked):
+        problems.append(f"{pin} has an assigned transition but loads no wire")
+    return problems
+
+
 def _count(number, noun):
     return f"{number} {noun}" + ("" if number == 1 else "s")
 
@@ -184,15 +221,25 @@ def _read_output(path, what):
     return path.read_text(errors="replace")
 
 
-def check_spef(spef, verilog, top, liberties, folder, kit_only=False):
+def check_spef(spef, verilog, top, liberties, folder, kit_only=False, sdf=None, transitions=None):
     """Read one SPEF file in OpenSTA; returns its Result or raises StaCheckError with every problem.
 
     With kit_only every cell comes from the kit's Liberty, for netlists whose cells ours lacks.
+    With sdf and transitions OpenSTA also reads the views of the same design, and every wire
+    must take its delays and load slews from them.
     """
     label = str(spef)
+    readback = None
     try:
         spef = _readable(spef, "SPEF")
         verilog = _readable(verilog, "netlist")
+        if (sdf is None) != (transitions is None):
+            raise WeromError("an SDF file is read with its transitions file, never alone")
+        if sdf is not None:
+            sdf = _readable(sdf, "SDF")
+            transitions = _readable(transitions, "transitions")
+            delays = views.read_sdf(sdf).delays
+            slews = views.read_transitions(transitions)
         liberty_paths = [_readable(path, "Liberty") for path in liberties]
         if kit_only and liberty_paths:
             raise WeromError("kit_only takes no Liberty of ours")
@@ -223,10 +270,22 @@ def check_spef(spef, verilog, top, liberties, folder, kit_only=False):
         links = read_links(_read_output(outputs["LINKS"], "instance links"), outputs["LINKS"])
         drivers = read_drivers(_read_output(outputs["DRIVERS"], "driver table"), outputs["DRIVERS"])
         annotation = parse_annotation(_read_output(outputs["ANNOTATION"], "annotation report"), outputs["ANNOTATION"])
+
+        # views in a second run, so that the first checks the SPEF alone
+        if sdf is not None:
+            try:
+                readback = views.read_back(verilog, top, liberty_paths + ([kit_file] if kit_file else []),
+                                           spef, sdf, transitions, folder / "views")
+            except views.ReadBackError as error:
+                readback = error
     except WeromError as error:
         raise StaCheckError(f"{label}: {error}") from None
 
     problems = [f"sta: {line}" for line in sta.problem_lines(log)]
+    if isinstance(readback, views.ReadBackError):
+        problems += [f"sta (views): {line}" for line in readback.lines]
+    elif readback is not None:
+        problems += view_problems(readback, delays, slews)
     found, kit_cells = link_problems(links, {str(path) for path in liberty_paths}, our_cells, kit_file)
     problems += found
     if kit_cells:
@@ -236,7 +295,8 @@ def check_spef(spef, verilog, top, liberties, folder, kit_only=False):
     if problems:
         lines = [f"{_count(len(problems), 'problem')}, see {folder}"] + problems
         raise StaCheckError(f"{label}: " + "\n  ".join(lines), kit_cells)
-    return Result(spef, annotated, kit_cells, floating)
+    wires = len(readback.wires) if readback is not None else 0
+    return Result(spef, annotated, kit_cells, floating, wires)
 
 
 def run_folders(spef_paths, out):
@@ -254,11 +314,24 @@ def run_folders(spef_paths, out):
     return folders
 
 
+def paired(spef_paths, sdf_paths, transition_paths):
+    """(spef, sdf, transitions) for every SPEF file; the views are None when none are given."""
+    for what, paths in (("--sdf", sdf_paths), ("--transitions", transition_paths)):
+        if paths and len(paths) != len(spef_paths):
+            raise WeromError(f"{len(paths)} {what} for {len(spef_paths)} --spef; give one for every SPEF file, in its order")
+    if bool(sdf_paths) != bool(transition_paths):
+        raise WeromError("--sdf and --transitions go together")
+    if not sdf_paths:
+        return [(spef, None, None) for spef in spef_paths]
+    return list(zip(spef_paths, sdf_paths, transition_paths))
+
+
 def run(args):
     failed = 0
-    for spef, folder in zip(args.spef, run_folders(args.spef, args.out)):
+    designs = paired(args.spef, args.sdf, args.transitions)
+    for (spef, sdf, transitions), folder in zip(designs, run_folders(args.spef, args.out)):
         try:
-            result = check_spef(spef, args.verilog, args.top, args.liberty, folder, args.kit_only)
+            result = check_spef(spef, args.verilog, args.top, args.liberty, folder, args.kit_only, sdf, transitions)
         except WeromError as error:
             failed += 1
             print(f"MISS {error}", file=sys.stderr)
@@ -268,16 +341,21 @@ def run(args):
             notes.append(_count(len(result.kit_cells), "cell") + " from the kit")
         if result.floating:
             notes.append(_count(len(result.floating), "driver") + " without a load")
+        if sdf is not None:
+            notes.append(_count(result.wires, "wire") + " timed from the SDF and Tcl views")
         print(f"pass {spef}: {result.annotated} nets annotated" + "".join(f", {note}" for note in notes))
     return 1 if failed else 0
 
 
 def register(checks):
-    parser = checks.add_parser("sta", help="read every SPEF file in OpenSTA and fail on any unannotated net")
+    parser = checks.add_parser("sta", help="read every SPEF file in OpenSTA and fail on any unannotated net or wire")
     parser.add_argument("--verilog", required=True, help="routed structural netlist")
     parser.add_argument("--top", required=True, help="top module of the netlist")
     parser.add_argument("--liberty", action="append", default=[], help="our Liberty, read before the kit's")
     parser.add_argument("--kit-only", action="store_true", help="take every cell from the kit's typical Liberty instead")
     parser.add_argument("--spef", action="append", required=True, help="SPEF file to read (repeatable)")
+    parser.add_argument("--sdf", action="append", default=[], help="SDF of the wires of the design of each --spef, in order (repeatable)")
+    parser.add_argument("--transitions", action="append", default=[],
+                        help="Tcl of the load slews beside each --sdf, in order (repeatable)")
     parser.add_argument("--out", default="build", help="build folder; OpenSTA runs go to OUT/sta (default build)")
     parser.set_defaults(handler=run)
