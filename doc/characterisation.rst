@@ -40,7 +40,7 @@ Decks
 
 The input is a straight ramp whose 20% to 80% time is the table's input transition (decks/arc.sp.tmpl). One ngspice process runs every point of a refinement round for every side state of an edge. It steps the load, the ramp and the side-input sources with ``alter`` between transients, because starting ngspice and loading the PSP models costs as much as several transients. Each transient runs for the ramp plus twice the settling time of the slowest state, interpolated in load between two calibration runs at the smallest slew. Those runs use a 100 ns window, since a nand3_1 with 600 fF at the smallest slew takes more than 8 ns to settle.
 
-Pin capacitance is the charge that the pin's source gives over the swing, with the other inputs in the first side state that lets the pin switch the output. Leakage is the supply current in every input state. It leaves out the gate current of the inputs (a listed miss).
+Pin capacitance is the charge that the pin's source gives over the swing, measured in every state of the other inputs. rise_capacitance and fall_capacitance hold the first side state that lets the pin switch the output, and rise_capacitance_range and fall_capacitance_range run from the least value over every state to the largest over the switching states. A receiver whose output holds still draws much less than one that switches (mux2_1 A1 at typ, about 2.5 fF against 4.1 fF), and OpenSTA's min analysis takes the range's least value. Leakage is the supply current in every input state. It leaves out the gate current of the inputs (a listed miss).
 
 Grids
 -----
@@ -53,6 +53,8 @@ Libraries in the repository
 ---------------------------
 
 ``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. It takes about an hour on two cores, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written table at five unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells and of one cell in the middle. The last cell lies in the extension on both axes.
+
+Each committed library has a stamps file beside it with a digest per cell of everything the cell was built from: its description in cells.py, its extracted netlist, the characterisation code and deck templates, the kit's model files and Liberty of the corner, and the ngspice version. ``werom check stamps`` recomputes the digests in CI and fails when one no longer matches, so a change that would alter a cell the sample does not cover cannot pass with the old tables.
 
 The Verilog view of each cell is written from the typical library by ``werom views --verilog``. Its specify block has one conditional path per side state and an ``ifnone`` path for the default, each taken from the tables at the kit's third slew and third load.
 
