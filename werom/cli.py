@@ -17,6 +17,7 @@ COMMANDS = {
     "plot": ("werom.plot", "pole plots and step-response plots (model against ngspice) as PNG"),
     "characterise": ("werom.characterise.command", "characterise the driver cells at one corner in ngspice"),
     "views": ("werom.characterise.command", "Verilog views and a library of sample cells from a written Liberty"),
+    "csm": ("werom.characterise.csm", "current-source models of every driver arc at one corner, from ngspice DC sweeps"),
     "drivers-report": ("werom.characterise.summary", "summary of the driver libraries: grids, unseen-point errors, kit medians"),
     "check": ("werom.checks.command", "run one of werom's own checks"),
     "fieldsolve": ("werom.fieldsolve", "capacitance per um of long wires from a 2-D field solve of the ITF stack"),
