@@ -774,7 +774,7 @@ def run(args):
     write_models(document, path)
     written = [path]
     if args.grid_check:
-        line = f"werom csm --corner {corner.name} --cells {' '.join(names)} --grid-check {args.grid_check}"
+        line = f"werom csm --corner {corner.name} --cells {' '.join(names)} --out {args.out} --jobs {args.jobs} --grid-check {args.grid_check}"
         write_grid_report(checks, corner, line, args.grid_check)
         written.append(Path(args.grid_check))
     print(f"werom: wrote {', '.join(map(str, written))} ({len(document['arcs'])} arcs, {time.monotonic() - started:.1f} s)")
