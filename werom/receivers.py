@@ -12,7 +12,6 @@ from werom.characterise.command import extract
 from werom.characterise.corners import corner as find_corner
 from werom.characterise.liberty import Thresholds
 from werom.errors import SimulationError, WeromError
-from werom.tools import ngspice
 
 CORNER = "typ"
 SLEW_PS = 50.0
@@ -75,23 +74,11 @@ def measure(cell, pin, netlist, root):
     found = spec(cell)
     levels = side_levels(cell, pin)
     setup = decks.Setup(found, find_corner(CORNER), Path(netlist), kit.netlist_ports(netlist, cell), Thresholds())
-    common = setup.common() | {
-        "pin": pin, "input": setup.node(pin),
-        "side_inputs": setup.side_inputs(pin, levels),
-        "output_loads": "\n".join(f"cload_{setup.node(out)} {setup.node(out)} 0 {LOAD_FF * decks.FF:.12g}" for out in found.outputs),
-    }
-    entries = [setup.edge_point(SLEW_PS, edge, WINDOW_PS) for edge in EDGES]
-    deck = decks.Template("capacitance").fill(common, entries)
-    values = ngspice.run(deck, root, f"{cell}.{pin}.receiver", [f"{kind}_{k}" for k in range(len(entries)) for kind in ("charge", "standing")])
-
-    result = []
-    for k, entry in enumerate(entries):
-        charge = values[f"charge_{k}"] - values[f"standing_{k}"] * float(entry["t_last"])
-        capacitance = abs(charge) / setup.corner.vdd / decks.FF
+    values = decks.pin_capacitance(setup, pin, SLEW_PS, LOAD_FF, WINDOW_PS, root, f"{cell}.{pin}.receiver", levels=levels)
+    for edge, capacitance in zip(EDGES, values):
         if not capacitance > 0:
-            raise SimulationError(f"{cell} pin {pin}: the {EDGES[k]} edge drew no charge; see {root}")
-        result.append(capacitance)
-    return tuple(result)
+            raise SimulationError(f"{cell} pin {pin}: the {edge} edge drew no charge; see {root}")
+    return tuple(values)
 
 
 def _measure(job):
