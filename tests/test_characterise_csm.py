@@ -303,7 +303,7 @@ def test_a_short_or_garbled_sweep_file_fails(tmp_path):
 
 def one_input_stage(wiring=0.2, wiring_miller=0.1):
     nmos = csm.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", "w=0.74u l=0.13u ad=0.1406p pd=1.12u as=0.2516p ps=2.16u")
-    return csm.Stage("sg13g2_inv_4", "Y", ("A",), (nmos,), (), (), (), wiring, (wiring_miller,))
+    return csm.Stage("sg13g2_inv_4", "Y", ("A",), (nmos,), (), (), (), wiring, (wiring_miller,), ())
 
 
 def test_output_capacitance_is_the_self_capacitance_less_the_miller_part():
@@ -438,7 +438,7 @@ def test_a_failed_sweep_fails(tmp_path):
     broken = csm.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos_none", "w=0.74u l=0.13u")
     axes = [csm.axis(VDD, csm.INPUT_STEPS), csm.axis(VDD, csm.OUTPUT_STEPS)]
     with pytest.raises(SimulationError, match="ngspice reported"):
-        csm.sweep(csm.Stage(stage.cell, "Y", ("A",), (broken,), (), (), (), 0.0, (0.0,)), TYP, axes, tmp_path, "broken")
+        csm.sweep(csm.Stage(stage.cell, "Y", ("A",), (broken,), (), (), (), 0.0, (0.0,), ()), TYP, axes, tmp_path, "broken")
 
 
 @pytest.mark.ngspice
@@ -461,6 +461,21 @@ def test_small_signal_charge_of_one_transistor_against_its_operating_point(tmp_p
     values = ngspice.run(deck, tmp_path, "operating_point", ["self", "miller"])
     assert -found[0] == pytest.approx(values["self"] / csm.FF, rel=1e-3)
     assert found[1] == pytest.approx(values["miller"] / csm.FF, rel=1e-3)
+
+
+@pytest.mark.ngspice
+@needs_ngspice
+def test_the_output_shares_charge_with_a_free_internal_node_but_the_miller_part_does_not(tmp_path):
+    top = csm.Transistor("X0", "Y", "A", "n1", "VSS", "sg13_lv_nmos", "w=0.74u l=0.13u")
+    bottom = csm.Transistor("X1", "n1", "B", "VSS", "VSS", "sg13_lv_nmos", "w=0.74u l=0.13u")
+
+    def stage(internal):
+        return csm.Stage("sg13g2_nand3_1", "Y", ("A",), (top, bottom), (("B", 0.0),), (), (), 0.0, (0.0,), internal)
+
+    bare, = csm.charges(stage(()), TYP, [(VDD, 0.0)], tmp_path, "bare")
+    wired, = csm.charges(stage((("n1", "VSS", 10.0),)), TYP, [(VDD, 0.0)], tmp_path, "wired")
+    assert -(wired[0] - bare[0]) == pytest.approx(10.0, rel=0.01)
+    assert wired[1] == pytest.approx(bare[1], abs=1e-3)
 
 
 @pytest.fixture(scope="module")

@@ -44,10 +44,13 @@ VOLTS_TOLERANCE = 1e-6
 CAPACITANCE_STEPS = 8
 FREQUENCY = 1e6
 
-# Internal nodes of a stage are tied to ground by 1 F in the AC runs. Left free, a stack's
-# transconductance charges them through the channel and shows as a negative Miller
-# capacitance (-73 fF on xor2_1 net1), which the output's equation cannot hold.
+# The output's own capacitance is measured with the stage's internal nodes free, so that it
+# holds the stack nodes that share charge with the output through a conducting transistor
+# (net5 of xor2_1 behind X3). For the Miller capacitances they are tied to ground by 1 F,
+# because left free the stack's transconductance charges them through the channel and shows
+# as a negative capacitance (-73 fF on xor2_1 net1).
 PIN_FARADS = 1.0
+FREE_FARADS = 1e-24
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
@@ -243,6 +246,8 @@ class Stage:
     loads are the transistors of later stages whose gate is the output, and terminals the levels of
     their other nodes when their gate capacitance is measured. wiring is the extracted capacitance
     in fF from the output to every node but the inputs, and wiring_miller that to each input.
+    internal holds the other extracted capacitors on the stage's internal nodes as (node, node, fF),
+    with "0" for a node that the capacitance deck does not hold.
     """
 
     cell: str
@@ -254,6 +259,7 @@ class Stage:
     terminals: tuple
     wiring: float
     wiring_miller: tuple
+    internal: tuple
 
     @property
     def label(self):
@@ -343,8 +349,13 @@ def find_stages(netlist, spec, arc, low, high, vdd):
                 wiring_miller[other] += value
             else:
                 wiring += value
+        present = {*taken, *others}
+        inside = {node for transistor in part.transistors for node in transistor.channel} - present
+        internal = tuple((first if first in present | inside else "0", second if second in present | inside else "0", value)
+                         for _, first, second, value in netlist.capacitors
+                         if (first in inside or second in inside) and output not in (first, second))
         stages.append(Stage(spec.name, output, inputs, part.transistors, held, loads, terminals,
-                            round(wiring, 6), tuple(round(value, 6) for value in wiring_miller.values())))
+                            round(wiring, 6), tuple(round(value, 6) for value in wiring_miller.values()), internal))
     return stages
 
 
@@ -471,7 +482,8 @@ def sweep(stage, corner, axes, root, name):
 
 def charges(stage, corner, points, root, name):
     """Charge per volt in fF into the output at each point (volts of each input, then the output's),
-    for a small signal on the output and then on each input in turn, as [point][signal]."""
+    for a small signal on the output with the internal nodes free and then on each input in turn
+    with them tied to ground, as [point][signal]."""
     sources = [f"vset_out {stage.output} 0 dc 0 ac 0"] + [f"vset_{j} {node} 0 dc 0 ac 0" for j, node in enumerate(stage.inputs)]
     devices = [transistor.line() for transistor in stage.devices]
     current = "i(vset_out)"
@@ -483,14 +495,17 @@ def charges(stage, corner, points, root, name):
     taken = {stage.output, *stage.inputs, *(node for node, _ in stage.held), *RAILS}
     inside = dict.fromkeys(node for transistor in stage.devices for node in transistor.channel if node not in taken)
     sources += [f"cpin_{j} {node} 0 {PIN_FARADS:g}" for j, node in enumerate(inside)]
+    sources += [f"cwire_{j} {first} {second} {value:.9g}f" for j, (first, second, value) in enumerate(stage.internal)]
     signals = ["vset_out"] + [f"vset_{j}" for j in range(len(stage.inputs))]
 
     entries = []
     for *volts_in, volts_out in points:
         levels = "\n".join(f"alter {source} dc = {volts:.9g}" for source, volts in zip(signals, [volts_out, *volts_in]))
         for excited in signals:
-            excitation = "\n".join(f"alter {source} ac = {1 if source == excited else 0}" for source in signals)
-            entries.append({"levels": levels, "excitation": excitation})
+            excitation = [f"alter {source} ac = {1 if source == excited else 0}" for source in signals]
+            tie = FREE_FARADS if excited == "vset_out" else PIN_FARADS
+            excitation += [f"alter cpin_{j} = {tie:g}" for j in range(len(inside))]
+            entries.append({"levels": levels, "excitation": "\n".join(excitation)})
     common = _common(corner, stage) | {"devices": "\n".join(devices), "sources": "\n".join(sources),
                                        "current": current, "frequency": f"{FREQUENCY:g}"}
     found = ngspice.run(decks.Template("csm_capacitance").fill(common, entries), root, name,
