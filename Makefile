@@ -26,7 +26,7 @@ test: venv
 	$(BIN)/python -m pytest -q -rs
 
 CORNERS := typ slow fast
-DRIVER_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1
+DRIVER_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_tiehi sg13g2_tielo
 # the fixed sample that CI characterises again, one cell a corner
 SAMPLE_CELLS_typ := sg13g2_xor2_1
 SAMPLE_CELLS_slow := sg13g2_nand3_1

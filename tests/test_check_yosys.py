@@ -25,7 +25,7 @@ def _table(base):
     return liberty.Table(slews, loads, [[base + 0.4 * slew + 3.0 * load for load in loads] for slew in slews])
 
 
-def _library(corner="typ", names=tuple(CELLS), functions=None):
+def _library(corner="typ", names=check.DESIGN_CELLS, functions=None):
     corner = CORNERS[corner]
     functions = functions or {}
     cells = []
@@ -121,7 +121,7 @@ def test_garbled_library_fails(tmp_path):
 
 @pytest.mark.parametrize("name", check.DESIGN_CELLS)
 def test_library_without_a_cell_fails(tmp_path, name):
-    path = _written(tmp_path, _library(names=[other for other in CELLS if other != name]))
+    path = _written(tmp_path, _library(names=[other for other in check.DESIGN_CELLS if other != name]))
     with pytest.raises(WeromError, match=f"lacks {name},"):
         check.read_library(path, CORNERS["typ"])
 

@@ -152,6 +152,8 @@ CELLS = {
         _cell("sg13g2_mux2_1", ("A0", "A1", "S"), ("X",), {"X": "(!S&A0)|(S&A1)"},
               ("not (s_n, S);", "and (a0_s, A0, s_n);", "and (a1_s, A1, S);", "or (X, a0_s, a1_s);")),
         _cell("sg13g2_xor2_1", ("A", "B"), ("X",), {"X": "A^B"}, ("xor (X, A, B);",)),
+        _cell("sg13g2_tiehi", (), ("L_HI",), {"L_HI": "1"}, ("assign L_HI = 1'b1;",)),
+        _cell("sg13g2_tielo", (), ("L_LO",), {"L_LO": "0"}, ("assign L_LO = 1'b0;",)),
     )
 }
 

@@ -365,7 +365,7 @@ def write(library, path, header):
         if cell.leakage:
             out.append(f"    cell_leakage_power : {_format(cell.cell_leakage / leakage_scale)};")
         for when, value in cell.leakage:
-            out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_format(value / leakage_scale)};",
+            out += ["    leakage_power () {", *([f'      when : "{when}";'] if when else []), f"      value : {_format(value / leakage_scale)};",
                     "      related_pg_pin : VDD;", "    }"]
         out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
                 "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]

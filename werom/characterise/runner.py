@@ -287,7 +287,7 @@ def characterise(names, corner_name, out, workers, say=print):
                                          rise_capacitance_range=rise_range, fall_capacitance_range=fall_range))
         for output in spec.outputs:
             loads = [indices[(spec.name, family)][1][-1] for family in groups[spec.name] if family.pin == output]
-            cell.pins.append(liberty.Pin(output, "output", function=spec.functions[output], max_capacitance=max(loads)))
+            cell.pins.append(liberty.Pin(output, "output", function=spec.functions[output], max_capacitance=max(loads, default=0.0)))
         for family in groups[spec.name]:
             energy_1, energy_2 = indices[(spec.name, family)]
             written = {}

@@ -85,6 +85,9 @@ def run(args):
                   f"  library {path}; centres checked at commit {record.get('commit', 'unknown')}",
                   f"  {'cell':<15} {'grids':<34} {'points':>6}  worst unseen point"]
         for cell, (shapes, simulated) in grids(library, points).items():
+            if not shapes:
+                lines.append(f"  {cell:<15} {'no timing arc':<34} {simulated:>6}")
+                continue
             if cell not in worst:
                 raise WeromError(f"{record_path} holds no table of {cell}")
             table = worst[cell]

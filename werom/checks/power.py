@@ -274,7 +274,9 @@ def simulate(task):
 
 
 def read_when(when, inputs, where):
-    """Input levels {pin: 0 or 1} of a when that names every input once."""
+    """Input levels {pin: 0 or 1} of a when that names every input once; a cell with no input has one state, no when."""
+    if not inputs and not when.strip():
+        return {}
     levels = {}
     for term in (part.strip() for part in when.split("&")):
         match = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", term)
@@ -367,8 +369,6 @@ def plan(library, capacitances, out, corner):
         netlist = runner.netlist_path(out, cell.name)
         ports = tuple(kit.netlist_ports(netlist, cell.name))
         common = (spec, str(netlist.resolve()), ports, library.thresholds, corner.name)
-        if not spec.inputs:
-            raise WeromError(f"{cell.name} has no input pin")
 
         # leakage
         written = {}
