@@ -81,6 +81,10 @@ def register(subparsers):
         parser.add_argument("--jobs", type=int, default=jobs, metavar="N",
                             help=f"worker processes (default {jobs}, the CPUs this process may run on)")
         parser.add_argument("--out", default=out, metavar="DIR", help=f"folder for models.json and report.txt (default {out})")
+        if name == "run":
+            parser.add_argument("--verilog", metavar="FILE", help="routed netlist of the SPEF's design, to time it and write SDF")
+            parser.add_argument("--timing", metavar="FILE", help="timing settings (corner, order, input slews, output loads), TOML")
+            parser.add_argument("--csm", metavar="FILE", help="current-source models of the corner's driver arcs (werom csm)")
         parser.set_defaults(handler=run_command)
 
 
@@ -467,7 +471,51 @@ def run_command(args):
         return _reduce_and_write(args, run, out, start)
 
 
+def timing_inputs(args):
+    """(module, settings, csm) of werom run --verilog, or None when the run writes no timing views."""
+    given = [getattr(args, name, None) for name in ("verilog", "timing", "csm")]
+    if not any(given):
+        return None
+    if not all(given):
+        raise WeromError("--verilog, --timing and --csm go together")
+    from werom import driver, timing
+    from werom.verilog_netlist import read_netlist
+
+    modules = read_netlist(args.verilog)
+    if len(modules) != 1:
+        raise WeromError(f"{args.verilog} holds {len(modules)} modules; werom times one flat module")
+    module = next(iter(modules.values()))
+    settings = timing.read_settings(args.timing)
+    csm = driver.load_csm(args.csm)
+    if csm.corner != settings.corner:
+        raise WeromError(f"{args.csm} is of corner {csm.corner}, the settings of {settings.corner}")
+    if settings.order != args.order:
+        raise WeromError(f"{args.timing} asks for order {settings.order}, the command line for {args.order}")
+    for port, direction in module.ports.items():
+        if direction == "output" and not any(item.split("=")[0] == port for item in args.pin_cap):
+            args.pin_cap.append(f"{port}={settings.output_load:g}")
+    return module, settings, csm
+
+
+def write_timing(found, document, out):
+    """Time the design of found, write its SDF and Tcl views into out, and return (text, failures)."""
+    from werom import sdf, timing
+
+    module, settings, csm = found
+    design = timing.read_design(module)
+    wires, failures = timing.time_design(design, {net["net"]: net for net in document["nets"]}, csm, settings)
+    entries = timing.entries(wires)
+    stem = out / f"{design.name}_{settings.corner}"
+    header = {"VERSION": f"werom run {document['run']['id']}"}
+    sdf.write_sdf(stem.with_suffix(".sdf"), design.name, entries, settings.corner, header)
+    sdf.write_transitions(stem.with_suffix(".tcl"), entries)
+    text = [f"Timing of {design.name} at {settings.corner}: {len(entries)} wires in {stem.with_suffix('.sdf')} "
+            f"and {stem.with_suffix('.tcl')}, {len(failures)} nets left out"]
+    return "\n".join(text), failures
+
+
 def _reduce_and_write(args, run, out, start):
+    timed = timing_inputs(args)
     parsed = spef.read_spef(args.spef)
     # SPEF has no end marker, so a cut file can only show as a smaller count
     print(f"{parsed.net_count} nets read from {args.spef}")
@@ -503,8 +551,16 @@ def _reduce_and_write(args, run, out, start):
         write_atomically(out / "models.json", lambda handle: json.dump(document, handle, indent=1, allow_nan=False))
     except ValueError as error:
         raise WeromError(f"{out / 'models.json'}: {error}") from None
+    timing_failures = []
+    if timed is not None:
+        summary, timing_failures = write_timing(timed, document, out)
+        text += "\n" + summary + "\n" + "".join(f"  {failure['net']}: {failure['message']}\n" for failure in timing_failures)
+        print(summary)
     write_atomically(out / "report.txt", lambda handle: handle.write(text))
     print(f"wrote {out / 'models.json'} and {out / 'report.txt'} (run {run['id']})")
+    if timing_failures:
+        lines = "".join(f"\n  {failure['net']}: {failure['message']}" for failure in timing_failures)
+        raise WeromError(f"{len(timing_failures)} nets could not be timed and are left out of the SDF:{lines}")
 
     failed = sorted({failure["net"] for failure in failures})
     print(f"{len(nets)} nets reduced, {len(failed)} failed, in {time.monotonic() - start:.1f} s")

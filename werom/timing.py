@@ -11,7 +11,7 @@ from werom.errors import WeromError
 
 # tie cells hold their net at a level, so the pins they feed never switch
 TIE_CELLS = {"sg13g2_tiehi": ("L_HI", 1), "sg13g2_tielo": ("L_LO", 0)}
-SETTINGS_KEYS = {"corner", "order", "input_slew_ps", "port"}
+SETTINGS_KEYS = {"corner", "order", "input_slew_ps", "output_load_fF", "port"}
 
 
 @dataclass
@@ -20,6 +20,7 @@ class Settings:
     order: int
     slews: dict
     default: tuple
+    output_load: float = 0.0
 
     def slew(self, port):
         """(rise, fall) 20% to 80% slew in ps of a primary input's ramp."""
@@ -62,7 +63,10 @@ def read_settings(path):
     if not isinstance(ports, dict):
         raise WeromError(f"{path}: port must be a table of port = slew")
     slews = {name: _slew_pair(value, f"{path}: port {name}") for name, value in ports.items()}
-    return Settings(corner, order, slews, default)
+    load = data.get("output_load_fF", 0.0)
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or load < 0:
+        raise WeromError(f"{path}: output_load_fF must be a number of fF, zero or more")
+    return Settings(corner, order, slews, default, float(load))
 
 
 @dataclass
@@ -94,6 +98,7 @@ class Design:
     nets: dict
     order: list
     arcs: dict
+    cells: dict = field(default_factory=dict)
 
     def pin(self, instance, pin):
         return pin if instance == "" else f"{instance}/{pin}"
@@ -173,7 +178,8 @@ def read_design(module):
             arcs[instance.pins[output]] = found
 
     order = topological(nets, arcs, ties)
-    return Design(module.name, nets, order, arcs)
+    cells = {instance.name: instance.cell for instance in module.instances.values()}
+    return Design(module.name, nets, order, arcs, cells)
 
 
 def topological(nets, arcs, ties):
@@ -198,3 +204,180 @@ def topological(nets, arcs, ties):
     if left:
         raise WeromError(f"nets {', '.join(left[:5])} lie on a loop or hang from an undriven net")
     return done
+
+
+# timing of the nets
+
+RAMP_START_PS = 10.0
+# a tie net's entry is its response to this 20% to 80% edge, at the bottom of every cell's slew index
+TIE_SLEW_PS = 20.0
+SAMPLES = 4000
+KEEP = 2
+
+
+@dataclass
+class Wire:
+    """What reaches one load pin from its driver pin: per sink edge, (wire delay, sink slew) of every arc in ps."""
+
+    driver: str
+    load: str
+    edges: dict = field(default_factory=lambda: {"rise": [], "fall": []})
+
+
+def sdf_pin(instance, pin):
+    return pin if instance == "" else f"{instance}/{pin}"
+
+
+def spef_pin(instance, pin):
+    return pin if instance == "" else f"{instance}:{pin}"
+
+
+def ramp(vdd, slew, rising, thresholds=(0.2, 0.8)):
+    """A straight ramp whose thresholds[0] to thresholds[1] time is slew ps, sampled finely enough to respond to."""
+    length = slew / (thresholds[1] - thresholds[0])
+    return _levels(vdd, RAMP_START_PS, length, rising)
+
+
+def _levels(vdd, start, length, rising):
+    import numpy as np
+
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    t = np.concatenate([[0.0], start + length * np.linspace(0.0, 1.0, 64)])
+    v = np.concatenate([[low], low + (high - low) * np.linspace(0.0, 1.0, 64)])
+    return t, v
+
+
+def _dense(model_poles, waveform):
+    """Sample times out to where the slowest pole of the net has decayed, beyond the waveform."""
+    import numpy as np
+
+    t, v = waveform
+    slowest = min((abs(pole.real) for pole in model_poles if pole.real < 0), default=None)
+    tail = 30.0 / slowest if slowest else 10.0 * (t[-1] - t[0])
+    grid = np.unique(np.concatenate([t, np.linspace(t[0], t[-1] + tail, SAMPLES)]))
+    return grid, np.interp(grid, t, v)
+
+
+def _poles(model):
+    return [complex(pole) for pole in getattr(model, "poles", [])]
+
+
+def _keep(waveforms, measured):
+    """At most KEEP waveforms of one pin and edge: the fastest and the slowest by slew."""
+    if len(waveforms) <= KEEP:
+        return waveforms
+    order = sorted(range(len(waveforms)), key=lambda at: measured[at])
+    return [waveforms[order[0]], waveforms[order[-1]]]
+
+
+def time_design(design, nets, csm, settings, say=print):
+    """(wires {(driver, load): Wire}, failures [{net, message}]) of every switching and tie net.
+
+    nets maps a net's name to its models.json record. A net that fails, and every net that
+    its waveform would have fed, is left out and listed.
+    """
+    from werom import driver
+
+    vdd = csm.vdd
+    waves = {}
+    wires = {}
+    failures = []
+    failed = set()
+
+    def record(net, driver_key, load_instance, load_pin, edge, delay, slew):
+        key = (driver_key, sdf_pin(load_instance, load_pin))
+        wires.setdefault(key, Wire(*key)).edges[edge].append((delay, slew))
+
+    def sinks_of(name, found):
+        yhat, sinks = driver.net_functions(nets[name])
+        loads = {}
+        for instance, pin in found.loads:
+            sink = spef_pin(instance, pin)
+            if sink not in sinks:
+                raise WeromError(f"net {name}: the model has no function for load {sink}")
+            loads[sink] = (instance, pin)
+        return yhat, sinks, loads
+
+    for name, found in design.nets.items():
+        if found.level is None:
+            continue
+        try:
+            if name not in nets:
+                raise WeromError("no model of the net")
+            yhat, sinks, loads = sinks_of(name, found)
+            driver_key = sdf_pin(*found.driver)
+            for rising in (True, False):
+                pin = ramp(vdd, TIE_SLEW_PS, rising)
+                pin_edge = driver.measure(pin)
+                for sink, (instance, pin_name) in loads.items():
+                    response = driver.respond(sinks[sink], _dense(_poles(sinks[sink]), pin))
+                    edge = driver.measure(response)
+                    record(name, driver_key, instance, pin_name, "rise" if edge.rising else "fall",
+                           edge.t50 - pin_edge.t50, edge.slew)
+        except WeromError as error:
+            failures.append({"net": name, "message": f"tie net: {error}"})
+
+    for name in design.order:
+        found = design.nets[name]
+        try:
+            if name not in nets:
+                raise WeromError("no model of the net")
+            yhat, sinks, loads = sinks_of(name, found)
+            driver_key = sdf_pin(*found.driver)
+            results = []
+            if found.from_port:
+                rise, fall = settings.slew(name)
+                for rising, slew in ((True, rise), (False, fall)):
+                    pin = ramp(vdd, slew, rising)
+                    pin_edge = driver.measure(pin)
+                    outputs = {sink: driver.respond(sinks[sink], _dense(_poles(sinks[sink]), pin)) for sink in loads}
+                    results.append((pin_edge, outputs))
+            else:
+                for arc in design.arcs[name]:
+                    if arc.related_net in failed:
+                        raise WeromError(f"its input net {arc.related_net} failed")
+                    model = csm.arc(arc.cell, arc.related, found.driver[1], when=list(arc.state.when))
+                    for waveform in waves.get(sdf_pin(arc.instance, arc.related), {}).values():
+                        for incoming in waveform:
+                            done = driver.drive(model, incoming, yhat, {sink: sinks[sink] for sink in loads})
+                            results.append((done.pin_edge, done.sinks))
+                if not results:
+                    raise WeromError(f"no waveform reached the inputs of {found.driver[0]}")
+            measured = []
+            for pin_edge, outputs in results:
+                for sink, response in outputs.items():
+                    edge = driver.measure(response)
+                    measured.append((sink, response, "rise" if edge.rising else "fall", edge.t50 - pin_edge.t50, edge.slew))
+            for sink, response, label, delay, slew in measured:
+                instance, pin_name = loads[sink]
+                record(name, driver_key, instance, pin_name, label, delay, slew)
+                if instance:
+                    waves.setdefault(sdf_pin(instance, pin_name), {}).setdefault(label, []).append((response.t, response.v))
+            for key, edges in waves.items():
+                for label, bucket in edges.items():
+                    if len(bucket) > KEEP:
+                        edges[label] = _keep(bucket, [driver.measure(item).slew for item in bucket])
+        except WeromError as error:
+            failed.add(name)
+            failures.append({"net": name, "message": str(error)})
+            say(f"werom: net {name} is left out: {error}")
+    return wires, failures
+
+
+def entries(wires):
+    """SDF entries: each edge's delays as (min, median, max) over the arcs and its sink slews as
+    (least, largest) over the same arcs, for OpenSTA's min and max analyses."""
+    from werom.sdf import Entry
+
+    found = []
+    for (driver_key, load), wire in wires.items():
+        triples, slews = {}, {}
+        for edge in ("rise", "fall"):
+            items = sorted(wire.edges[edge])
+            if not items:
+                raise WeromError(f"wire {driver_key} to {load} has no {edge} edge")
+            middle = items[len(items) // 2][0] if len(items) % 2 else (items[len(items) // 2 - 1][0] + items[len(items) // 2][0]) / 2
+            triples[edge] = (items[0][0], middle, items[-1][0])
+            slews[edge] = (min(item[1] for item in items), max(item[1] for item in items))
+        found.append(Entry(driver_key, load, triples["rise"], triples["fall"], slews["rise"], slews["fall"]))
+    return found

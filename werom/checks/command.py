@@ -11,6 +11,7 @@ CHECK_MODULES = [
     "werom.checks.yosys",
     "werom.checks.sta",
     "werom.checks.steps",
+    "werom.checks.sdf",
     "werom.characterise.stamps",
 ]
 

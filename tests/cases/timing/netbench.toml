@@ -2,3 +2,4 @@
 corner = "typ"
 order = 8
 input_slew_ps = 60.0
+output_load_fF = 5.0
