@@ -37,6 +37,6 @@ where D_net and i_net belong to the last stage only. The sink waveforms follow f
 Views
 -----
 
-werom/sdf.py writes SDF 3.0, one file per corner, with an INTERCONNECT entry per driver and load pin, rise and fall, each a min:typ:max triple over the driver's arcs at the waveforms that reach them. Tie nets get an entry too, the wire's response to a step from the tie cell, so that every wire of the design is annotated. The Tcl file holds two ``set_assigned_transition`` lines per sink pin and edge, one with -min and one with -max, taken from the same arcs as the delay's min and max, in the library's time unit (ns).
+werom/sdf.py writes SDF 3.0, one file per corner, with an INTERCONNECT entry per driver and load pin, rise and fall, each a min:typ:max triple over the driver's arcs at the waveforms that reach them. Tie nets get an entry too, the wire's response to a step from the tie cell, so that every wire of the design is annotated. The Tcl file holds two ``set_assigned_transition`` lines per sink pin and edge, one with -min and one with -max, the least and the largest sink slew over the same arcs, in the library's time unit (ns).
 
 OpenSTA takes the min value of an INTERCONNECT triple for min analysis and the max for max analysis, and ignores typ. The Tcl file must be sourced before any ``set_cmd_units -time ps``. The read-back uses ``get_property`` on the timing edge from driver to load (delay_min_rise and so on) and on the load pin (slew_min_rise and so on), and ``report_annotated_delay -net -from_in_ports -to_out_ports -report_annotated -report_unannotated`` for the annotation.
