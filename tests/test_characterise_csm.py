@@ -312,10 +312,10 @@ def test_output_capacitance_is_the_self_capacitance_less_the_miller_part():
     assert c_miller == [pytest.approx(1.1)]
 
 
-@pytest.mark.parametrize("miller, good", [(0.0, True), (-0.001, False)])
+@pytest.mark.parametrize("miller, good", [(-0.99e-4, True), (-1.01e-4, False)])
 def test_a_negative_miller_capacitance_fails(miller, good):
     if good:
-        csm.combine(one_input_stage(), 3.0, [miller])
+        assert csm.combine(one_input_stage(), 3.0, [miller]) == (pytest.approx(3.2), [pytest.approx(0.1)])
     else:
         with pytest.raises(SimulationError, match="negative Miller"):
             csm.combine(one_input_stage(), 3.0, [miller])

@@ -52,6 +52,10 @@ FREQUENCY = 1e6
 PIN_FARADS = 1.0
 FREE_FARADS = 1e-24
 
+# An input whose transistors do not touch the output couples to it through nothing, and its
+# Miller capacitance comes out as AC noise around zero, so a value this far below zero is taken as 0 fF.
+MILLER_NOISE = 1e-4
+
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
 
@@ -526,8 +530,9 @@ def combine(stage, self_capacitance, millers):
     capacitance less the Miller part.
     """
     where = f"{stage.cell} stage {stage.label}"
-    if any(value < 0 for value in millers):
+    if any(value < -MILLER_NOISE for value in millers):
         raise SimulationError(f"{where}: negative Miller capacitance {min(millers):.4g} fF")
+    millers = [max(value, 0.0) for value in millers]
     c_out = self_capacitance - sum(millers) + stage.wiring
     if c_out <= 0:
         raise SimulationError(f"{where}: output capacitance {c_out:.4g} fF is not positive")
