@@ -509,6 +509,9 @@ def write_timing(found, document, out):
     header = {"VERSION": f"werom run {document['run']['id']}"}
     sdf.write_sdf(stem.with_suffix(".sdf"), design.name, entries, settings.corner, header)
     sdf.write_transitions(stem.with_suffix(".tcl"), entries)
+    record = {"run": document["run"]["id"], "corner": settings.corner, "units": "ps",
+              "wires": [{"driver": wire.driver, "load": wire.load, "edges": wire.edges} for wire in wires.values()]}
+    write_atomically(stem.with_suffix(".wires.json"), lambda handle: json.dump(record, handle, indent=1, allow_nan=False))
     text = [f"Timing of {design.name} at {settings.corner}: {len(entries)} wires in {stem.with_suffix('.sdf')} "
             f"and {stem.with_suffix('.tcl')}, {len(failures)} nets left out"]
     return "\n".join(text), failures
