@@ -45,13 +45,27 @@ def worker_folder(root):
     return folder
 
 
+def _unresolved(lines):
+    """The log's lines less each singular-matrix warning of an operating point that gmin or source
+    stepping then solved: a receiver whose stack node sits between two gates tied to one rail
+    starts singular (sg13g2_nand3_1 with A and B high), and stepping finds its point."""
+    kept = []
+    for at, line in enumerate(lines):
+        if "singular matrix" in line.lower():
+            following = lines[at + 1:at + 6]
+            if any(re.search(r"(gmin|source) stepping completed", item, re.IGNORECASE) for item in following):
+                continue
+        kept.append(line)
+    return kept
+
+
 def check_log(text, returncode, where):
     """Raise on a failed run, a failed measure or an error line anywhere in the log."""
     failed = [match[1] for match in map(FAILED_MEASURE.match, text.splitlines()) if match]
     if failed:
         shown = ", ".join(failed[:5]) + (f" and {len(failed) - 5} more" if len(failed) > 5 else "")
         raise SimulationError(f"ngspice measure failed ({shown}); see {where}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    errors = [line.strip() for line in _unresolved(text.splitlines()) if ERROR_LINE.search(line)]
     if errors:
         raise SimulationError(f"ngspice reported: {errors[0][:200]}; see {where}")
     if returncode != 0:
