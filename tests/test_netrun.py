@@ -416,3 +416,14 @@ def test_the_wire_cases_hold_their_stated_wire(name, ohms, femtofarads, sinks):
     assert sum(element.value for element in net.resistors) * 1e3 == pytest.approx(ohms, rel=1e-5)
     assert sum(element.value for element in net.capacitors) == pytest.approx(femtofarads, rel=1e-5)
     assert len(net.sinks) == sinks and net.driver.name == "drv:Z"
+
+
+def test_a_port_sink_takes_the_given_load_instead_of_a_receiver(stub_cells):
+    spef_path = Path(__file__).parent / "cases" / "netbench.spef"
+    chain = netrun.prepare([netrun.Stage("sg13g2_buf_8", spef_path, "out0", port_load=5.0)], stub_cells)
+    lines = deck_of(chain).splitlines()
+    node = chain.stages[0].nodes["out0"]
+    assert f"cport1_1 {node} 0 5f" in lines
+    assert not any(line.startswith("xr1_") for line in lines)
+    plain = netrun.prepare([netrun.Stage("sg13g2_buf_8", spef_path, "out0")], stub_cells)
+    assert any(line.startswith("xr1_1 ") for line in deck_of(plain).splitlines())

@@ -61,6 +61,7 @@ class Stage:
     related: str | None = None
     side: dict | None = None
     into: str | None = None
+    port_load: float | None = None
 
 
 @dataclass
@@ -205,6 +206,9 @@ def place(number, stage, upstream):
     delimiter = parsed.header["*DELIMITER"]
     loads = {}
     for sink in net.sinks:
+        if not sink.cell and stage.port_load is not None:
+            loads[sink.name] = ("", stage.port_load, {})
+            continue
         cell, pin_name = (sink.cell, sink.name.rpartition(delimiter)[2]) if sink.cell else RECEIVER
         loads[sink.name] = (cell, pin_name, receivers.side_levels(cell, pin_name))
     return Placed(number, stage, related, pin, side, spec.sense_in(related, pin, side), circuit, nodes, source, loads)
@@ -217,7 +221,7 @@ def prepare(stages, out="build"):
     placed = []
     for number, stage in enumerate(stages, 1):
         placed.append(place(number, stage, placed[-1] if placed else None))
-    cells = sorted({item.stage.cell for item in placed} | {cell for item in placed for cell, _, _ in item.receivers.values()})
+    cells = sorted({item.stage.cell for item in placed} | {cell for item in placed for cell, _, _ in item.receivers.values() if cell})
     extract(cells, out)
     netlists = {cell: runner.netlist_path(out, cell).resolve() for cell in cells}
     ports = {cell: kit.netlist_ports(netlists[cell], cell) for cell in cells}
@@ -271,6 +275,9 @@ def stage_text(chain, placed):
             lines.append(f"* sink {sink} is the related pin of stage {s + 1}")
             continue
         cell, pin, levels = placed.receivers[sink]
+        if not cell:
+            lines.append(f"cport{s}_{j} {nodes[sink]} 0 {pin:.12g}f")
+            continue
         outputs = receivers.spec(cell).outputs
         loads = {name: f"o{s}_{j}" + (f"_{name.lower()}" if len(outputs) > 1 else "") for name in outputs}
         connections = {POWER: "vdd", GROUND: "vss", pin: nodes[sink]} | {name: rail(level) for name, level in levels.items()} | loads

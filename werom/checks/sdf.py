@@ -82,13 +82,13 @@ def chains(design):
     return found_chains
 
 
-def _chain_run(stages, spef_path, slew, corner, out, root):
+def _chain_run(stages, spef_path, slew, corner, port_load, out, root):
     parsed = spef.read_spef(spef_path)
     built = []
     upstream_net = None
     for instance, cell, related, side, net in stages:
         into = None if upstream_net is None else timing.spef_pin(instance, related)
-        built.append(netrun.Stage(cell, parsed, net, related, side, into))
+        built.append(netrun.Stage(cell, parsed, net, related, side, into, port_load))
         upstream_net = net
     return netrun.run_stages(built, slew=slew, corner=corner, out=out, root=root)
 
@@ -105,7 +105,8 @@ def reference_chains(design, spef_path, settings, out, jobs, root):
         work.append((number, stages, rise))
     found = {}
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
-        futures = [pool.submit(_chain_run, stages, spef_path, slew, settings.corner, out, str(Path(root) / f"chain{number}"))
+        futures = [pool.submit(_chain_run, stages, spef_path, slew, settings.corner, settings.output_load, out,
+                               str(Path(root) / f"chain{number}"))
                    for number, stages, slew in work]
         for future in futures:
             for result in future.result().values():
