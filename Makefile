@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK := ihp-sg13g2
 
-.PHONY: all venv run test lib lib-sample extracted views drivers-report check-stamps layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
+.PHONY: all venv run test lib lib-sample extracted views drivers-report check-stamps csm timing check-sdf layout check-layout check-extraction check-sta-layout check-tables check-power check-yosys check-sta check-steps signoff clean bench study
 
 all: test
 
@@ -69,6 +69,21 @@ check-stamps: extracted
 check-yosys: venv
 	$(foreach corner,$(CORNERS),$(BIN)/werom check yosys --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))
 
+# current-source models of every driver arc, beside the build's libraries
+csm: extracted
+	$(foreach corner,$(CORNERS),$(BIN)/werom csm --corner $(corner) --out build$(newline))
+
+# the embedded sample timed with the current-source drivers into SDF and Tcl (not yet signed off: signoff/pending)
+TIMING_SETTINGS := tests/cases/timing/netbench.toml
+timing: csm
+	$(BIN)/werom run $(SAMPLE_SPEF) --liberty liberty/werom_sg13g2_typ.lib --verilog tests/cases/netbench_routed.v \
+		--timing $(TIMING_SETTINGS) --csm build/lib/typ/werom_sg13g2_typ.csm.json --out build/timing
+
+check-sdf: csm
+	$(BIN)/werom check sdf --spef $(SAMPLE_SPEF) --verilog tests/cases/netbench_routed.v --timing $(TIMING_SETTINGS) \
+		--liberty liberty/werom_sg13g2_typ.lib --csm build/lib/typ/werom_sg13g2_typ.csm.json \
+		$(addprefix --wires ,$(wildcard tests/cases/wires/N*.spef)) --out build
+
 drivers-report: venv
 	$(BIN)/werom drivers-report
 
@@ -120,7 +135,7 @@ check-extraction: venv
 
 # our Liberty holds two of the layout's eight cells so far, so every cell comes from the kit here
 check-sta-layout: venv
-	$(BIN)/werom check sta --verilog $(ROUTED)/6_final.v --top $(DESIGN) --kit-only --spef $(LAYOUT)/$(DESIGN).spef --out build
+	$(BIN)/werom check sta --verilog $(ROUTED)/6_final.v --top $(DESIGN) --liberty liberty/werom_sg13g2_typ.lib --spef $(LAYOUT)/$(DESIGN).spef --out build
 
 # werom reduce beside OpenSTA on one core; not a test, and slow (about 15 min)
 BENCH_CORE ?= 4

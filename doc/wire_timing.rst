@@ -40,3 +40,10 @@ Views
 werom/sdf.py writes SDF 3.0, one file per corner, with an INTERCONNECT entry per driver and load pin, rise and fall, each a min:typ:max triple over the driver's arcs at the waveforms that reach them. Tie nets get an entry too, the wire's response to a step from the tie cell, so that every wire of the design is annotated. The Tcl file holds two ``set_assigned_transition`` lines per sink pin and edge, one with -min and one with -max, the least and the largest sink slew over the same arcs, in the library's time unit (ns).
 
 OpenSTA takes the min value of an INTERCONNECT triple for min analysis and the max for max analysis, and ignores typ. The Tcl file must be sourced before any ``set_cmd_units -time ps``. The read-back uses ``get_property`` on the timing edge from driver to load (delay_min_rise and so on) and on the load pin (slew_min_rise and so on), and ``report_annotated_delay -net -from_in_ports -to_out_ports -report_annotated -report_unannotated`` for the annotation.
+
+Measured so far
+---------------
+
+``make check-sdf`` times netbench at typ with the CSM of each driver and compares what OpenSTA takes from our SDF and Tcl with transistor-level runs of its five chains from the primary inputs (60 ps ramps), and werom's driver model with single-driver runs of the wire cases N1 to N4 (inv_4 and buf_8, 50 ps and 400 ps). In its first run 109 of 528 figures missed max(5%, 2 ps). The worst wire delay was 145% of the bound (c1_n1 to c1_f7_nand/C, 23.2 ps against 20.3 ps) and the worst sink slew 219%.
+
+Two causes stand out. A receiver is lumped at its pin charge over the full swing, but a switching inv_4 A draws 8.5 fF up to its 50% point and 15.9 fF after it, because the Miller charge of its own output comes late. The wire delays to the 50% points therefore come out long on nets with many receivers, while a lumped value taken up to the 50% point makes the slews fast instead (165 misses). The CSM of multi-stage and stacked cells also runs fast, by up to 11% on delay and 23% on slew (buf_8), against 1% for inv_4 and nand3_1. The gate stays out of CI until both are fixed, and the SDF stays out of ``make run``.

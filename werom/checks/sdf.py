@@ -193,13 +193,14 @@ def _wire_case(spef_path, cell, slew, csm_path, models_path, corner, out, root):
     return found
 
 
-def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root):
+def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root, pin_caps=()):
     from werom import cli
 
     work = []
     for path in paths:
         folder = Path(root) / Path(path).stem
-        if cli.main(["reduce", str(path), "--liberty", str(liberty_path), "--jobs", "1", "--out", str(folder)]) != 0:
+        extra = [word for item in pin_caps for word in ("--pin-cap", item)]
+        if cli.main(["reduce", str(path), "--liberty", str(liberty_path), *extra, "--jobs", "1", "--out", str(folder)]) != 0:
             raise WeromError(f"{path}: the reduction failed; see {folder / 'report.txt'}")
         for cell in WIRE_DRIVERS:
             for slew in WIRE_SLEWS_PS:
@@ -220,6 +221,7 @@ def register(check_subparsers):
     parser.add_argument("--liberty", required=True, help="our Liberty of the settings' corner")
     parser.add_argument("--csm", required=True, help="current-source models of that corner")
     parser.add_argument("--wires", action="append", default=[], metavar="SPEF", help="a wire case, run with single drivers (repeatable)")
+    parser.add_argument("--pin-cap", action="append", default=[], metavar="PIN=FF", help="receiver pin capacitance for werom's side, as werom run takes it")
     parser.add_argument("--out", default="build", help="build folder (default build)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
     parser.set_defaults(handler=run)
@@ -238,6 +240,7 @@ def run(args):
 
     command = ["run", args.spef, "--liberty", args.liberty, "--verilog", args.verilog, "--timing", args.timing,
                "--csm", args.csm, "--order", str(settings.order), "--out", str(views)]
+    command += [word for item in args.pin_cap for word in ("--pin-cap", item)]
     if cli.main(command) != 0:
         raise WeromError(f"werom {' '.join(command)} failed; see {views / 'report.txt'}")
     modules = read_netlist(args.verilog)
@@ -252,7 +255,7 @@ def run(args):
                              stem.with_suffix(".tcl"), root / "opensta")
     reference = reference_chains(design, args.spef, settings, args.out, args.jobs, root / "chains")
     comparisons = compare_design(readback, design, reference)
-    comparisons += wire_cases(args.wires, args.liberty, args.csm, settings.corner, args.out, args.jobs, root / "wires")
+    comparisons += wire_cases(args.wires, args.liberty, args.csm, settings.corner, args.out, args.jobs, root / "wires", args.pin_cap)
     problems = index_problems(entries, design, liberty.read(args.liberty), nets)
 
     failed = [item for item in comparisons if not item.passed]
