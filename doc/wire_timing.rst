@@ -34,6 +34,11 @@ werom/driver.py integrates the stages and the net together. The net's driving-po
 
 where D_net and i_net belong to the last stage only. The sink waveforms follow from the pin waveform through each H_k. Delay and slew are measured as in werom/response.py. The input of each driver is the waveform werom computed at that pin for the net upstream, and only primary inputs get ramps.
 
+Receivers
+---------
+
+A switching receiver draws little charge until its input passes the middle of the swing, and then the Miller charge of its own output arrives. A sg13g2_inv_4 A pin at typ draws 8.5 fF over the first half of a 100 ps edge and 15.9 fF over the second, against 12.2 fF over the whole swing. One lumped value cannot serve both halves: the full-swing value makes wire delays long on nets with many receivers, and the first-half value makes the slews fast. werom therefore reduces each net twice, with every receiver pin at its charge before the middle of the swing (early) and after it (late), both from our own ngspice runs of the receiver in the side state the ties give it (werom/receivers.py). The driver runs on both models, and each sink's waveform is the early one up to its 50% point, followed by the late one moved in time so that its own 50% point falls there. The wire delay is the early model's, and the slew comes from the stitched waveform. Liberty's receiver_capacitance1 and receiver_capacitance2 describe the same split.
+
 Views
 -----
 
@@ -44,6 +49,6 @@ OpenSTA takes the min value of an INTERCONNECT triple for min analysis and the m
 Measured so far
 ---------------
 
-``make check-sdf`` times netbench at typ with the CSM of each driver and compares what OpenSTA takes from our SDF and Tcl with transistor-level runs of its five chains from the primary inputs (60 ps ramps), and werom's driver model with single-driver runs of the wire cases N1 to N4 (inv_4 and buf_8, 50 ps and 400 ps). In its first run 109 of 528 figures missed max(5%, 2 ps). The worst wire delay was 145% of the bound (c1_n1 to c1_f7_nand/C, 23.2 ps against 20.3 ps) and the worst sink slew 219%.
+``make check-sdf`` times netbench at typ with the CSM of each driver and compares what OpenSTA takes from our SDF and Tcl with transistor-level runs of its five chains from the primary inputs (60 ps ramps), and werom's driver model with single-driver runs of the wire cases N1 to N4 (inv_4 and buf_8, 50 ps and 400 ps). In its first run, with each receiver lumped at its full-swing pin charge, 109 of 528 figures missed max(5%, 2 ps). The worst wire delay was 145% of the bound (c1_n1 to c1_f7_nand/C, 23.2 ps against 20.3 ps) and the worst sink slew 219%.
 
-Two causes stand out. A receiver is lumped at its pin charge over the full swing, but a switching inv_4 A draws 8.5 fF up to its 50% point and 15.9 fF after it, because the Miller charge of its own output comes late. The wire delays to the 50% points therefore come out long on nets with many receivers, while a lumped value taken up to the 50% point makes the slews fast instead (165 misses). The CSM of multi-stage and stacked cells also runs fast, by up to 11% on delay and 23% on slew (buf_8), against 1% for inv_4 and nand3_1. The gate stays out of CI until both are fixed, and the SDF stays out of ``make run``.
+Two causes stand out. A receiver is lumped at its pin charge over the full swing, but a switching inv_4 A draws 8.5 fF up to its 50% point and 15.9 fF after it, because the Miller charge of its own output comes late. The wire delays to the 50% points therefore come out long on nets with many receivers, while a lumped value taken up to the 50% point makes the slews fast instead (165 misses). The CSM of multi-stage and stacked cells also runs fast, by up to 11% on delay and 23% on slew (buf_8), against 1% for inv_4 and nand3_1. With the receivers split at the middle of the swing, 61 of 528 figures miss, 59 of them sink slews of nets driven by stacked or multi-stage cells, and the worst wire delay is 200% of the bound (c1_n5 at c1_inv/A, falling, 43.1 ps against 47.9 ps, driven by nand3_1 on 100 fF of wire). The gate stays out of CI until the driver models are fixed, and the SDF stays out of ``make run``.

@@ -86,3 +86,35 @@ def test_garbled_settings_are_refused(tmp_path, text, message):
         timing.read_settings(path)
     with pytest.raises(WeromError, match="no timing settings"):
         timing.read_settings(tmp_path / "none.toml")
+
+
+# receivers at their charge before and after the middle of the swing
+
+def ramp_wave(start, length, rising=True):
+    import numpy as np
+
+    from werom import driver
+
+    t = np.linspace(0.0, 400.0, 4001)
+    share = np.clip((t - start) / length, 0.0, 1.0)
+    return driver.Waveform(t, 1.2 * share if rising else 1.2 * (1.0 - share))
+
+
+@pytest.mark.parametrize("early_length, late_length", [(100.0, 200.0), (200.0, 100.0)])
+def test_a_stitched_edge_takes_each_half_from_its_own_model(early_length, late_length):
+    from werom import driver
+
+    early, late = ramp_wave(10.0, early_length), ramp_wave(40.0, late_length)
+    found = driver.measure(timing.stitch(early, late))
+    first, second = driver.measure(early), driver.measure(late)
+    assert found.t50 == pytest.approx(first.t50, abs=0.1)
+    assert found.t20 == pytest.approx(first.t20, abs=0.1)
+    assert found.t80 == pytest.approx(first.t50 + second.t80 - second.t50, abs=0.1)
+    assert found.slew == pytest.approx(0.5 * early_length * 0.6 + 0.5 * late_length * 0.6, abs=0.2)
+
+
+def test_a_stitched_fall_keeps_its_sense():
+    from werom import driver
+
+    found = driver.measure(timing.stitch(ramp_wave(10.0, 100.0, False), ramp_wave(50.0, 300.0, False)))
+    assert not found.rising and found.slew == pytest.approx(30.0 + 90.0, abs=0.2)

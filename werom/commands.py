@@ -497,13 +497,42 @@ def timing_inputs(args):
     return module, settings, csm
 
 
-def write_timing(found, document, out):
+def split_models(parsed, names, inputs, args, corner, run):
+    """(early, late) {net: models.json record}: the nets reduced again with each receiver pin at the
+    charge it draws before and after the middle of its input's swing, from our own ngspice runs."""
+    from werom import receivers
+
+    pins = sorted({tuple(receiver.key.split("/")) for name in names if name in inputs
+                   for receiver in inputs[name].receivers if "/" in receiver.key})
+    split = receivers.split_capacitances(pins, args.build, corner, args.jobs)
+    found = []
+    for which in range(2):
+        circuits = []
+        for name in names:
+            if name not in parsed.nets or any(receiver.capacitance is None for receiver in inputs[name].receivers):
+                continue
+            caps = {receiver.sink: split[receiver.key][which] if receiver.key in split else receiver.capacitance
+                    for receiver in inputs[name].receivers}
+            try:
+                circuit, _ = parsed.circuit(name, caps)
+            except WeromError:
+                continue
+            circuits.append(circuit)
+        nets, _ = reduce_all(circuits, args.order, args.s0, args.move_marginal, args.jobs)
+        nets, _ = finite_nets(nets, inputs)
+        document = report.json_document(nets, [], run, inputs)
+        found.append({net["net"]: net for net in document["nets"]})
+    return found
+
+
+def write_timing(found, document, out, split):
     """Time the design of found, write its SDF and Tcl views into out, and return (text, failures)."""
     from werom import sdf, timing
 
     module, settings, csm = found
     design = timing.read_design(module)
-    wires, failures = timing.time_design(design, {net["net"]: net for net in document["nets"]}, csm, settings)
+    early, late = split
+    wires, failures = timing.time_design(design, early, csm, settings, late=late)
     entries = timing.entries(wires)
     stem = out / f"{design.name}_{settings.corner}"
     header = {"VERSION": f"werom run {document['run']['id']}"}
@@ -556,7 +585,8 @@ def _reduce_and_write(args, run, out, start):
         raise WeromError(f"{out / 'models.json'}: {error}") from None
     timing_failures = []
     if timed is not None:
-        summary, timing_failures = write_timing(timed, document, out)
+        split = split_models(parsed, names, inputs, args, timed[1].corner, run)
+        summary, timing_failures = write_timing(timed, document, out, split)
         text += "\n" + summary + "\n" + "".join(f"  {failure['net']}: {failure['message']}\n" for failure in timing_failures)
         print(summary)
     write_atomically(out / "report.txt", lambda handle: handle.write(text))

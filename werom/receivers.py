@@ -12,6 +12,7 @@ from werom.characterise.command import extract
 from werom.characterise.corners import corner as find_corner
 from werom.characterise.liberty import Thresholds
 from werom.errors import SimulationError, WeromError
+from werom.tools import ngspice
 
 CORNER = "typ"
 SLEW_PS = 50.0
@@ -133,3 +134,57 @@ def _usable(entry, wanted):
 
 def _levels_text(levels):
     return ", ".join(f"{pin}={level}" for pin, level in sorted(levels.items())) or "no side inputs"
+
+
+# A switching receiver draws little charge until its input passes the middle of the swing and
+# the Miller charge of its own output arrives (sg13g2_inv_4 A at typ: 8.5 fF before, 15.9 fF after),
+# so wire timing takes the two halves apart, as Liberty's receiver_capacitance1 and 2 do.
+SPLIT_SLEW_PS = 100.0
+
+
+def measure_split(cell, pin, netlist, root, corner_name):
+    """(before, after) capacitance in fF of a receiver pin: the charge over the half swing up to the
+    input's 50% point and after it, each the mean of a rising and a falling edge."""
+    found = spec(cell)
+    levels = side_levels(cell, pin)
+    corner = find_corner(corner_name)
+    setup = decks.Setup(found, corner, Path(netlist), kit.netlist_ports(netlist, cell), Thresholds())
+    common = setup.common() | {
+        "pin": pin, "input": setup.node(pin),
+        "side_inputs": setup.side_inputs(pin, levels),
+        "output_loads": "\n".join(f"cload_{setup.node(out)} {setup.node(out)} 0 {LOAD_FF * decks.FF:.12g}" for out in found.outputs),
+    }
+    entries = [setup.edge_point(SPLIT_SLEW_PS, edge, WINDOW_PS) | {"v_middle": f"{corner.vdd / 2:.9g}"} for edge in EDGES]
+    deck = decks.Template("receiver_split").fill(common, entries)
+    names = [f"{kind}_{k}" for k in range(len(entries)) for kind in ("early", "late", "standing", "middle")]
+    values = ngspice.run(deck, root, f"{cell}.{pin}.split", names)
+    half = corner.vdd / 2
+    before, after = [], []
+    for k, entry in enumerate(entries):
+        standing = values[f"standing_{k}"]
+        middle, last = values[f"middle_{k}"], float(entry["t_last"])
+        early = abs(values[f"early_{k}"] - standing * middle) / half / decks.FF
+        late = abs(values[f"late_{k}"] - standing * (last - middle)) / half / decks.FF
+        if not early > 0 or not late > 0:
+            raise SimulationError(f"{cell} pin {pin}: a half of the {EDGES[k]} edge drew no charge; see {root}")
+        before.append(early)
+        after.append(late)
+    return sum(before) / len(before), sum(after) / len(after)
+
+
+def _measure_split(job):
+    return measure_split(*job)
+
+
+def split_capacitances(pins, out, corner_name, jobs=None):
+    """{CELL/PIN: (before, after) fF} of each (cell, pin) at a corner, from our own ngspice runs."""
+    pins = sorted(set(pins))
+    extract(sorted({cell for cell, _ in pins}), out)
+    root = str((Path(out) / "steps" / "receivers_split" / corner_name).resolve())
+    work = [(cell, pin, str(runner.netlist_path(out, cell).resolve()), root, corner_name) for cell, pin in pins]
+    if not work:
+        return {}
+    workers = min(jobs or len(os.sched_getaffinity(0)), len(work))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        measured = list(pool.map(_measure_split, work))
+    return {f"{cell}/{pin}": value for (cell, pin), value in zip(pins, measured)}

@@ -270,11 +270,30 @@ def _keep(waveforms, measured):
     return [waveforms[order[0]], waveforms[order[-1]]]
 
 
-def time_design(design, nets, csm, settings, say=print):
+def stitch(early, late):
+    """One waveform from the net with its receivers at their charge before the middle of the swing
+    (early) and with them at their charge after it (late): early up to its 50% time, then late,
+    moved in time so that its own 50% point falls there."""
+    import numpy as np
+
+    from werom import driver
+
+    first, second = driver.measure(early), driver.measure(late)
+    shift = first.t50 - second.t50
+    keep = early.t <= first.t50
+    after = late.t > second.t50
+    t = np.concatenate([early.t[keep], late.t[after] + shift])
+    v = np.concatenate([early.v[keep], late.v[after]])
+    return driver.Waveform(t, v)
+
+
+def time_design(design, nets, csm, settings, say=print, late=None):
     """(wires {(driver, load): Wire}, failures [{net, message}]) of every switching and tie net.
 
-    nets maps a net's name to its models.json record. A net that fails, and every net that
-    its waveform would have fed, is left out and listed.
+    nets maps a net's name to its models.json record. With late, the same nets with their
+    receivers at the charge they draw after the middle of the swing, each sink's waveform is
+    stitched from the two at its 50% point (see stitch); its delay is the early model's. A net
+    that fails, and every net that its waveform would have fed, is left out and listed.
     """
     from werom import driver
 
@@ -323,6 +342,10 @@ def time_design(design, nets, csm, settings, say=print):
             if name not in nets:
                 raise WeromError("no model of the net")
             yhat, sinks, loads = sinks_of(name, found)
+            if late is not None:
+                if name not in late:
+                    raise WeromError("no late model of the net")
+                yhat_late, sinks_late = driver.net_functions(late[name])
             driver_key = sdf_pin(*found.driver)
             results = []
             if found.from_port:
@@ -331,6 +354,9 @@ def time_design(design, nets, csm, settings, say=print):
                     pin = ramp(vdd, slew, rising)
                     pin_edge = driver.measure(pin)
                     outputs = {sink: driver.respond(sinks[sink], _dense(_poles(sinks[sink]), pin)) for sink in loads}
+                    if late is not None:
+                        outputs = {sink: stitch(wave, driver.respond(sinks_late[sink], _dense(_poles(sinks_late[sink]), pin)))
+                                   for sink, wave in outputs.items()}
                     results.append((pin_edge, outputs))
             else:
                 for arc in design.arcs[name]:
@@ -340,7 +366,11 @@ def time_design(design, nets, csm, settings, say=print):
                     for waveform in waves.get(sdf_pin(arc.instance, arc.related), {}).values():
                         for incoming in waveform:
                             done = driver.drive(model, incoming, yhat, {sink: sinks[sink] for sink in loads})
-                            results.append((done.pin_edge, done.sinks))
+                            outputs = done.sinks
+                            if late is not None:
+                                later = driver.drive(model, incoming, yhat_late, {sink: sinks_late[sink] for sink in loads})
+                                outputs = {sink: stitch(wave, later.sinks[sink]) for sink, wave in outputs.items()}
+                            results.append((done.pin_edge, outputs))
                 if not results:
                     raise WeromError(f"no waveform reached the inputs of {found.driver[0]}")
             measured = []

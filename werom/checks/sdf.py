@@ -170,42 +170,55 @@ def index_problems(entries, design, library, nets):
     return problems
 
 
-def _wire_case(spef_path, cell, slew, csm_path, models_path, corner, out, root):
-    """[Comparison] of werom's driver model against ngspice on one wire case, both edges."""
+def _wire_case(spef_path, cell, slew, csm_path, models, corner, out, root):
+    """[Comparison] of werom's driver model against ngspice on one wire case, both edges.
+
+    models holds the case's models.json reduced with its receivers at their charge before and
+    after the middle of the swing, and the sink waveforms are stitched from the two."""
     from werom import driver
 
-    document = json.loads(Path(models_path).read_text())
-    (net,) = document["nets"]
-    yhat, sinks = driver.net_functions(net)
+    early, late = (json.loads(Path(path).read_text())["nets"][0] for path in models)
+    yhat, sinks = driver.net_functions(early)
+    yhat_late, sinks_late = driver.net_functions(late)
     csm = driver.load_csm(csm_path)
     spec_pin = "Y" if cell == "sg13g2_inv_4" else "X"
     arc = csm.arc(cell, "A", spec_pin, when=[])
-    reference = netrun.run_net(cell, spef_path, net["net"], slew=slew, corner=corner, out=out, root=root)
-    case = f"{net['net']} {cell} {slew:g} ps"
+    reference = netrun.run_net(cell, spef_path, early["net"], slew=slew, corner=corner, out=out, root=root)
+    case = f"{early['net']} {cell} {slew:g} ps"
     found = []
     for rising in (True, False):
-        done = driver.drive(arc, timing.ramp(csm.vdd, slew, rising), yhat, sinks)
+        incoming = timing.ramp(csm.vdd, slew, rising)
+        done = driver.drive(arc, incoming, yhat, sinks)
+        later = driver.drive(arc, incoming, yhat_late, sinks_late)
         edge = "rise" if done.pin_edge.rising else "fall"
         measured = reference[edge]
         for sink in sinks:
-            found.append(Comparison(case, sink, edge, "wire delay", done.wire_delay[sink], measured.delays[sink]))
-            found.append(Comparison(case, sink, edge, "sink slew", done.sink_edges[sink].slew, measured.slews[sink]))
+            wave = driver.measure(timing.stitch(done.sinks[sink], later.sinks[sink]))
+            found.append(Comparison(case, sink, edge, "wire delay", wave.t50 - done.pin_edge.t50, measured.delays[sink]))
+            found.append(Comparison(case, sink, edge, "sink slew", wave.slew, measured.slews[sink]))
     return found
 
 
 def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root, pin_caps=()):
-    from werom import cli
+    from werom import cli, receivers
 
     work = []
     for path in paths:
-        folder = Path(root) / Path(path).stem
-        extra = [word for item in pin_caps for word in ("--pin-cap", item)]
-        if cli.main(["reduce", str(path), "--liberty", str(liberty_path), *extra, "--jobs", "1", "--out", str(folder)]) != 0:
-            raise WeromError(f"{path}: the reduction failed; see {folder / 'report.txt'}")
+        parsed = spef.read_spef(path)
+        delimiter = parsed.header["*DELIMITER"]
+        pins = sorted({(sink.cell, sink.name.rpartition(delimiter)[2]) for net in parsed.nets.values() for sink in net.sinks if sink.cell})
+        split = receivers.split_capacitances(pins, out, corner, jobs)
+        models = []
+        for which, label in enumerate(("early", "late")):
+            folder = Path(root) / Path(path).stem / label
+            caps = [word for key, value in split.items() for word in ("--pin-cap", f"{key}={value[which]:.6g}")]
+            extra = [word for item in pin_caps for word in ("--pin-cap", item)]
+            if cli.main(["reduce", str(path), "--liberty", str(liberty_path), *caps, *extra, "--jobs", "1", "--out", str(folder)]) != 0:
+                raise WeromError(f"{path}: the reduction failed; see {folder / 'report.txt'}")
+            models.append(str(folder / "models.json"))
         for cell in WIRE_DRIVERS:
             for slew in WIRE_SLEWS_PS:
-                work.append((str(path), cell, slew, str(csm_path), str(folder / "models.json"), corner, out,
-                             str(folder / f"{cell}_{slew:g}")))
+                work.append((str(path), cell, slew, str(csm_path), models, corner, out, str(Path(root) / Path(path).stem / f"{cell}_{slew:g}")))
     found = []
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
         for future in [pool.submit(_wire_case, *arguments) for arguments in work]:
