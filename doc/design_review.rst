@@ -280,3 +280,43 @@ The six-cell, three-corner characterisation (doc/characterisation.rst: side stat
      - medium
      - Every committed cell carries a stamp, a digest of its description, its extracted netlist, the characterisation code and deck templates, the kit's model files and Liberty of the corner, and the ngspice version. werom check stamps fails CI when a stamp no longer matches the tree. The sample stays fixed, because nothing that gates CI may be chosen by a commit.
      - tests/test_characterise_stamps.py (a changed netlist, corner, missing or extra cell); make check-stamps in CI
+
+Third round, on the wire-timing stage
+-------------------------------------
+
+The findings of the third round of the plan review (W1 to W5) and where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - One slew per sink pin served both analyses, so a nand3_1 at slow whose sink falls in 0.303 ns through A and 0.602 ns through C made the next inv_4 101 ps off in one analysis.
+     - high
+     - The Tcl file carries -min and -max slews per sink pin and edge, the least and largest over the driver's arcs, beside the SDF's min:typ:max delays. werom check sdf reads both back through OpenSTA and holds the min and the max that OpenSTA uses to the transistor run.
+     - tests/test_check_sdf.py (min and max each held to the run, a late max and an early min fail); tests/test_sdf.py (OpenSTA uses exactly the written delays and slews). The hold path belongs to werom check paths, which is not built (signoff/pending).
+   * - W2
+     - A ramp of the same 50% time and slew stood in for the lopsided upstream waveform and made the next pin's slew 9.7% fast.
+     - high
+     - Each driver is fed the sink waveform that werom computed upstream, and the references of werom check sdf are transistor runs of whole chains from the primary inputs.
+     - werom check sdf (five chains of netbench); tests/test_netrun.py (two stages measure the downstream net)
+   * - W3
+     - Long nets give slews and loads past the kit's index, where OpenSTA's straight-line extension was 18% off.
+     - high
+     - The libraries extend both indexes to 6 ns and 600 fF (doc/characterisation.rst), the centre check covers the extension, and werom check sdf fails on an assigned slew or a net load outside the written index.
+     - reports/tables_CORNER.txt; tests/test_check_sdf.py (slews and loads just past each end of the index)
+   * - W4
+     - CCS output current tables had no accuracy gate, and a reference_time at the ramp's start would add 2.09 ns at a 2.5 ns slew unnoticed.
+     - high
+     - No CCS group is written until its gate is built.
+     - the CCS issue (signoff/pending)
+   * - W5
+     - Current-source tables at 25 mV with an internal-node dimension on every arc would take about 170 minutes on two cores.
+     - medium
+     - Two-axis tables per stage, three axes only for mux2_1's select path and xor2_1 with the other input low, a non-uniform grid from −0.1 V to VDD + 0.1 V. The grid's error against 25 mV is at most 0.64% of the peak current. The capacitances come from small-signal runs, because the PSP operating-point capacitances are labelled by the model's own source and drain, which swap with the sign of vds. A corner of all six cells takes about 33 s on two cores.
+     - reports/csm_grid.txt; tests/test_characterise_csm.py
