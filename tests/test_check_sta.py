@@ -22,8 +22,20 @@ needs_sta = pytest.mark.needs("sta")
 needs_kit_liberty = pytest.mark.needs(kit.liberty_path(corner("typ")))
 
 
-def check_case(spef, folder, netlist=NETLIST):
-    return check.check_spef(CASES / spef, netlist, "sta_top", LIBERTY, folder)
+def check_case(spef, folder, netlist=NETLIST, liberties=None):
+    return check.check_spef(CASES / spef, netlist, "sta_top", LIBERTY if liberties is None else liberties, folder)
+
+
+def without_tie_cells(folder):
+    """Our typical library less its tie cells, so that a netlist with a tie cell needs the kit's Liberty too."""
+    from werom.characterise import liberty
+
+    library = liberty.read(LIBERTY[0])
+    library.cells = [cell for cell in library.cells if not cell.name.startswith("sg13g2_tie")]
+    path = Path(folder) / "no_ties.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write(library, path, "our typical library less its tie cells, for a test")
+    return [str(path)]
 
 
 # the annotation report
@@ -144,7 +156,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "KIT", "nokit")
     with pytest.raises(WeromError, match="no kit Liberty file .*/nokit/"):
-        check_case("clean.spef", tmp_path, netlist=CASES / "sta_kit.v")
+        check_case("clean.spef", tmp_path, netlist=CASES / "sta_kit.v", liberties=without_tie_cells(tmp_path.parent / f"{tmp_path.name}_lib"))
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
@@ -204,7 +216,7 @@ def test_left_out_net_fails(tmp_path):
 def test_kit_cells_are_noted(tmp_path, capsys):
     # The kit's Liberty has no pg_pin, so OpenSTA warns on every cell both libraries define.
     with pytest.raises(check.StaCheckError, match="Warning 1110: cell werom_sg13g2_typ/sg13g2_inv_4 port VDD not found") as failure:
-        check_case("clean.spef", tmp_path, netlist=CASES / "sta_kit.v")
+        check_case("clean.spef", tmp_path, netlist=CASES / "sta_kit.v", liberties=without_tie_cells(tmp_path.parent / f"{tmp_path.name}_lib"))
     assert failure.value.kit_cells == ["sg13g2_tielo"]
     assert "note: " in capsys.readouterr().out
 
