@@ -320,3 +320,38 @@ The findings of the third round of the plan review (W1 to W5) and where each sta
      - medium
      - Two-axis tables per stage, three axes only for mux2_1's select path and xor2_1 with the other input low, a non-uniform grid from −0.1 V to VDD + 0.1 V. The grid's error against 25 mV is at most 0.64% of the peak current. The capacitances come from small-signal runs, because the PSP operating-point capacitances are labelled by the model's own source and drain, which swap with the sign of vds. A corner of all six cells takes about 33 s on two cores.
      - reports/csm_grid.txt; tests/test_characterise_csm.py
+
+Review of the wire-timing stage
+-------------------------------
+
+The wire-timing stage as built so far (doc/wire_timing.rst: current-source drivers, receivers at two capacitances stitched at the 50% point, SDF and Tcl, the check against transistor chains) went through a fresh review that saw only the specification, the architecture and that note, and ran transistor-level drivers in ngspice, so none of its errors come from our driver models. All four findings stand open, and the SDF gate stays out of CI (werom:unbuilt:sdf in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The early capacitance misses the receiver's Miller charge that arrives around its 50% point. A nand3_1 driving four inv_4 on 2 mm at typ, output falling: 284.5 ps with transistor receivers, 210.4 ps from the stitched model (−5.2 times the bound). The delay came out short in every case, so setup looks better than it is.
+     - high
+     - Not fixed. The fix proposed is to reduce each net with its sinks as ports and to integrate each receiver's own first stage from the current-source models with the driver, which needs the multiport reduction (werom:unbuilt:mpvl).
+     - none yet; the cases go into the sample of werom check sdf
+   * - X2
+     - Two fixed capacitances put the late charge at the wrong time. An inv_4 driving eight inv_4 on 20 µm, each loaded with 50 fF, output falling: sink slew 71.0 ps with transistor receivers, 88.3 ps stitched (+4.9 times the bound); with 20 fF loads the sink shows an 80 ps shelf that the stitched waveform misses.
+     - high
+     - Not fixed; as X1.
+     - none yet
+   * - X3
+     - A receiver whose side inputs are driven by logic can be blocked in one cycle and switching in the next, and the two states draw very different charge (nand3_1 A 4.30 fF against 1.82 fF after the middle of the swing). The SDF triple and the Tcl slews span only the driver's arcs, so the -min slew can be 12% slow and hold look better than it is.
+     - medium
+     - Not fixed. Each receiver pin is to be measured in every side state, with the least pair for the min analysis and the largest for the max.
+     - none yet
+   * - X4
+     - Each chain of the check runs one arc of each driver, but both the min and the max that OpenSTA reads back are held to it; a nand3_1 whose sink slew is 222.8 ps through A and 319.2 ps through C cannot meet both. The check also runs at typ only, and a nand3_1 on 400 µm that passes at typ misses at fast (11.23 ps against 8.91 ps).
+     - medium
+     - Not fixed. Each sampled entry is to be run for the arc and upstream waveform that set its min and again for its max, at every corner.
+     - none yet
