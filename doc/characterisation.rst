@@ -1,7 +1,7 @@
 Driver cells
 ============
 
-We characterise the six cells that drive and load the nets of our layouts, at three corners, with our own ngspice decks on the kit's extracted layouts (the netlists that ``signoff extract`` writes, so that signoff simulates the same transistors and parasitics). The kit's Liberty gives only the starting index ranges and the thresholds. Every number in our tables comes from our runs.
+We characterise the six cells that drive and load the nets of our layouts and the two tie cells that hold their side inputs, at three corners, with our own ngspice decks on the kit's extracted layouts (the netlists that ``signoff extract`` writes, so that signoff simulates the same transistors and parasitics). The kit's Liberty gives only the starting index ranges and the thresholds. Every number in our tables comes from our runs.
 
 =======  ==========  ======  =======
 Corner   Section     VDD     Temp.
@@ -29,6 +29,8 @@ sg13g2_a21oi_1  B1            A1 A2 = 00, 01, 10                              ne
 sg13g2_mux2_1   A0, A1        S selecting the input, other data input 0 or 1  positive_unate
 sg13g2_mux2_1   S             A0 A1 = 01 (positive), 10 (negative)            non_unate
 sg13g2_xor2_1   A, B          other input 0 (positive) or 1 (negative)        non_unate
+sg13g2_tiehi,   none          no timing arc, function 1 or 0, leakage only
+sg13g2_tielo
 ==============  ============  ==============================================  ==================
 
 All states of one related pin share one grid per output edge, so that the default can be taken point by point. At each grid point the default's delay is the largest delay over the states, and its transition is the largest transition over the states, which need not come from the same state. Our first build took the transition of the state with the largest delay. Where two states swap places between grid points that transition jumps, and no grid can interpolate it: the centre check missed by up to 28 times the bound on xor2_1 (0.16 ns against 0.72 ns at 5.1 ns input slew). The largest transition is continuous. Its bends, and those of the largest delay where one state overtakes another, are refined like any other figure, since refinement judges the default's two figures beside those of every state.
@@ -61,7 +63,7 @@ The Verilog view of each cell is written from the typical library by ``werom vie
 Measured
 --------
 
-The libraries committed at 2d075a1 came from three ``werom characterise`` runs of three workers each, side by side on one machine, which took 501 s to 524 s each. The three one-cell samples that CI builds took 325 s, 130 s and 60 s of CPU time (xor2_1 at typ, nand3_1 at slow, inv_4 at fast). reports/drivers.txt gives the grids, the worst error at an unseen point and the kit median for every cell and corner. Every table lies within 55% of the bound at the centre of every grid cell.
+The committed libraries come from three ``werom characterise`` runs of two workers each, side by side on one machine shared with other work, which took 1065 s to 1088 s each. With three workers and less other load the same runs took 501 s to 524 s. The three one-cell samples that CI builds took 325 s, 130 s and 60 s of CPU time (xor2_1 at typ, nand3_1 at slow, inv_4 at fast). reports/drivers.txt gives the grids, the worst error at an unseen point and the kit median for every cell and corner. Every table lies within 55% of the bound at the centre of every grid cell.
 
 Signoff's kit medians (typ 3.20%, slow 2.79%, fast 3.19%) do not move with the extension. We derived copies of the three libraries with every index value past the kit's last one removed and ran ``signoff run --only reference`` on them. The medians agree to every printed digit, and the comparison files (build/signoff/NAME/models/reference.CORNER.csv) hold the same rows in both runs, 11375 at typ. The comparison is made at our own grid points inside the kit's range, whose values are the same simulations in both libraries, so the extension adds nothing to it. The extension is judged by our own check at the centres, which includes the last interval of each axis.
 
