@@ -93,3 +93,15 @@ def test_entries_take_min_median_max_and_the_least_and_largest_slew():
     assert entry.fall == (5.0, 6.0, 7.0) and entry.slew_fall == (35.0, 40.0)
     with pytest.raises(WeromError, match="no fall edge"):
         timing.entries({("u1/Y", "u2/A"): timing.Wire("u1/Y", "u2/A", {"rise": [(1.0, 2.0)], "fall": []})})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_short_report_gives_each_case_its_worst(tmp_path, order):
+    items = [check.Comparison("n1", "u2/A", "rise", "wire delay min", 21.0, 20.0),
+             check.Comparison("n1", "u3/A", "fall", "wire delay max", 24.0, 20.0)]
+    items = [items[at] for at in order] + [check.Comparison("n1", "u2/A", "rise", "sink slew min", 60.5, 60.0)]
+    report = tmp_path / "sdf_typ.txt"
+    check.write_reports(report, ["head", ""], items, [], "summary", 1.0)
+    line = next(line for line in report.read_text().splitlines() if line.startswith("n1 "))
+    assert "+4.00 ps   200% MISS" in line and "+0.50 ps    17%" in line
+    assert len((tmp_path / "sdf_typ_all.txt").read_text().splitlines()) == 2 + 3 + 3

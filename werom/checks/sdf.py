@@ -226,6 +226,23 @@ def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root, pin_caps=
     return found
 
 
+def write_reports(report, head, comparisons, problems, summary, seconds):
+    """The short report, the worst wire delay and sink slew of each net or case, and every figure beside it."""
+    report.parent.mkdir(parents=True, exist_ok=True)
+    every = report.with_name(report.stem + "_all.txt")
+    every.write_text("\n".join(head + [item.line() for item in comparisons] + ["", *problems, "", summary]) + "\n")
+    lines = head + [f"{'case':<28} {'worst wire delay':>22} {'worst sink slew':>22}"]
+    for case in dict.fromkeys(item.case for item in comparisons):
+        cells = []
+        for figure in ("wire delay", "sink slew"):
+            item = grid.worst([found for found in comparisons if found.case == case and found.figure.startswith(figure)],
+                              key=lambda found: found.ratio)
+            cells.append("" if item is None else f"{item.error:+8.2f} ps {100 * item.ratio:5.0f}%" + ("" if item.passed else " MISS"))
+        lines.append(f"{case:<28} {cells[0]:>22} {cells[1]:>22}")
+    lines += ["", f"share of the bound max(5%, 2 ps); every figure is in {every.name}", *problems, "", summary, f"{seconds:.1f} s"]
+    report.write_text("\n".join(lines) + "\n")
+
+
 def register(check_subparsers):
     parser = check_subparsers.add_parser("sdf", help="wire delays and sink slews of our SDF and Tcl, as OpenSTA uses them, against ngspice")
     parser.add_argument("--spef", required=True, help="SPEF of the design")
@@ -279,10 +296,8 @@ def run(args):
                          for figure, item in worst.items() if item is not None)
                + (f"; {len(problems)} outside the Liberty index" if problems else ""))
     report = Path(args.out) / "reports" / f"sdf_{settings.corner}.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"werom check sdf at {settings.corner}: wire delays and sink slews against ngspice, made at commit {revision()}",
-             f"design {args.verilog} with {args.spef}; wire cases {', '.join(map(str, args.wires)) or 'none'}", "",
-             *(item.line() for item in comparisons), "", *problems, "", summary, f"{time.monotonic() - started:.1f} s"]
-    report.write_text("\n".join(lines) + "\n")
+    head = [f"werom check sdf at {settings.corner}: wire delays and sink slews against ngspice, made at commit {revision()}",
+            f"design {args.verilog} with {args.spef}; wire cases {', '.join(map(str, args.wires)) or 'none'}", ""]
+    write_reports(report, head, comparisons, problems, summary, time.monotonic() - started)
     print(f"werom: {summary}; report in {report}")
     return 1 if failed or problems else 0
