@@ -15,8 +15,7 @@ set numdgt=9
 ${levels}
 ${excitation}
 ac lin 1 ${frequency} ${frequency}
-let charge_${k} = imag(${current}) / (2 * pi * ${frequency})
-print charge_${k}
+${readings}
 destroy all
 *@ end
 quit

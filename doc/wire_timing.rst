@@ -12,7 +12,7 @@ A cell is cut into stages, its channel-connected components: transistors joined 
 
 Each stage gets its output current I(v_in, v_out) from a DC sweep of a deck that holds that stage's transistors alone, with sources on its gates and its output. The grid runs from −0.1 V to VDD + 0.1 V on every axis, because a long net overshoots the rails.
 
-The stage's charges come from small-signal AC runs at 1 MHz on the same grid. At each point we excite the output and each input in turn and read the current through every source, which gives the stage's capacitance matrix there. The stage's internal nodes are left free, so a stack node behind a conducting transistor shares its charge with the output and passes on the charge that an input couples into it. On a21oi_1 A1 and xor2_1 A with B high most of the input's Miller charge reaches the output this way, and with those nodes tied the driver came out 6% to 11% fast. Each row of the matrix is turned into a charge table, the least-squares function whose differences along the axes match the measured capacitances, so that the driver conserves charge around any path. That gives the output's charge Q(v_in, v_out) and one input charge per input, the charge that the stage's gates draw from the node driving them.
+The stage's charges come from small-signal AC runs at 1 GHz on the same grid. At each point we excite the output and each input in turn and read the current through every source, which gives the stage's capacitance matrix there. The stage's internal nodes are left free, so a stack node behind a conducting transistor shares its charge with the output and passes on the charge that an input couples into it. On a21oi_1 A1 and xor2_1 A with B high most of the input's Miller charge reaches the output this way, and with those nodes tied the driver came out 6% to 11% fast in cell delay. The frequency is near the pace of an edge, so that a node behind a transistor that is barely on stays apart from the output, as it does while the output switches. At 1 MHz such a node followed the output through gigaohms, and the stacked arcs came out up to 4.5% slow in pin slew. Each row of the matrix is turned into a charge table, the least-squares function whose differences along the axes match the measured capacitances, so that the driver conserves charge around any path. That gives the output's charge Q(v_in, v_out) and one input charge per input, the charge that the stage's gates draw from the node driving them.
 
 The gates of an arc's later stages are measured with those stages, as their input charge, and not in the earlier stage's output charge. Transistors outside the arc's stages whose gate is a stage output stay in that stage's deck, with their other nodes held halfway between the two operating points. Extracted wiring from the output to a node other than an input goes into the output's charge as a capacitance to ground, wiring to an input as a Miller capacitance, and wiring on internal nodes goes into the deck.
 
@@ -50,16 +50,16 @@ The sink waveforms follow from the pin waveform through each H_k. Delay and slew
 
 Against ngspice on the lumped loads (20 fF and 200 fF) and on N1 to N4 with their receivers replaced by the Liberty pin capacitance that the reduced nets hold, every arc of the six cells at typ, with 50 ps and 400 ps input slews and both edges, is within these bounds:
 
-===============  ===================  ==================
+===============  ===================  ======================
 Figure           Bound                Largest error
-===============  ===================  ==================
-cell delay       5%                   1.9%
-pin slew         5%                   4.7%
+===============  ===================  ======================
+cell delay       5%                   2.7%
+pin slew         5%                   3.1%
 wire delay       max(5%, 2 ps)        19% of the bound
-sink slew        max(5%, 2 ps)        4.5%
-===============  ===================  ==================
+sink slew        max(5%, 2 ps)        60% of the bound
+===============  ===================  ======================
 
-With the real receiver cells on the nets the errors are larger, up to 14% in cell delay on N3 and three times the bound in wire delay on N1 with a weak driver. That comes from the receivers, whose input charge moves with their own output switching, and not from the driver model.
+With the real receiver cells on the nets the errors are larger, up to 14% in cell delay on N3 and 4.6 times the bound in wire delay on N1 with a weak driver. That comes from the receivers, whose input charge moves with their own output switching while the reduced net holds a constant pin capacitance, and not from the driver model.
 
 Views
 -----

@@ -136,8 +136,7 @@ def test_stages_of_the_buffer(tmp_path):
     arc, = csm.arc_states(spec)
     first, second = csm.find_stages(buffer(tmp_path), spec, arc, BUFFER_LOW, BUFFER_HIGH, VDD)
     assert (first.output, first.inputs, second.output, second.inputs) == ("net1", ("A",), "X", ("net1",))
-    assert [transistor.name for transistor in first.loads] == ["X2", "X3"]
-    assert first.terminals == (("X", VDD / 2),)
+    assert first.loads == () and first.terminals == ()
     assert (first.wiring, first.wiring_miller) == (pytest.approx(0.5), (pytest.approx(0.1),))
     assert (second.wiring, second.wiring_miller) == (pytest.approx(0.4), (pytest.approx(0.3),))
     assert second.loads == ()
@@ -306,33 +305,93 @@ def one_input_stage(wiring=0.2, wiring_miller=0.1):
     return csm.Stage("sg13g2_inv_4", "Y", ("A",), (nmos,), (), (), (), wiring, (wiring_miller,), ())
 
 
-def test_output_capacitance_is_the_self_capacitance_less_the_miller_part():
-    c_out, c_miller = csm.combine(one_input_stage(), 3.0, [1.0])
+AXES = [[-0.1, 0.0, 0.6, 1.2, 1.3], [-0.1, 0.0, 0.3, 1.2, 1.3]]
+
+
+def linear_charges(self_capacitance=3.0, miller=1.0, gate=2.0):
+    """AC charges of charges() for constant capacitances: [point][excited][measured], -dQ/dv."""
+    matrix = np.array([[-self_capacitance, miller], [miller, -gate]])
+    return np.broadcast_to(matrix, (len(AXES[0]) * len(AXES[1]), 2, 2)).copy()
+
+
+def test_capacitances_and_charges_of_constant_capacitances():
+    c_out, c_miller, charge, (gate,) = csm.combine(one_input_stage(), AXES, VDD, linear_charges())
     assert c_out == pytest.approx(3.0 - 1.0 + 0.2)
     assert c_miller == [pytest.approx(1.1)]
+    u, v = np.meshgrid(*AXES, indexing="ij")
+    assert charge - charge[0, 0] == pytest.approx((3.3 * (v + 0.1) - 1.1 * (u + 0.1)), abs=1e-9)
+    assert gate - gate[0, 0] == pytest.approx((2.0 * (u + 0.1) - 1.1 * (v + 0.1)), abs=1e-9)
+
+
+def test_means_are_taken_inside_the_rails():
+    found = linear_charges()
+    found.reshape(5, 5, 2, 2)[0, :, 0, 1] = 50.0
+    found.reshape(5, 5, 2, 2)[:, -1, 0, 1] = 50.0
+    assert csm.combine(one_input_stage(), AXES, VDD, found)[1] == [pytest.approx(1.1)]
+    weights = csm.mean_weights(AXES, VDD)
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[0].max() == 0 and weights[:, -1].max() == 0 and weights[2, 2] > weights[1, 1] > 0
 
 
 @pytest.mark.parametrize("miller, good", [(-0.99e-4, True), (-1.01e-4, False)])
-def test_a_negative_miller_capacitance_fails(miller, good):
+def test_a_negative_mean_miller_capacitance_fails(miller, good):
+    found = linear_charges(miller=miller)
     if good:
-        assert csm.combine(one_input_stage(), 3.0, [miller]) == (pytest.approx(3.2), [pytest.approx(0.1)])
+        assert csm.combine(one_input_stage(), AXES, VDD, found)[1] == [pytest.approx(0.1)]
     else:
         with pytest.raises(SimulationError, match="negative Miller"):
-            csm.combine(one_input_stage(), 3.0, [miller])
+            csm.combine(one_input_stage(), AXES, VDD, found)
+
+
+def test_a_point_below_zero_stays_in_the_charge():
+    def charge_with(miller):
+        found = linear_charges()
+        found.reshape(5, 5, 2, 2)[2, 3, 1, 0] = miller
+        return csm.combine(one_input_stage(), AXES, VDD, found)[2]
+
+    assert np.abs(charge_with(-0.05) - charge_with(0.0)).max() > 0.001
+
+
+@pytest.mark.parametrize("self_capacitance, good", [(-0.2999, True), (-0.3001, False)])
+def test_an_output_capacitance_must_be_positive_at_every_point(self_capacitance, good):
+    found = linear_charges()
+    found[3, 0, 0] = -self_capacitance
+    if good:
+        assert csm.combine(one_input_stage(), AXES, VDD, found)[0] > 0
+    else:
+        with pytest.raises(SimulationError, match="not positive"):
+            csm.combine(one_input_stage(), AXES, VDD, found)
 
 
 @pytest.mark.parametrize("self_capacitance, good", [(0.751, True), (0.75, False)])
-def test_an_output_capacitance_must_be_positive(self_capacitance, good):
+def test_the_mean_output_capacitance_must_be_positive(self_capacitance, good):
     stage = one_input_stage(wiring=0.25)
+    found = linear_charges(self_capacitance=self_capacitance)
     if good:
-        assert csm.combine(stage, self_capacitance, [1.0])[0] > 0
+        assert csm.combine(stage, AXES, VDD, found)[0] > 0
     else:
         with pytest.raises(SimulationError, match="not positive"):
-            csm.combine(stage, self_capacitance, [1.0])
+            csm.combine(stage, AXES, VDD, found)
 
 
-def test_trapezoid_weights():
-    assert csm.trapezoid(3) == pytest.approx([0.25, 0.5, 0.25])
+def test_potential_of_a_gradient_is_exact_and_of_a_curl_is_its_least_squares_part():
+    u, v = np.meshgrid(*AXES, indexing="ij")
+    exact = csm.potential(AXES, [2 * u * v, u * u + 1.0])
+    assert exact[1:, 1:] - exact[0, 0] == pytest.approx((u * u * v + v)[1:, 1:] - (u * u * v + v)[0, 0], abs=0.02)
+    assert exact[0, 0] == pytest.approx(0.0, abs=1e-12)
+
+    # around one cell the two paths give 0 and 2, and the least-squares charge takes their mean
+    circling = csm.potential([[0.0, 1.0], [0.0, 1.0]], [np.array([[0.0, 2.0], [0.0, 2.0]]), np.zeros((2, 2))])
+    assert circling == pytest.approx(np.array([[0.0, -0.5], [0.5, 1.0]]), abs=1e-12)
+
+
+def test_capacitance_points_come_in_chunks_of_whole_output_rows():
+    for inputs in (("A",), ("A", "n1")):
+        stage = csm.Stage("sg13g2_xor2_1", "X", inputs, (), (), (), (), 0.0, (0.0,) * len(inputs), ())
+        axes, chunks = csm.capacitance_points(stage, VDD)
+        assert [point for chunk in chunks for point in chunk] == list(__import__("itertools").product(*axes))
+        assert all(len(chunk) <= csm.CHUNK_POINTS and len(chunk) % len(axes[-1]) == 0 for chunk in chunks)
+    assert len(chunks) == len(axes[0])
 
 
 # the file
@@ -340,7 +399,8 @@ def test_trapezoid_weights():
 def small_document():
     axes = [[-0.1, 0.6, 1.3], [-0.1, 0.6, 1.3]]
     stage = {"output": "Y", "inputs": ["A"], "axes": axes, "current": [[1.0, 0.5, -0.1], [0.4, 0.0, -0.4], [0.1, -0.5, -1.0]],
-             "c_out": 2.0, "c_miller": [1.5]}
+             "c_out": 2.0, "c_miller": [1.5], "charge": [[0.0, 2.45, 4.9], [-1.05, 1.4, 3.85], [-2.1, 0.35, 2.8]],
+             "input_charge": [[[0.0, -1.05, -2.1], [1.4, 0.35, -0.7], [2.8, 1.75, 0.7]]]}
     return {"corner": "typ", "vdd": 1.2, "units": dict(csm.UNITS),
             "arcs": [{"cell": "sg13g2_inv_4", "related": "A", "pin": "Y", "when": [], "sense": "negative_unate", "stages": [stage]},
                      {"cell": "sg13g2_nand3_1", "related": "A", "pin": "Y", "when": [["B", 1], ["C", 1]], "sense": "negative_unate",
@@ -383,6 +443,14 @@ def garble(document, change):
         stage["c_miller"] = [-0.1]
     elif change == "key":
         del stage["output"]
+    elif change == "flat charge":
+        stage["charge"][1][2] = stage["charge"][1][1]
+    elif change == "input charges":
+        stage["input_charge"] = []
+    elif change == "charge shape":
+        stage["input_charge"][0] = stage["input_charge"][0][:2]
+    elif change == "no charge":
+        del stage["charge"]
     return document
 
 
@@ -391,6 +459,8 @@ def garble(document, change):
     ("stages", "has no stages"), ("axes", "needs 2 axes"), ("falling axis", "axis that does not rise"),
     ("current", "current does not have 3 entries"), ("text", "'1.0' is not a number"), ("c_out", "c_out is not positive"),
     ("c_miller", "one c_miller for each"), ("negative", "negative c_miller"), ("key", "has no 'output'"),
+    ("flat charge", "charge that does not rise"), ("input charges", "one input_charge table for each"),
+    ("charge shape", "input_charge does not have 3 entries"), ("no charge", "has no 'charge'"),
 ])
 def test_a_garbled_model_file_fails(tmp_path, change, message):
     path = tmp_path / "models.csm.json"
@@ -428,7 +498,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="not on PATH"):
         csm.sweep(one_input_stage(), TYP, axes, tmp_path, "sweep")
     with pytest.raises(SimulationError, match="not on PATH"):
-        csm.capacitances(one_input_stage(), TYP, tmp_path, "capacitance")
+        csm.charges(one_input_stage(), TYP, [(0.6, 0.6)], tmp_path, "capacitance")
 
 
 @pytest.mark.ngspice
@@ -459,13 +529,16 @@ def test_small_signal_charge_of_one_transistor_against_its_operating_point(tmp_p
         f"let miller = {device}[cdg] + {device}[cgdol]", "print miller",
         "quit", ".endc", ".end", ""])
     values = ngspice.run(deck, tmp_path, "operating_point", ["self", "miller"])
-    assert -found[0] == pytest.approx(values["self"] / csm.FF, rel=1e-3)
-    assert found[1] == pytest.approx(values["miller"] / csm.FF, rel=1e-3)
+    assert -found[0][0] == pytest.approx(values["self"] / csm.FF, rel=1e-3)
+    assert found[1][0] == pytest.approx(values["miller"] / csm.FF, rel=1e-3)
+    assert found[0][1] == pytest.approx(found[1][0], rel=0.05)
 
 
 @pytest.mark.ngspice
 @needs_ngspice
-def test_the_output_shares_charge_with_a_free_internal_node_but_the_miller_part_does_not(tmp_path):
+@pytest.mark.parametrize("frequency", [1e6, csm.FREQUENCY])
+def test_the_output_and_the_input_share_charge_with_a_free_internal_node(tmp_path, monkeypatch, frequency):
+    monkeypatch.setattr(csm, "FREQUENCY", frequency)
     top = csm.Transistor("X0", "Y", "A", "n1", "VSS", "sg13_lv_nmos", "w=0.74u l=0.13u")
     bottom = csm.Transistor("X1", "n1", "B", "VSS", "VSS", "sg13_lv_nmos", "w=0.74u l=0.13u")
 
@@ -474,8 +547,14 @@ def test_the_output_shares_charge_with_a_free_internal_node_but_the_miller_part_
 
     bare, = csm.charges(stage(()), TYP, [(VDD, 0.0)], tmp_path, "bare")
     wired, = csm.charges(stage((("n1", "VSS", 10.0),)), TYP, [(VDD, 0.0)], tmp_path, "wired")
-    assert -(wired[0] - bare[0]) == pytest.approx(10.0, rel=0.01)
-    assert wired[1] == pytest.approx(bare[1], abs=1e-3)
+    assert -(wired[0][0] - bare[0][0]) == pytest.approx(10.0, rel=0.01)
+    alone, = csm.charges(csm.Stage("sg13g2_nand3_1", "Y", ("A",), (csm.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", "w=0.74u l=0.13u"),),
+                                   (), (), (), 0.0, (0.0,), ()), TYP, [(VDD, 0.0)], tmp_path, "alone")
+    # A's charge into n1 goes on to Y through the conducting X0, so at vds = 0 the Miller capacitance
+    # is the gate's to the whole channel, twice that to the drain alone. At 1 GHz the 10 fF on n1
+    # takes 0.25% of it through the channel's resistance.
+    assert bare[1][0] == pytest.approx(2 * alone[1][0], rel=0.05)
+    assert wired[1][0] == pytest.approx(bare[1][0], abs=1e-3 if frequency < 1e7 else 5e-3)
 
 
 @pytest.fixture(scope="module")
@@ -539,7 +618,7 @@ def test_stages_of_each_cell(extracted, tmp_path, name):
     if name == "sg13g2_mux2_1":
         _, select, _ = found["S->X when !A0&A1"]
         assert dict(select.held) == {"A0": 0.0, "A1": pytest.approx(VDD)}
-        assert [transistor.name for transistor in select.loads] == ["X4", "X5"]
+        assert select.loads == ()
 
 
 @pytest.mark.ngspice
@@ -578,3 +657,6 @@ def test_inv_4_models_round_trip_through_the_command(extracted, tmp_path):
     assert np.shape(stage["current"]) == (17, 25)
     assert stage["current"][0][0] > 0 > stage["current"][-1][-1]
     assert 0 < stage["c_out"] < 20 and 0 < stage["c_miller"][0] < 20
+    assert np.shape(stage["charge"]) == np.shape(stage["input_charge"][0]) == (17, 25)
+    own = np.diff(stage["charge"], axis=1) / np.diff(stage["axes"][1])
+    assert stage["c_out"] + stage["c_miller"][0] == pytest.approx(float(np.mean(own[2:-2, 2:-2])), rel=0.1)

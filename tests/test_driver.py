@@ -4,6 +4,7 @@ import bisect
 import copy
 import itertools
 import json
+import re
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -15,8 +16,11 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.linalg import block_diag
 from scipy.optimize import brentq
 
-from werom import driver, response
+from werom import cli, driver, netrun, response
+from werom.characterise import grid, kit
+from werom.characterise.corners import corner as find_corner
 from werom.errors import WeromError
+from werom.tools import ngspice
 
 CASES = Path(__file__).parent / "cases" / "driver"
 RESISTOR = CASES / "resistor.csm.json"
@@ -95,6 +99,16 @@ def add_stage(document, **fields):
     document["arcs"][0]["stages"].append(stage)
 
 
+def charges(document, flat=False):
+    """A charge table of 2 fF rising with the output (or flat at one knot), and an input charge of -1 fF."""
+    axes = first_stage(document)["axes"]
+    u, v = np.meshgrid(*axes, indexing="ij")
+    charge = 2.0 * v
+    if flat:
+        charge[:, 5] = charge[:, 4]
+    return charge.tolist(), [(-1.0 * v).tolist()]
+
+
 GARBLED = {
     "no vdd": (lambda d: d.pop("vdd"), "has no 'vdd'"),
     "zero vdd": (lambda d: d.update(vdd=0), "vdd is 0"),
@@ -118,6 +132,13 @@ GARBLED = {
     "negative c_out": (lambda d: first_stage(d).update(c_out=-1.0), "negative capacitance"),
     "no capacitance": (lambda d: first_stage(d).update(c_out=0.0, c_miller=[0.0]), "no capacitance"),
     "not from related": (lambda d: first_stage(d).update(inputs=["B"]), "not at the related pin A"),
+    "charge alone": (lambda d: first_stage(d).update(charge=charges(d)[0]), "without the other"),
+    "input charge alone": (lambda d: first_stage(d).update(input_charge=charges(d)[1]), "without the other"),
+    "flat charge": (lambda d: first_stage(d).update(charge=charges(d, flat=True)[0], input_charge=charges(d)[1]),
+                    "does not rise with the output"),
+    "input charge count": (lambda d: first_stage(d).update(charge=charges(d)[0], input_charge=[]), "one input_charge table"),
+    "short charge row": (lambda d: first_stage(d).update(charge=charges(d)[0][:-1], input_charge=charges(d)[1]), "has 14 entries"),
+    "text charge": (lambda d: first_stage(d).update(charge=charges(d)[0], input_charge=[[["x"] * 15] * 15]), "finite number"),
     "unknown input": (lambda d: add_stage(d, inputs=["n9"], output="Z"), "input n9 is neither"),
     "twice driven": (lambda d: add_stage(d), "output Y is already driven"),
     "last not pin": (lambda d: first_stage(d).update(output="Z"), "drives Z, not the pin Y"),
@@ -194,19 +215,62 @@ def test_stage_solver_walks_to_the_root_inside_and_beyond_the_grid():
     table = driver.CurrentTable(axes, rows)
     solver = driver._StageSolver(table)
     for a, c, rhs, guess in ((2.0, 1.0, 1.0, -0.1), (2.0, 1.0, 4.0, 0.0), (2.0, 1.0, -1.5, 1.3), (0.5, 3.0, 0.2, 1.2)):
-        v, current, slope = solver.solve([0.4], a, c, rhs, guess)
+        v, current, slope, capacitance = solver.solve([0.4], a, c, rhs, guess)
         assert a * v - c * table(0.4, v) == pytest.approx(rhs, abs=1e-12)
         assert current == pytest.approx(table(0.4, v), abs=1e-12)
-        assert slope < 0
+        assert slope < 0 and capacitance == 0
     assert solver.solve([0.4], 2.0, 1.0, 4.0, 0.0)[0] > 1.3
     assert solver.solve([0.4], 2.0, 1.0, -1.5, 1.3)[0] < -0.1
+
+
+def test_stage_solver_takes_the_charge_table_as_its_capacitance():
+    axes = [np.array([0.0, 1.0]), np.array([-0.1, 0.2, 0.5, 0.9, 1.3])]
+    table = driver.CurrentTable(axes, np.array([[0.8, 0.5, 0.1, -0.3, -0.9], [1.0, 0.6, 0.2, -0.2, -1.1]]))
+    u, v = np.meshgrid(*axes, indexing="ij")
+    charge = driver.CurrentTable(axes, 2.0 * v + 0.5 * v * v - 0.3 * u)
+    solver = driver._StageSolver(table, charge)
+    for c, rhs, guess in ((1.0, 1.0, -0.1), (1.0, 4.0, 0.0), (3.0, 0.2, 1.2)):
+        found, current, _, capacitance = solver.solve([0.4], 0.5, c, rhs, guess)
+        assert charge(0.4, found) + 0.5 * found - c * table(0.4, found) == pytest.approx(rhs, abs=1e-12)
+        segment = max(index for index, knot in enumerate(axes[1][:-1]) if knot <= found or index == 0)
+        low, high = axes[1][segment], axes[1][segment + 1]
+        assert capacitance == pytest.approx((charge(0.4, high) - charge(0.4, low)) / (high - low))
+
+
+@pytest.mark.parametrize("size", [2, 3])
+def test_cell_polynomials_match_the_table_inside_and_beyond_the_grid(size):
+    generator = np.random.default_rng(size)
+    axes = [np.sort(generator.uniform(-0.1, 1.3, count)) for count in (5, 4, 6)[:size]]
+    tables = [driver.CurrentTable(axes, generator.normal(size=[len(axis) for axis in axes])) for _ in range(2)]
+    cells = driver._Cells(tables)
+    for point in generator.uniform(-0.4, 1.6, (50, size)):
+        for table, (value, gradient) in zip(tables, cells(list(point))):
+            assert value == pytest.approx(float(table(*point)), abs=1e-10)
+            for axis in range(size):
+                step = np.zeros(size)
+                step[axis] = 1e-7
+                assert gradient[axis] == pytest.approx(float(table(*(point + step)) - table(*(point - step))) / 2e-7, abs=1e-5)
+
+
+@pytest.mark.parametrize("size", [2, 3, 4])
+def test_small_solve_against_numpy(size):
+    generator = np.random.default_rng(size)
+    matrix, right = generator.normal(size=(size, size)), generator.normal(size=size)
+    assert driver._solve_small(matrix.tolist(), right.tolist()) == pytest.approx(np.linalg.solve(matrix, right), rel=1e-9)
+
+
+def test_constant_capacitances_give_their_charge_tables():
+    stage = driver.load_csm(CMOS).arc("mix", "A", "Y").stages[1]
+    assert stage.charge(0.3, 0.7, 0.9) == pytest.approx(stage.capacitance * 0.9 - stage.c_miller[0] * 0.3 - stage.c_miller[1] * 0.7)
+    assert [table(0.3, 0.7, 0.9) for table in stage.input_charge] == pytest.approx(list(-stage.c_miller * 0.9))
+    assert stage.least_capacitance == pytest.approx(stage.capacitance)
 
 
 @pytest.mark.parametrize("guess, expected", [(-0.8, -1.0), (1.6, 1.5), (2.9, 2.0 + 2.0 / 3.0)])
 def test_stage_solver_fallback_takes_the_root_nearest_the_guess(guess, expected):
     table = driver.CurrentTable([[0.0, 1.0], [0.0, 1.0, 2.0, 3.0]], [[1.0, 3.0, 0.0, 4.0]] * 2)
     solver = driver._StageSolver(table)
-    v, _, _ = solver._fallback(solver.corners([0.5]), 1.0, 1.0, 0.0, guess)
+    v, _, _, _ = solver._fallback(solver.corners([0.5]), 1.0, 1.0, 0.0, guess)
     assert v == pytest.approx(expected, rel=1e-12)
 
 
@@ -427,8 +491,23 @@ def real_blocks(poles, residues):
     return block_diag(*blocks), np.concatenate(inputs), np.concatenate(outputs)
 
 
+def gradient(table, point):
+    """The gradient of a multilinear table, through the cell polynomials that
+    test_cell_polynomials_match_the_table_inside_and_beyond_the_grid holds to the table."""
+    if id(table) not in POLYNOMIALS:
+        POLYNOMIALS[id(table)] = (table, driver._Cells([table]))
+    return POLYNOMIALS[id(table)][1](point)[0][1]
+
+
+POLYNOMIALS = {}
+
+
 def radau(arc, times, volts, yhat, sink, end):
-    """Stage voltages, pin and sink from solve_ivp on the same model in real state-space form."""
+    """Stage voltages, pin and sink from solve_ivp on the same model in real state-space form.
+
+    Node k holds its stage's charge and the input charge of every later stage that it drives, so
+    each rate takes a small linear solve of the capacitance matrix.
+    """
     stages, count = arc.stages, len(arc.stages)
     tables = [multilinear(stage.table.axes, stage.table.current) for stage in stages]
     index = {stage.output: k for k, stage in enumerate(stages)}
@@ -438,16 +517,31 @@ def radau(arc, times, volts, yhat, sink, end):
 
     def rates(t, y, slope):
         u = np.interp(t, times, volts)
-        dv = np.zeros(count)
+        matrix, right = np.zeros((count, count)), np.zeros(count)
         for k, stage in enumerate(stages):
             values = [u if name == arc.related else y[index[name]] for name in stage.inputs]
-            slopes = [slope if name == arc.related else dv[index[name]] for name in stage.inputs]
-            total = tables[k](*values, y[k]) + float(np.dot(stage.c_miller, slopes))
-            capacitance = stage.capacitance
-            if k == count - 1:
-                total -= Q @ (A @ y[count:count + size] + B * y[k])
-                capacitance += yhat[2]
-            dv[k] = total / capacitance
+            right[k] += tables[k](*values, y[k])
+            own = gradient(stage.charge, values + [y[k]])
+            matrix[k, k] += own[-1]
+            for name, part in zip(stage.inputs, own):
+                if name == arc.related:
+                    right[k] -= part * slope
+                else:
+                    matrix[k, index[name]] += part
+            for name, held in zip(stage.inputs, stage.input_charge):
+                if name == arc.related:
+                    continue
+                node = index[name]
+                parts = gradient(held, values + [y[k]])
+                matrix[node, k] += parts[-1]
+                for other, part in zip(stage.inputs, parts):
+                    if other == arc.related:
+                        right[node] -= part * slope
+                    else:
+                        matrix[node, index[other]] += part
+        right[-1] -= Q @ (A @ y[count:count + size] + B * y[count - 1])
+        matrix[-1, -1] += yhat[2]
+        dv = np.linalg.solve(matrix, right)
         pin = y[count - 1]
         return np.concatenate([dv, A @ y[count:count + size] + B * pin, As @ y[count + size:] + Bs * pin])
 
@@ -502,6 +596,47 @@ def test_two_stage_arc_on_a_stiff_two_pole_net_against_radau():
     sink = ([complex(-0.08, 0.05), complex(-0.08, -0.05), complex(-0.4)], [0.02 + 0.03j, 0.02 - 0.03j, complex(0.3)], 0.0)
     result = compare_with_radau(arc, [0.0, 5.0, 45.0], [0.0, 0.0, VDD], yhat, sink, 600.0)
     assert result.pin_edge.rising and result.nodes["n1"].v[-1] < 0.01
+
+
+def bent(arc):
+    """The arc with charges that bend: every capacitance grows by a third across the grid."""
+    arc = copy.deepcopy(arc)
+    for stage in arc.stages:
+        grid = np.meshgrid(*stage.table.axes, indexing="ij")
+        swell = 1.0 + sum(volts for volts in grid) / (3.0 * len(grid) * VDD)
+        stage.charge = driver.CurrentTable(stage.table.axes, stage.charge.current * swell)
+        stage.input_charge = [driver.CurrentTable(stage.table.axes, table.current * swell) for table in stage.input_charge]
+        stage.__dict__.pop("cells", None)
+    return arc
+
+
+def test_two_stage_arc_with_bending_charges_against_radau():
+    arc = bent(driver.load_csm(CMOS).arc("buf", "A", "X"))
+    assert arc.stages[0].least_capacitance > 0
+    yhat = ([complex(-0.05)], [complex(2.0)], 3.0)
+    sink = ([complex(-0.4)], [complex(0.4)], 0.0)
+    compare_with_radau(arc, [0.0, 5.0, 45.0], [0.0, 0.0, VDD], yhat, sink, 600.0)
+
+
+def test_later_stage_miller_slows_the_first_node():
+    arc = driver.load_csm(CMOS).arc("buf", "A", "X")
+    apart = copy.deepcopy(arc)
+    apart.stages[1].input_charge = [driver.CurrentTable(apart.stages[1].table.axes, np.zeros(apart.stages[1].table.current.shape))]
+    apart.stages[1].__dict__.pop("cells", None)
+    coupled = driver.drive(arc, ramp_input(5.0, 20.0), lumped(10.0))
+    alone = driver.drive(apart, ramp_input(5.0, 20.0), lumped(10.0))
+    assert driver.measure(coupled.nodes["n1"]).slew > 1.05 * driver.measure(alone.nodes["n1"]).slew
+
+
+@pytest.mark.parametrize("iterations, converges", [(1, False), (30, True)])
+def test_coupled_stages_that_do_not_settle_are_not_taken(monkeypatch, iterations, converges):
+    monkeypatch.setattr(driver, "COUPLING_ITERATIONS", iterations)
+    arc = driver.load_csm(CMOS).arc("buf", "A", "X")
+    if converges:
+        assert driver.drive(arc, ramp_input(5.0, 20.0), lumped(10.0), max_steps=500).pin_edge.rising
+    else:
+        with pytest.raises(WeromError, match="step fell|not settled"):
+            driver.drive(arc, ramp_input(5.0, 20.0), lumped(10.0), max_steps=500)
 
 
 def test_three_axis_stage_on_a_pole_pair_against_radau():
@@ -644,3 +779,64 @@ def test_order_8_net_is_fast():
     print(f"order-8 net c0_n1, 3 sinks: {min(times) * 1e3:.1f} ms, {result.steps} steps")
     assert min(times) < 0.25
     assert all(delay > 0 for delay in result.wire_delay.values())
+
+
+# against ngspice
+
+REPO = Path(__file__).resolve().parents[1]
+WIRES = REPO / "tests" / "cases" / "wires"
+TYP_LIBERTY = REPO / "liberty" / "werom_sg13g2_typ.lib"
+needs_kit = pytest.mark.needs("ngspice", "signoff", ngspice.models_file())
+
+
+def linear_receivers(original, capacitance):
+    """netrun's stage deck with every receiver cell swapped for the pin capacitance of the reduced net."""
+
+    def stage_text(chain, placed):
+        lines = []
+        for line in original(chain, placed).splitlines():
+            words = line.split()
+            if line.startswith("xr"):
+                lines.append(f"c{words[0]} {words[2]} 0 {capacitance:.12g}f")
+            elif not re.match(r"co\d", line):
+                lines.append(line)
+        return "\n".join(lines)
+
+    return stage_text
+
+
+# The receivers' input charge moves with their own output, which a reduced net cannot hold, so
+# the reference takes the same linear pin capacitance as the reduced net to test the driver alone.
+# N3 is added to N1 because its 20 fF let the driver's own errors show.
+@pytest.mark.ngspice
+@needs_kit
+@pytest.mark.parametrize("cell, related, pin, side", [("sg13g2_a21oi_1", "A1", "Y", {"A2": 1, "B1": 0}),
+                                                      ("sg13g2_buf_8", "A", "X", {})])
+def test_stacked_and_two_stage_drivers_on_n1_and_n3_against_ngspice(tmp_path, monkeypatch, cell, related, pin, side):
+    monkeypatch.chdir(REPO)
+    out = tmp_path / "build"
+    assert cli.main(["csm", "--cells", cell, "--out", str(out), "--jobs", "3"]) == 0
+    arc = driver.load_csm(out / "lib" / "typ" / "werom_sg13g2_typ.csm.json").arc(cell, related, pin, side)
+    thresholds, _ = kit.read_liberty(find_corner("typ"), [])
+
+    misses, original = [], netrun.stage_text
+    for name in ("N1", "N3"):
+        spef = WIRES / f"{name}.spef"
+        assert cli.main(["reduce", str(spef), "--liberty", str(TYP_LIBERTY), "--jobs", "1", "--out", str(tmp_path / name)]) == 0
+        net, = json.loads((tmp_path / name / "models.json").read_text())["nets"]
+        yhat, sinks = driver.net_functions(net)
+        capacitance, = {receiver["capacitance_fF"] for receiver in net["receivers"]}
+        monkeypatch.setattr(netrun, "stage_text", linear_receivers(original, capacitance))
+        for slew in (50.0, 400.0):
+            reference = netrun.run_net(cell, spef, name, slew=slew, related=related, side=side, out=str(out), root=tmp_path / "runs")
+            for measured in reference.values():
+                points = netrun.ramp(slew, measured.input_edge, arc.vdd, thresholds)
+                found = driver.drive(arc, ([t for t, _ in points], [v for _, v in points]), yhat, sinks)
+                figures = [("cell delay", found.cell_delay, measured.cell_delay, 0.05 * abs(measured.cell_delay)),
+                           ("pin slew", found.pin_edge.slew, measured.pin.slew, 0.05 * measured.pin.slew)]
+                for sink in sinks:
+                    figures += [(f"{sink} wire delay", found.wire_delay[sink], measured.delays[sink], grid.bound(measured.delays[sink])),
+                                (f"{sink} sink slew", found.sink_edges[sink].slew, measured.slews[sink], grid.bound(measured.slews[sink]))]
+                misses += [f"{name} {slew:g} ps {measured.edge} {figure}: {ours:.2f} ps against {theirs:.2f} ps"
+                           for figure, ours, theirs, bound in figures if abs(ours - theirs) > bound]
+    assert not misses

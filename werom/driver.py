@@ -5,6 +5,7 @@ import itertools
 import json
 import math
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 from typing import NamedTuple
 
@@ -42,6 +43,10 @@ PAIR_TOLERANCE = 1e-6
 # smallest swing, V, that measure() takes as an edge
 MINIMUM_SWING = 1e-3
 EXTENSION_POINTS = 24
+
+# Newton on coupled stages, its last step as a share of vdd
+COUPLING_TOLERANCE = 1e-7
+COUPLING_ITERATIONS = 30
 
 
 class Waveform(NamedTuple):
@@ -105,15 +110,44 @@ class CurrentTable:
 
 @dataclass
 class Stage:
+    """One stage of an arc, with tables on the current's axes.
+
+    charge is the charge of the output node held by the stage's own devices, and input_charge that
+    held at each input by them, in fC. A file without them gets both from the constant capacitances:
+    the output c_out·v + Σ c_miller·(v - v_in), and each input -c_miller·v, which is the Miller charge
+    that this stage puts back on an earlier stage (its gate charge is then in that stage's c_out).
+    """
+
     output: str
     inputs: list
     table: CurrentTable
     c_out: float
     c_miller: np.ndarray
+    charge: CurrentTable = None
+    input_charge: list = None
+
+    def __post_init__(self):
+        grid = np.meshgrid(*self.table.axes, indexing="ij")
+        if self.charge is None:
+            values = self.capacitance * grid[-1] - sum(c * volts for c, volts in zip(self.c_miller, grid[:-1]))
+            self.charge = CurrentTable(self.table.axes, values)
+        if self.input_charge is None:
+            self.input_charge = [CurrentTable(self.table.axes, -c * grid[-1]) for c in self.c_miller]
 
     @property
     def capacitance(self):
         return self.c_out + float(np.sum(self.c_miller))
+
+    @cached_property
+    def cells(self):
+        """The current, the charge and the input charges as cell polynomials, for a coupled solve."""
+        return _Cells([self.table, self.charge, *self.input_charge])
+
+    @property
+    def least_capacitance(self):
+        """The smallest dQ/dv of the charge table, the output's own capacitance at its weakest point."""
+        values = self.charge.current
+        return float(np.min(np.diff(values, axis=-1) / np.diff(self.charge.axes[-1])))
 
 
 @dataclass
@@ -289,8 +323,23 @@ def _read_stage(reader, record, where):
     if c_out + sum(c_miller) <= 0:
         reader.fail(where, "has no capacitance at its output")
 
+    charge = input_charge = None
+    if ("charge" in record) != ("input_charge" in record):
+        reader.fail(where, "has one of 'charge' and 'input_charge' without the other")
+    if "charge" in record:
+        shape = [len(axis) for axis in axes]
+        values = np.array(reader.table(record["charge"], shape, f"{where}charge "))
+        own = np.diff(values, axis=-1) / np.diff(np.array(axes[-1]))
+        if own.min() <= 0:
+            reader.fail(where, f"has a charge that does not rise with the output ({own.min():.4g} fF at the least)")
+        charge = CurrentTable(axes, values)
+        tables = reader.key(record, "input_charge", where)
+        if not isinstance(tables, list) or len(tables) != len(inputs):
+            reader.fail(where, f"needs one input_charge table for each of its {len(inputs)} inputs")
+        input_charge = [CurrentTable(axes, reader.table(table, shape, f"{where}input_charge {index} "))
+                        for index, table in enumerate(tables)]
     return Stage(output=output, inputs=list(inputs), table=CurrentTable(axes, current), c_out=c_out,
-                 c_miller=np.array(c_miller))
+                 c_miller=np.array(c_miller), charge=charge, input_charge=input_charge)
 
 
 # pole models of the net
@@ -440,19 +489,21 @@ def _dc_level(knots, line, where):
 
 
 class _StageSolver:
-    """Solves a·v - c·I(inputs, v) = rhs for one stage, I being linear in v between output knots."""
+    """Solves Q(inputs, v) + a·v - c·I(inputs, v) = rhs for one stage, Q and I being linear in v between output knots."""
 
-    def __init__(self, table, leak=0.0, where="stage"):
+    def __init__(self, table, charge=None, leak=0.0, where="stage"):
         self.table = table
         self.where = where
         self.knots = table.axes[-1].tolist()
         self.knot_array = table.axes[-1]
         self.rows = table.current.reshape(-1, len(self.knots)).tolist()
+        values = np.zeros(table.current.shape) if charge is None else charge.current
+        self.charges = values.reshape(-1, len(self.knots)).tolist()
         self.strides = [int(np.prod(table.current.shape[index + 1:-1])) for index in range(table.current.ndim - 1)]
         self.leak = leak
 
     def corners(self, inputs):
-        """The rows of the input cell that holds inputs, with their multilinear weights."""
+        """The rows of the input cell that holds inputs, as (weight, current row, charge row)."""
         corners = [(1.0, 0)]
         for index, value in enumerate(inputs):
             cell, weight = self.table._locate(index, value)
@@ -460,37 +511,57 @@ class _StageSolver:
             corners = [pair for share, offset in corners
                        for pair in ((share * (1.0 - weight), offset + cell * stride),
                                     (share * weight, offset + (cell + 1) * stride))]
-        return [(share, self.rows[offset]) for share, offset in corners]
+        return [(share, self.rows[offset], self.charges[offset]) for share, offset in corners]
 
     def current(self, corners, index):
-        return sum(share * row[index] for share, row in corners) - self.leak * self.knots[index]
+        return sum(share * row[index] for share, row, _ in corners) - self.leak * self.knots[index]
+
+    def charge(self, corners, index):
+        return sum(share * row[index] for share, _, row in corners)
 
     def line(self, corners):
-        return sum(share * np.array(row) for share, row in corners) - self.leak * self.knot_array
+        return sum(share * np.array(row) for share, row, _ in corners) - self.leak * self.knot_array
+
+    def _segment(self, v):
+        return min(max(bisect.bisect_right(self.knots, v) - 1, 0), len(self.knots) - 2)
+
+    def at(self, inputs, v):
+        """I and Q at one point."""
+        corners = self.corners(inputs)
+        segment = self._segment(v)
+        share = (v - self.knots[segment]) / (self.knots[segment + 1] - self.knots[segment])
+        low_i, high_i = self.current(corners, segment), self.current(corners, segment + 1)
+        low_q, high_q = self.charge(corners, segment), self.charge(corners, segment + 1)
+        return low_i + share * (high_i - low_i), low_q + share * (high_q - low_q)
 
     def solve(self, inputs, a, c, rhs, guess):
-        """v, I and dI/dv at a root, walking the output knots from guess; for a rising g it is the only root."""
+        """v, I, dI/dv and dQ/dv at a root, walking the output knots from guess; for a rising g it is the only root."""
         knots = self.knots
         corners = self.corners(inputs)
         last = len(knots) - 2
-        segment = min(max(bisect.bisect_right(knots, guess) - 1, 0), last)
-        low_i = self.current(corners, segment)
-        high_i = self.current(corners, segment + 1)
-        low = a * knots[segment] - c * low_i - rhs
-        high = a * knots[segment + 1] - c * high_i - rhs
+        segment = self._segment(guess)
+
+        def g(index):
+            current = self.current(corners, index)
+            return self.charge(corners, index) + a * knots[index] - c * current, current
+
+        low, low_i = g(segment)
+        high, high_i = g(segment + 1)
+        low -= rhs
+        high -= rhs
         for _ in range(len(knots)):
             if low <= 0 <= high and low != high:
                 break
             if low > 0 and segment > 0:
                 segment -= 1
                 high, high_i = low, low_i
-                low_i = self.current(corners, segment)
-                low = a * knots[segment] - c * low_i - rhs
+                low, low_i = g(segment)
+                low -= rhs
             elif high < 0 and segment < last:
                 segment += 1
                 low, low_i = high, high_i
-                high_i = self.current(corners, segment + 1)
-                high = a * knots[segment + 1] - c * high_i - rhs
+                high, high_i = g(segment + 1)
+                high -= rhs
             elif high > low:
                 break
             else:
@@ -500,16 +571,20 @@ class _StageSolver:
         width = knots[segment + 1] - knots[segment]
         v = knots[segment] - low * width / (high - low)
         slope = (high_i - low_i) / width
-        return v, low_i + slope * (v - knots[segment]), slope
+        capacitance = (self.charge(corners, segment + 1) - self.charge(corners, segment)) / width
+        return v, low_i + slope * (v - knots[segment]), slope, capacitance
 
     def _fallback(self, corners, a, c, rhs, guess):
         line = self.line(corners)
-        found = _roots(self.knot_array, a * self.knot_array - c * line - rhs)
+        charge = sum(share * np.array(row) for share, _, row in corners)
+        found = _roots(self.knot_array, charge + a * self.knot_array - c * line - rhs)
         if not found:
             raise WeromError(f"{self.where}: the stage equation has no solution on its table")
         v, segment = min(found, key=lambda root: abs(root[0] - guess))
-        slope = float((line[segment + 1] - line[segment]) / (self.knots[segment + 1] - self.knots[segment]))
-        return v, float(line[segment]) + slope * (v - self.knots[segment]), slope
+        width = self.knots[segment + 1] - self.knots[segment]
+        slope = float((line[segment + 1] - line[segment]) / width)
+        capacitance = float((charge[segment + 1] - charge[segment]) / width)
+        return v, float(line[segment]) + slope * (v - self.knots[segment]), slope, capacitance
 
 
 # integration
@@ -587,19 +662,171 @@ class _Net:
         return float(np.dot(self.weights, base).real), self.model.direct + float(np.dot(self.weights, end).real), base
 
 
+class _Cells:
+    """Multilinear tables on one grid as one polynomial per cell in the offsets from the cell's lower
+    corner, so that values and gradients cost a few products. Beyond the grid the end cells go on."""
+
+    def __init__(self, tables):
+        axes = tables[0].axes
+        self.knots = [axis.tolist() for axis in axes]
+        self.last = [len(knots) - 2 for knots in self.knots]
+        self.size = len(self.knots)
+        if self.size not in (2, 3):
+            raise WeromError(f"a coupled stage needs two or three table axes, not {self.size}")
+        cells = tuple(len(axis) - 1 for axis in axes)
+        widths = [np.diff(axis) for axis in axes]
+        masks = list(itertools.product((0, 1), repeat=self.size))
+        per_table = []
+        for table in tables:
+            values = np.asarray(table.current, dtype=float)
+            terms = []
+            for mask in masks:
+                # the coefficient of the product of the offsets that mask names
+                total = np.zeros(cells)
+                for corner in itertools.product((0, 1), repeat=self.size):
+                    if any(bit and not on for bit, on in zip(corner, mask)):
+                        continue
+                    sign = (-1) ** sum(on and not bit for bit, on in zip(corner, mask))
+                    total = total + sign * values[tuple(slice(bit, bit + count) for bit, count in zip(corner, cells))]
+                for axis, on in enumerate(mask):
+                    if on:
+                        total = total / widths[axis].reshape([-1 if other == axis else 1 for other in range(self.size)])
+                terms.append(total)
+            per_table.append(np.stack(terms, axis=-1).reshape(-1, len(masks)))
+        self.coefficients = np.stack(per_table, axis=1).tolist()
+        self.strides = [int(np.prod(cells[axis + 1:])) for axis in range(self.size)]
+
+    def __call__(self, point):
+        """[(value, gradient)] of every table at point."""
+        offset, offsets = 0, []
+        for axis, value in enumerate(point):
+            knots = self.knots[axis]
+            cell = min(max(bisect.bisect_right(knots, value) - 1, 0), self.last[axis])
+            offset += cell * self.strides[axis]
+            offsets.append(value - knots[cell])
+        found = []
+        if self.size == 2:
+            x, y = offsets
+            for a, b, c, d in self.coefficients[offset]:
+                found.append((a + b * y + c * x + d * x * y, [c + d * y, b + d * x]))
+            return found
+        x, y, z = offsets
+        for c0, c1, c2, c3, c4, c5, c6, c7 in self.coefficients[offset]:
+            found.append((c0 + c1 * z + c2 * y + c3 * y * z + x * (c4 + c5 * z + c6 * y + c7 * y * z),
+                          [c4 + c5 * z + c6 * y + c7 * y * z, c2 + c3 * z + c6 * x + c7 * x * z, c1 + c3 * y + c5 * x + c7 * x * y]))
+        return found
+
+
+class _Stages:
+    """The implicit solve of every stage of an arc at once.
+
+    Node k holds the charge of its own stage's devices, Q_k(inputs, v_k), and that of every later stage
+    m whose input it is, Q_mk(inputs of m, v_m). The latter couples the stages both ways, so an arc
+    with such a stage is solved by Newton's method on all its nodes together. An arc without one,
+    which is every single-stage arc, solves each stage exactly along its table.
+    """
+
+    def __init__(self, arc, solvers, leak):
+        stages = arc.stages
+        self.count = len(stages)
+        position = {stage.output: index for index, stage in enumerate(stages)}
+        self.sources = [[position.get(name, -1) for name in stage.inputs] for stage in stages]
+        self.solvers = solvers
+        self.coupled = any(source >= 0 for sources in self.sources for source in sources)
+        self.tolerance = COUPLING_TOLERANCE * arc.vdd
+        self.leak = leak
+        if self.coupled:
+            self.cells = [stage.cells for stage in stages]
+            self.held = [[] for _ in stages]
+            for m in range(self.count):
+                for slot, source in enumerate(self.sources[m]):
+                    if source >= 0:
+                        self.held[source].append((m, 2 + slot))
+
+    def inputs(self, k, u, v):
+        return [u if source < 0 else v[source] for source in self.sources[k]]
+
+    def charge(self, k, u, v):
+        """The charge of stage k's output node, less the net's."""
+        _, own = self.solvers[k].at(self.inputs(k, u, v), v[k])
+        if self.coupled:
+            for m, slot in self.held[k]:
+                own += self.cells[m](self.inputs(m, u, v) + [v[m]])[slot][0]
+        return own
+
+    def solve(self, u, a, c, rhs, guess):
+        """v, I, dI/dv and the node's own dQ/dv of every stage, or None if Newton's method fails."""
+        count = self.count
+        v, current, slope, capacitance = list(guess), [0.0] * count, [0.0] * count, [0.0] * count
+        if not self.coupled:
+            for k in range(count):
+                v[k], current[k], slope[k], capacitance[k] = self.solvers[k].solve(self.inputs(k, u, v), a[k], c, rhs[k], guess[k])
+            return v, current, slope, capacitance
+
+        previous = math.inf
+        for _ in range(COUPLING_ITERATIONS):
+            residual = [0.0] * count
+            jacobian = [[0.0] * count for _ in range(count)]
+            tables = [self.cells[k](self.inputs(k, u, v) + [v[k]]) for k in range(count)]
+            for k in range(count):
+                (amps, amps_slope), (charge, charge_slope) = tables[k][:2]
+                amps -= self.leak[k] * v[k]
+                amps_slope[-1] -= self.leak[k]
+                capacitance[k] = charge_slope[-1]
+                for m, slot in self.held[k]:
+                    held, held_slope = tables[m][slot]
+                    charge += held
+                    jacobian[k][m] += held_slope[-1]
+                    for source, value in zip(self.sources[m], held_slope):
+                        if source >= 0:
+                            jacobian[k][source] += value
+                            if source == k:
+                                capacitance[k] += value
+                current[k], slope[k] = amps, amps_slope[-1]
+                residual[k] = charge + a[k] * v[k] - c * amps - rhs[k]
+                jacobian[k][k] += charge_slope[-1] + a[k] - c * amps_slope[-1]
+                for source, charge_part, amps_part in zip(self.sources[k], charge_slope, amps_slope):
+                    if source >= 0:
+                        jacobian[k][source] += charge_part - c * amps_part
+            step = _solve_small(jacobian, [-value for value in residual])
+            largest = max(abs(value) for value in step)
+            if largest <= self.tolerance:
+                v = [value + change for value, change in zip(v, step)]
+                return v, current, slope, capacitance
+            if largest > previous:
+                step = [0.5 * value for value in step]
+            previous = largest
+            v = [value + change for value, change in zip(v, step)]
+        return None
+
+
+def _solve_small(matrix, right):
+    """The solution of a system of the few coupled stages of an arc, by Cramer's rule up to three."""
+    if len(right) == 2:
+        (a, b), (c, d) = matrix
+        determinant = a * d - b * c
+        return [(right[0] * d - b * right[1]) / determinant, (a * right[1] - c * right[0]) / determinant]
+    if len(right) == 3:
+        (a, b, c), (d, e, f), (g, h, i) = matrix
+        minors = (e * i - f * h, d * i - f * g, d * h - e * g)
+        determinant = a * minors[0] - b * minors[1] + c * minors[2]
+        x, y, z = right
+        return [(x * minors[0] - b * (y * i - f * z) + c * (y * h - e * z)) / determinant,
+                (a * (y * i - f * z) - x * minors[1] + c * (d * z - y * g)) / determinant,
+                (a * (e * z - y * h) - b * (d * z - y * g) + x * minors[2]) / determinant]
+    return np.linalg.solve(np.array(matrix), np.array(right)).tolist()
+
+
 def _integrate(arc, times, volts, model, tolerance, settle, max_steps):
     stages = arc.stages
     count = len(stages)
     last = count - 1
-    position = {stage.output: index for index, stage in enumerate(stages)}
-    sources = [[position.get(name, -1) for name in stage.inputs] for stage in stages]
-    millers = [stage.c_miller.tolist() for stage in stages]
-    capacitance = [stage.capacitance for stage in stages]
-    solvers = [_StageSolver(stage.table, model.conductance if index == last else 0.0,
+    solvers = [_StageSolver(stage.table, stage.charge, model.conductance if index == last else 0.0,
                             f"{arc.name} stage {stage.output}") for index, stage in enumerate(stages)]
-    if capacitance[last] + model.direct <= 0:
-        raise WeromError(f"{arc.name}: the pin has no capacitance (c_out + c_miller + D = "
-                         f"{capacitance[last] + model.direct} fF)")
+    if stages[last].least_capacitance + model.direct <= 0:
+        raise WeromError(f"{arc.name}: the pin has no capacitance (its least dQ/dv + D = "
+                         f"{stages[last].least_capacitance + model.direct} fF)")
+    system = _Stages(arc, solvers, [model.conductance if index == last else 0.0 for index in range(count)])
     net = _Net(model)
     size = net.size
 
@@ -612,17 +839,18 @@ def _integrate(arc, times, volts, model, tolerance, settle, max_steps):
     # DC start, where every stage current is zero
     u = float(volts[0])
     v = [0.0] * count
-    charge, current = [0.0] * count, [0.0] * count
+    current = [0.0] * count
     for k, solver in enumerate(solvers):
-        ins = [u if source < 0 else v[source] for source in sources[k]]
+        ins = system.inputs(k, u, v)
         v[k] = _dc_level(solver.knot_array, solver.line(solver.corners(ins)), solver.where)
-        charge[k] = capacitance[k] * v[k] - sum(c * value for c, value in zip(millers[k], ins))
+    charge = [system.charge(k, u, v) for k in range(count)]
     x = -v[last] / model.poles
     charge[last] += model.direct * v[last] + float(np.dot(model.weights, x).real)
 
     t = breaks[0]
     record_t, record_v = [t], [list(v)]
     h = FIRST_STEP * max(end - t, 1.0)
+    rate = [0.0] * count
     following = 1
     steps = rejected = streak = 0
     while True:
@@ -641,39 +869,44 @@ def _integrate(arc, times, volts, model, tolerance, settle, max_steps):
 
         # trapezoidal stage to t + GAMMA·span
         u_mid = input_at(t + inner)
-        v_mid, i_mid, q_mid = [0.0] * count, [0.0] * count, [0.0] * count
         weight = 0.5 * inner
-        for k in range(count):
-            ins = [u_mid if source < 0 else v_mid[source] for source in sources[k]]
-            miller = sum(c * value for c, value in zip(millers[k], ins))
-            a, alpha = capacitance[k], 0.0
-            if k == last:
-                alpha, beta, base = net.charge(decay[:size], start[:size], finish[:size], x, v[k])
-                a += beta
-            rhs = charge[k] + miller - alpha + weight * current[k]
-            v_mid[k], i_mid[k], _ = solvers[k].solve(ins, a, weight, rhs, v[k])
-            q_mid[k] = a * v_mid[k] + alpha - miller
+        a = [0.0] * count
+        alpha, beta, base = net.charge(decay[:size], start[:size], finish[:size], x, v[last])
+        a[last] += beta
+        rhs = [charge[k] + weight * current[k] for k in range(count)]
+        rhs[last] -= alpha
+        solved = system.solve(u_mid, a, weight, rhs, [v[k] + rate[k] * inner for k in range(count)])
+        if solved is None:
+            rejected += 1
+            h = span * SHRINK
+            continue
+        v_mid, i_mid, _, _ = solved
+        q_mid = [rhs[k] + weight * i_mid[k] for k in range(count)]
+        q_mid[last] += alpha
         x_mid = base + finish[:size] * v_mid[last]
 
         # BDF2 stage to t + span
         t_new = breaks[following] if landing else t + span
         u_new = input_at(t_new)
-        v_new, i_new, q_new = [0.0] * count, [0.0] * count, [0.0] * count
-        conductance = [0.0] * count
         weight = BDF_SLOPE * span
+        a = [0.0] * count
+        alpha, beta, base = net.charge(decay[size:], start[size:], finish[size:], x_mid, v_mid[last])
+        a[last] += beta
+        rhs = [BDF_NEW * q_mid[k] - BDF_OLD * charge[k] for k in range(count)]
+        rhs[last] -= alpha
+        guess = [v_mid[k] + (v_mid[k] - v[k]) * (t_new - t - inner) / inner for k in range(count)]
+        solved = system.solve(u_new, a, weight, rhs, guess)
+        if solved is None:
+            rejected += 1
+            h = span * SHRINK
+            continue
+        v_new, i_new, slopes, own = solved
+        q_new = [rhs[k] + weight * i_new[k] for k in range(count)]
+        q_new[last] += alpha
+        conductance = [max(-slope, 0.0) for slope in slopes]
+
         error = 0.0
         for k in range(count):
-            ins = [u_new if source < 0 else v_new[source] for source in sources[k]]
-            miller = sum(c * value for c, value in zip(millers[k], ins))
-            a, alpha = capacitance[k], 0.0
-            if k == last:
-                alpha, beta, base = net.charge(decay[size:], start[size:], finish[size:], x_mid, v_mid[k])
-                a += beta
-            rhs = BDF_NEW * q_mid[k] - BDF_OLD * charge[k] + miller - alpha
-            v_new[k], i_new[k], slope = solvers[k].solve(ins, a, weight, rhs, v_mid[k])
-            q_new[k] = a * v_new[k] + alpha - miller
-            conductance[k] = max(-slope, 0.0)
-
             # local error of the charge
             local = ERROR_CONSTANT * span * (current[k] / GAMMA - i_mid[k] / (GAMMA * (1.0 - GAMMA))
                                              + i_new[k] / (1.0 - GAMMA))
@@ -685,7 +918,7 @@ def _integrate(arc, times, volts, model, tolerance, settle, max_steps):
                 local = abs(local) + abs(curvature * bend)
 
             # charge to volts through the stage's own conductance, which damps the estimate on stiff nodes
-            error = max(error, abs(local) / (a + weight * conductance[k]))
+            error = max(error, abs(local) / (max(own[k], 0.0) + a[k] + weight * conductance[k]))
         error /= absolute
 
         factor = GROWTH if error == 0 else min(GROWTH, max(SHRINK, SAFETY * error ** (-1.0 / 3.0)))
@@ -702,6 +935,7 @@ def _integrate(arc, times, volts, model, tolerance, settle, max_steps):
         streak = 0
 
         x = base + finish[size:] * v_new[last]
+        rate = [(v_new[k] - v_mid[k]) / (t_new - t - inner) for k in range(count)]
         v, current, charge = v_new, i_new, q_new
         record_t += [t + inner, t_new]
         record_v += [v_mid, v_new]

@@ -23,7 +23,7 @@ from werom.tools import ngspice
 POWER, GROUND = decks.POWER, decks.GROUND
 RAILS = (POWER, GROUND)
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-UNITS = {"voltage": "V", "current": "mA", "capacitance": "fF", "time": "ps"}
+UNITS = {"voltage": "V", "current": "mA", "capacitance": "fF", "time": "ps", "charge": "fC"}
 FF = 1e-15
 
 # moves between the two operating points, as shares of vdd
@@ -41,19 +41,21 @@ VOLTS_TOLERANCE = 1e-6
 # values, because those name the model's own source and drain, which swap with the sign of
 # vds. Summed by terminal with the swap undone they came within 1% (output) and 3% (Miller)
 # of the AC figures on inv_4, 9% at the worst point.
-CAPACITANCE_STEPS = 8
-FREQUENCY = 1e6
+# The runs are at 1 GHz, near the pace of an edge, so that an internal node behind a transistor
+# that is barely on stays apart from the output as it does while the output switches. At 1 MHz
+# it followed through gigaohms, and a21oi_1 A2 came out 4.5% slow in pin slew on N3 (2.5% at 1 GHz).
+FREQUENCY = 1e9
 
-# The output's own capacitance is measured with the stage's internal nodes free, so that it
-# holds the stack nodes that share charge with the output through a conducting transistor
-# (net5 of xor2_1 behind X3). For the Miller capacitances they are tied to ground by 1 F,
-# because left free the stack's transconductance charges them through the channel and shows
-# as a negative capacitance (-73 fF on xor2_1 net1).
-PIN_FARADS = 1.0
-FREE_FARADS = 1e-24
+# The stage's internal nodes are left free in every AC run, so that the stack nodes behind a
+# conducting transistor share their charge with the output and the inputs (net5 of xor2_1
+# behind X3, net2 of a21oi_1 behind X3). Tied to ground, they took A's Miller capacitance on
+# xor2_1 with B high from 1.9 fF to 0.003 fF, and a21oi_1 A1 came out 6% fast.
+# A capacitance deck holds at most this many points, because ngspice.parse_values looks every
+# printed name up in a list and a 3-axis stage prints 65,000.
+CHUNK_POINTS = 450
 
-# An input whose transistors do not touch the output couples to it through nothing, and its
-# Miller capacitance comes out as AC noise around zero, so a value this far below zero is taken as 0 fF.
+# An input whose transistors do not touch the output couples to it through nothing, and its mean
+# Miller capacitance comes out as AC noise around zero, so a mean this far below zero is taken as 0 fF.
 MILLER_NOISE = 1e-4
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -247,8 +249,9 @@ def components(netlist, outputs):
 class Stage:
     """One stage of an arc: a component with its switching gates as inputs and its other gates held.
 
-    loads are the transistors of later stages whose gate is the output, and terminals the levels of
-    their other nodes when their gate capacitance is measured. wiring is the extracted capacitance
+    loads are the transistors outside the arc's stages whose gate is the output, and terminals the
+    levels of their other nodes when their gate capacitance is measured. The gates of the arc's later
+    stages are measured with those stages, as their input charge. wiring is the extracted capacitance
     in fF from the output to every node but the inputs, and wiring_miller that to each input.
     internal holds the other extracted capacitors on the stage's internal nodes as (node, node, fF),
     with "0" for a node that the capacitance deck does not hold.
@@ -337,10 +340,11 @@ def find_stages(netlist, spec, arc, low, high, vdd):
             raise WeromError(f"{where}: {output} switches but drives no later stage")
 
     stages = []
+    staged = {transistor for part, _ in ordered for transistor in part.transistors}
     for part, output in ordered:
         inputs = tuple(node for node in driven if node in part.gates and node in switching and node != output)
         held = tuple((gate, _volts((low[gate] + high[gate]) / 2)) for gate in part.gates if gate not in switching and gate not in RAILS)
-        loads = tuple(transistor for transistor in netlist.transistors if transistor.gate == output and transistor not in part.transistors)
+        loads = tuple(transistor for transistor in netlist.transistors if transistor.gate == output and transistor not in staged)
         taken = {output, *inputs, *(node for node, _ in held), *RAILS}
         others = dict.fromkeys(node for transistor in loads for node in (transistor.drain, transistor.source, transistor.bulk) if node not in taken)
         terminals = tuple((node, _volts((low[node] + high[node]) / 2)) for node in others)
@@ -485,70 +489,135 @@ def sweep(stage, corner, axes, root, name):
 
 
 def charges(stage, corner, points, root, name):
-    """Charge per volt in fF into the output at each point (volts of each input, then the output's),
-    for a small signal on the output with the internal nodes free and then on each input in turn
-    with them tied to ground, as [point][signal]."""
+    """Charge per volt in fF drawn through each source (the output's, then each input's) for a small
+    signal on each in turn, at each point (volts of each input, then the output's), as
+    [point][excited][measured], with the internal nodes free."""
     sources = [f"vset_out {stage.output} 0 dc 0 ac 0"] + [f"vset_{j} {node} 0 dc 0 ac 0" for j, node in enumerate(stage.inputs)]
     devices = [transistor.line() for transistor in stage.devices]
-    current = "i(vset_out)"
+    currents = ["i(vset_out)"] + [f"i(vset_{j})" for j in range(len(stage.inputs))]
     if stage.loads:
         devices += [transistor.line(gate="csm_load") for transistor in stage.loads]
         sources += [f"eload csm_load_drive 0 {stage.output} 0 1", "vload csm_load csm_load_drive dc 0"]
         sources += [f"vterm_{j} {node} 0 {level:.9g}" for j, (node, level) in enumerate(stage.terminals)]
-        current = "i(vset_out) + i(vload)"
-    taken = {stage.output, *stage.inputs, *(node for node, _ in stage.held), *RAILS}
-    inside = dict.fromkeys(node for transistor in stage.devices for node in transistor.channel if node not in taken)
-    sources += [f"cpin_{j} {node} 0 {PIN_FARADS:g}" for j, node in enumerate(inside)]
+        currents[0] = "i(vset_out) + i(vload)"
     sources += [f"cwire_{j} {first} {second} {value:.9g}f" for j, (first, second, value) in enumerate(stage.internal)]
     signals = ["vset_out"] + [f"vset_{j}" for j in range(len(stage.inputs))]
 
-    entries = []
+    entries, names = [], []
     for *volts_in, volts_out in points:
         levels = "\n".join(f"alter {source} dc = {volts:.9g}" for source, volts in zip(signals, [volts_out, *volts_in]))
         for excited in signals:
+            k = len(entries)
             excitation = [f"alter {source} ac = {1 if source == excited else 0}" for source in signals]
-            tie = FREE_FARADS if excited == "vset_out" else PIN_FARADS
-            excitation += [f"alter cpin_{j} = {tie:g}" for j in range(len(inside))]
-            entries.append({"levels": levels, "excitation": "\n".join(excitation)})
-    common = _common(corner, stage) | {"devices": "\n".join(devices), "sources": "\n".join(sources),
-                                       "current": current, "frequency": f"{FREQUENCY:g}"}
-    found = ngspice.run(decks.Template("csm_capacitance").fill(common, entries), root, name,
-                        [f"charge_{k}" for k in range(len(entries))])
-    return np.array([found[f"charge_{k}"] / FF for k in range(len(entries))]).reshape(len(points), len(signals))
+            readings = [f"let charge_{k}_{j} = imag({current}) / (2 * pi * {FREQUENCY:g})\nprint charge_{k}_{j}"
+                        for j, current in enumerate(currents)]
+            names += [f"charge_{k}_{j}" for j in range(len(currents))]
+            entries.append({"levels": levels, "excitation": "\n".join(excitation), "readings": "\n".join(readings)})
+    common = _common(corner, stage) | {"devices": "\n".join(devices), "sources": "\n".join(sources), "frequency": f"{FREQUENCY:g}"}
+    found = ngspice.run(decks.Template("csm_capacitance").fill(common, entries), root, name, names)
+    return np.array([found[name] / FF for name in names]).reshape(len(points), len(signals), len(signals))
 
 
-def trapezoid(count):
-    weights = np.ones(count)
-    weights[[0, -1]] = 0.5
-    return weights / weights.sum()
+def potential(axes, gradients):
+    """The table whose differences along each axis come closest, in least squares, to the
+    trapezoidal integral of the given gradient, with its first entry 0.
+
+    An AC run gives the derivatives of a charge, and with the internal nodes free they are not
+    exactly those of one function of the node voltages. The least-squares charge keeps the
+    part that is, so that the driver conserves charge around any path.
+    """
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.linalg import spsolve
+
+    shape = tuple(len(values) for values in axes)
+    index = np.arange(int(np.prod(shape))).reshape(shape)
+    rows, columns, values, targets = [], [], [], []
+    count = 0
+    for axis, (volts, gradient) in enumerate(zip(axes, gradients)):
+        below = tuple(slice(0, -1) if other == axis else slice(None) for other in range(len(shape)))
+        above = tuple(slice(1, None) if other == axis else slice(None) for other in range(len(shape)))
+        steps = np.diff(np.asarray(volts, dtype=float)).reshape([-1 if other == axis else 1 for other in range(len(shape))])
+        rise = (0.5 * (gradient[below] + gradient[above]) * steps).ravel()
+        low, high = index[below].ravel(), index[above].ravel()
+        rows += [np.arange(count, count + len(rise))] * 2
+        columns += [low, high]
+        values += [-np.ones(len(rise)), np.ones(len(rise))]
+        targets.append(rise)
+        count += len(rise)
+    rows.append(np.array([count]))
+    columns.append(np.array([0]))
+    values.append(np.array([1.0]))
+    targets.append(np.array([0.0]))
+    matrix = coo_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))), shape=(count + 1, index.size)).tocsr()
+    found = spsolve((matrix.T @ matrix).tocsc(), matrix.T @ np.concatenate(targets))
+    return found.reshape(shape)
 
 
-def combine(stage, self_capacitance, millers):
-    """(c_out, [c_miller]) in fF from the devices' self and Miller capacitances at the output and the wiring.
+def mean_weights(axes, vdd):
+    """Trapezoidal weights of the grid points inside the rails, 0 outside them, summing to 1."""
+    weights = np.ones(1)
+    for values in axes:
+        volts = np.clip(np.asarray(values, dtype=float), 0.0, vdd)
+        share = np.zeros(len(volts))
+        share[:-1] += np.diff(volts) / 2
+        share[1:] += np.diff(volts) / 2
+        weights = np.multiply.outer(weights, share)
+    return weights.reshape([len(values) for values in axes]) / weights.sum()
 
-    The output's equation takes c_out + sum(c_miller) as its whole capacitance, so c_out is the self
-    capacitance less the Miller part.
+
+def combine(stage, axes, vdd, found):
+    """c_out and [c_miller] in fF, the output's charge table and one per input in fC, from the AC
+    charges of charges() on the grid of axes, and the wiring.
+
+    c_out and c_miller are means inside the rails. The output's whole capacitance is
+    c_out + sum(c_miller), so c_out is the self capacitance less the Miller part.
     """
     where = f"{stage.cell} stage {stage.label}"
-    if any(value < -MILLER_NOISE for value in millers):
-        raise SimulationError(f"{where}: negative Miller capacitance {min(millers):.4g} fF")
-    millers = [max(value, 0.0) for value in millers]
-    c_out = self_capacitance - sum(millers) + stage.wiring
+    count = len(stage.inputs)
+    found = np.asarray(found, dtype=float).reshape([len(values) for values in axes] + [count + 1, count + 1])
+    wiring_miller = np.array(stage.wiring_miller, dtype=float)
+
+    # dQ of node measured by dv of node excited, nodes in the order output, inputs
+    def slope(measured, excited):
+        return -found[..., excited, measured]
+
+    # With the internal nodes free a stack's transconductance can take a point's Miller capacitance
+    # a little below zero, so the charge keeps every point as measured and only the mean is checked.
+    self_capacitance = slope(0, 0) + stage.wiring + wiring_miller.sum()
+    millers = [-slope(0, 1 + j) + wire for j, wire in enumerate(wiring_miller)]
+    if self_capacitance.min() <= 0:
+        raise SimulationError(f"{where}: output capacitance {self_capacitance.min():.4g} fF is not positive")
+    charge = potential(axes, [-values for values in millers] + [self_capacitance])
+
+    # The stage that drives an input already counts the input's wiring to ground, so only the
+    # coupling to this stage's output is added here, and the internal wiring's own part taken off.
+    inputs = []
+    for j, node in enumerate(stage.inputs):
+        own = sum(value for first, second, value in stage.internal if node in (first, second) and first != second)
+        gradients = [slope(1 + j, 1 + i) - (own if i == j else 0.0) for i in range(count)]
+        inputs.append(potential(axes, gradients + [slope(1 + j, 0) - wiring_miller[j]]))
+
+    weights = mean_weights(axes, vdd)
+    devices = [float(np.sum(weights * values)) - wire for values, wire in zip(millers, wiring_miller)]
+    if any(value < -MILLER_NOISE for value in devices):
+        raise SimulationError(f"{where}: negative Miller capacitance {min(devices):.4g} fF")
+    mean_millers = [max(value, 0.0) + wire for value, wire in zip(devices, wiring_miller)]
+    c_out = float(np.sum(weights * self_capacitance)) - sum(mean_millers)
     if c_out <= 0:
         raise SimulationError(f"{where}: output capacitance {c_out:.4g} fF is not positive")
-    return round(float(c_out), 4), [round(float(device + wire), 4) for device, wire in zip(millers, stage.wiring_miller)]
+    return round(c_out, 4), [round(value, 4) for value in mean_millers], charge, inputs
 
 
-def capacitances(stage, corner, root, name):
-    """(c_out, [c_miller]) in fF, averaged over a uniform grid inside the rails."""
-    grid = [round(corner.vdd * j / CAPACITANCE_STEPS, 6) for j in range(CAPACITANCE_STEPS + 1)]
-    points = list(itertools.product(*[grid] * (len(stage.inputs) + 1)))
-    found = charges(stage, corner, points, root, name)
-    weights = np.ones(1)
-    for _ in range(len(stage.inputs) + 1):
-        weights = np.multiply.outer(weights, trapezoid(len(grid)))
-    mean = weights.ravel() @ found
-    return combine(stage, -mean[0], [float(value) for value in mean[1:]])
+def capacitance_points(stage, vdd):
+    """The table's points in chunks of at most CHUNK_POINTS, split along the leading inputs."""
+    axes = stage_axes(stage, vdd)
+    points = list(itertools.product(*axes))
+    per = len(axes[-1])
+    for values in axes[-2::-1]:
+        if per * len(values) > CHUNK_POINTS:
+            break
+        per *= len(values)
+    return axes, [points[at:at + per] for at in range(0, len(points), per)]
 
 
 def grid_errors(axes, current, reference_axes, reference):
@@ -583,8 +652,8 @@ def sweep_task(stage, corner_name, reference, root, name):
     return axes, sweep(stage, corner, axes, root, name)
 
 
-def capacitance_task(stage, corner_name, root, name):
-    return capacitances(stage, find_corner(corner_name), root, name)
+def capacitance_task(stage, corner_name, points, root, name):
+    return charges(stage, find_corner(corner_name), points, root, name)
 
 
 # the models
@@ -593,9 +662,10 @@ def _significant(values):
     return np.vectorize(lambda value: float(f"{value:.6g}"), otypes=[float])(values).tolist()
 
 
-def stage_record(stage, axes, current, c_out, c_miller):
+def stage_record(stage, axes, current, c_out, c_miller, charge, input_charge):
     return {"output": stage.output, "inputs": list(stage.inputs), "axes": [list(values) for values in axes],
-            "current": _significant(current), "c_out": c_out, "c_miller": list(c_miller)}
+            "current": _significant(current), "c_out": c_out, "c_miller": list(c_miller),
+            "charge": _significant(charge), "input_charge": [_significant(table) for table in input_charge]}
 
 
 def build(names, corner, out, workers, grid_check=False, say=print):
@@ -629,7 +699,10 @@ def build(names, corner, out, workers, grid_check=False, say=print):
                 results[stage] = {}
                 stem = f"{spec.name}.{stage.output}.{sum(1 for known in results if known.cell == spec.name)}"
                 tasks.submit(store(stage, "table"), sweep_task, stage, corner.name, False, str(root), stem + ".sweep")
-                tasks.submit(store(stage, "capacitance"), capacitance_task, stage, corner.name, str(root), stem + ".capacitance")
+                _, chunks = capacitance_points(stage, corner.vdd)
+                for part, chunk in enumerate(chunks):
+                    tasks.submit(store(stage, f"capacitance{part}"), capacitance_task, stage, corner.name, chunk, str(root),
+                                 f"{stem}.capacitance{part}")
                 if grid_check:
                     tasks.submit(store(stage, "reference"), sweep_task, stage, corner.name, True, str(root), stem + ".reference")
 
@@ -646,7 +719,9 @@ def build(names, corner, out, workers, grid_check=False, say=print):
             for stage in arcs[(spec.name, arc)]:
                 found = results[stage]
                 axes, current = found["table"]
-                records.append(stage_record(stage, axes, current, *found["capacitance"]))
+                _, chunks = capacitance_points(stage, corner.vdd)
+                measured = np.concatenate([found[f"capacitance{part}"] for part in range(len(chunks))])
+                records.append(stage_record(stage, axes, current, *combine(stage, axes, corner.vdd, measured)))
                 if grid_check:
                     checks.append((spec.name, arc.label, stage, axes, grid_errors(axes, current, *found["reference"])))
             document["arcs"].append({"cell": spec.name, "related": arc.related, "pin": arc.pin,
@@ -741,6 +816,15 @@ def read_models(path):
                 _fail(path, inner, f"needs one c_miller for each of its {len(inputs)} inputs")
             if any(_number(value, path, inner + "c_miller ") < 0 for value in millers):
                 _fail(path, inner, "has a negative c_miller")
+            shape = [len(values) for values in axes]
+            charge = np.array(_shape(key(stage, "charge", inner), shape, path, inner + "charge "))
+            if np.any(np.diff(charge, axis=-1) <= 0):
+                _fail(path, inner, "has a charge that does not rise with the output")
+            tables = key(stage, "input_charge", inner)
+            if not isinstance(tables, list) or len(tables) != len(inputs):
+                _fail(path, inner, f"needs one input_charge table for each of its {len(inputs)} inputs")
+            for table in tables:
+                _shape(table, shape, path, inner + "input_charge ")
     return document
 
 
