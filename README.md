@@ -27,6 +27,17 @@ The six driver cells (sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_1
 | `make check-yosys` | maps a small design of all six cells onto each corner's library |
 | `make drivers-report` | writes reports/drivers.txt from the centre checks and signoff's kit medians |
 
+## Wire timing
+
+The wire-timing stage is built but not yet signed off (doc/wire_timing.rst, and werom:unbuilt:sdf in signoff/pending), so CI does not run it and `make run` writes no SDF yet.
+
+| Command | What it does |
+|---|---|
+| `make csm` | writes the current-source models of every driver arc at the three corners into build/lib/CORNER |
+| `make timing` | times the embedded sample with them into build/timing: models.json, netbench_typ.sdf, netbench_typ.tcl and the record of every wire |
+| `make check-sdf` | holds the delays and slews that OpenSTA takes from those files to transistor-level runs of netbench's chains and of the wire cases in tests/cases/wires |
+
+
 ## Reducing nets
 
 Two commands reduce the nets of a SPEF file. They take the same options and differ in what they write.
