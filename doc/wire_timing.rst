@@ -6,7 +6,7 @@ A wire's delay is the 50% time at a sink minus the 50% time at its driver pin, f
 Current-source models
 ---------------------
 
-``werom characterise`` writes, beside each corner's Liberty, a file werom_sg13g2_CORNER.csm.json with a model of every driver arc: each related pin, in each of its side states, to each output.
+``werom csm`` writes, beside each corner's Liberty in build/lib/CORNER, a file werom_sg13g2_CORNER.csm.json with a model of every driver arc: each related pin, in each of its side states, to each output.
 
 A cell is cut into stages, its channel-connected components: transistors joined through their sources and drains, with the rails left out. A stage's output is a node of the component that is a gate of another stage or an output pin. An arc's stages are those whose output switches when the related pin does, found from two DC operating points with the side inputs at their levels. An input of a stage that switches is a table axis, and one that does not is held at its DC level. Most stages have one switching input. mux2_1's select path and xor2_1 with B low have a stage with two, so their tables have three axes.
 
