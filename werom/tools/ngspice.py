@@ -75,9 +75,10 @@ def check_log(text, returncode, where):
 def parse_values(text, expected, where):
     """{name: value} for every expected name, each printed exactly once as a finite number."""
     found = {}
+    wanted = set(expected)
     for line in text.splitlines():
         match = VALUE_LINE.match(line)
-        if not match or match[1].lower() not in expected:
+        if not match or match[1].lower() not in wanted:
             continue
         name = match[1].lower()
         try:
