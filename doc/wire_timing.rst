@@ -73,4 +73,6 @@ Measured so far
 
 ``make check-sdf`` times netbench at typ with the CSM of each driver and compares what OpenSTA takes from our SDF and Tcl with transistor-level runs of its five chains from the primary inputs (60 ps ramps), and werom's driver model with single-driver runs of the wire cases N1 to N4 (inv_4 and buf_8, 50 ps and 400 ps). In its first run, with each receiver lumped at its full-swing pin charge, 109 of 528 figures missed max(5%, 2 ps). The worst wire delay was 145% of the bound (c1_n1 to c1_f7_nand/C, 23.2 ps against 20.3 ps) and the worst sink slew 219%.
 
-Two causes stand out. A receiver is lumped at its pin charge over the full swing, but a switching inv_4 A draws 8.5 fF up to its 50% point and 15.9 fF after it, because the Miller charge of its own output comes late. The wire delays to the 50% points therefore come out long on nets with many receivers, while a lumped value taken up to the 50% point makes the slews fast instead (165 misses). The CSM of multi-stage and stacked cells also runs fast, by up to 11% on delay and 23% on slew (buf_8), against 1% for inv_4 and nand3_1. With the receivers split at the middle of the swing, 61 of 528 figures miss, 59 of them sink slews of nets driven by stacked or multi-stage cells, and the worst wire delay is 200% of the bound (c1_n5 at c1_inv/A, falling, 43.1 ps against 47.9 ps, driven by nand3_1 on 100 fF of wire). The gate stays out of CI until the driver models are fixed, and the SDF stays out of ``make run``. A fresh review then showed, with transistor-level drivers, that the stitched receiver itself misses by up to 6.6 times the bound on nets with many receivers or heavily loaded ones (review X1 to X4 in doc/design_review.rst), so the receivers must become part of the integration before the gate can pass.
+Two causes stood out. A receiver was lumped at its pin charge over the full swing, but a switching inv_4 A draws 8.5 fF up to its 50% point and 15.9 fF after it, because the Miller charge of its own output comes late. The wire delays to the 50% points therefore came out long on nets with many receivers, while a lumped value taken up to the 50% point made the slews fast instead (165 misses). The CSM of multi-stage and stacked cells also ran fast, by up to 11% on delay and 23% on slew (buf_8), against 1% for inv_4 and nand3_1.
+
+With the receivers split at the middle of the swing and the charge tables and coupled stages above, the drivers agree with ngspice within 2.7% on cell delay and 3.1% on pin slew when the receivers are linear. ``make check-sdf`` at d4ece00 (reports/sdf_typ.txt) then misses on 62 of 528 figures: one wire delay (c1_n5 at c1_inv/A, 154% of the bound) and 61 sink slews, the worst 330% (c4_n1 at c4_aoi/B1). A fresh review showed with transistor-level drivers that the stitched receiver itself misses by up to 6.6 times the bound on nets with many receivers or heavily loaded ones (review X1 to X4 in doc/design_review.rst). The receivers must therefore become part of the integration, with the sinks as ports of the reduced model, before the gate can pass. Until then the gate stays out of CI and the SDF out of ``make run``.
