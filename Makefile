@@ -80,9 +80,9 @@ timing: csm
 		--timing $(TIMING_SETTINGS) --csm build/lib/typ/werom_sg13g2_typ.csm.json --out build/timing
 
 check-sdf: csm
-	$(BIN)/werom check sdf --spef $(SAMPLE_SPEF) --verilog tests/cases/netbench_routed.v --timing $(TIMING_SETTINGS) \
-		--liberty liberty/werom_sg13g2_typ.lib --csm build/lib/typ/werom_sg13g2_typ.csm.json \
-		$(addprefix --wires ,$(wildcard tests/cases/wires/N*.spef)) --out build
+	$(foreach corner,$(CORNERS),$(BIN)/werom check sdf --spef $(SAMPLE_SPEF) --verilog tests/cases/netbench_routed.v \
+		--timing $(subst _typ,,tests/cases/timing/netbench_$(corner).toml) --liberty liberty/werom_sg13g2_$(corner).lib \
+		--csm build/lib/$(corner)/werom_sg13g2_$(corner).csm.json $(addprefix --wires ,$(wildcard tests/cases/wires/N*.spef)) --out build$(newline))
 
 drivers-report: venv
 	$(BIN)/werom drivers-report
