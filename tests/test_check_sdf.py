@@ -105,3 +105,16 @@ def test_the_short_report_gives_each_case_its_worst(tmp_path, order):
     line = next(line for line in report.read_text().splitlines() if line.startswith("n1 "))
     assert "+4.00 ps   200% MISS" in line and "+0.50 ps    17%" in line
     assert len((tmp_path / "sdf_typ_all.txt").read_text().splitlines()) == 2 + 3 + 3
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_min_of_an_entry_comes_from_the_least_charged_receivers(swap):
+    late = timing.Wire("u1/Y", "u2/A", {"rise": [(30.0, 90.0)], "fall": [(8.0, 40.0)]})
+    early = timing.Wire("u1/Y", "u2/A", {"rise": [(25.0, 70.0)], "fall": [(7.0, 35.0)]})
+    most, least = ({("u1/Y", "u2/A"): late}, {("u1/Y", "u2/A"): early})
+    (entry,) = timing.entries(most, least) if not swap else timing.entries(least, most)
+    assert entry.rise[0] == 25.0 and entry.slew_rise[0] == 70.0
+    if not swap:
+        assert entry.rise[2] == 30.0 and entry.slew_rise[1] == 90.0
+    with pytest.raises(WeromError, match="not timed for the min analysis"):
+        timing.entries(most, {})

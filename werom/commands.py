@@ -497,31 +497,52 @@ def timing_inputs(args):
     return module, settings, csm
 
 
-def split_models(parsed, names, inputs, args, corner, run):
-    """(early, late) {net: models.json record}: the nets reduced again with each receiver pin at the
-    charge it draws before and after the middle of its input's swing, from our own ngspice runs."""
-    from werom import receivers
+def split_models(parsed, names, inputs, args, corner, run, module):
+    """{"min": (early, late), "max": (early, late)}, each a {net: models.json record}: the nets reduced
+    again with every receiver pin at its charge before and after the middle of its input's swing,
+    from our own ngspice runs. A receiver whose side inputs are not all tied is measured in each
+    state they allow, and the min analysis takes its least charge, the max analysis its largest."""
+    from werom import receivers, timing
 
-    pins = sorted({tuple(receiver.key.split("/")) for name in names if name in inputs
-                   for receiver in inputs[name].receivers if "/" in receiver.key})
-    split = receivers.split_capacitances(pins, args.build, corner, args.jobs)
-    found = []
-    for which in range(2):
-        circuits = []
-        for name in names:
-            if name not in parsed.nets or any(receiver.capacitance is None for receiver in inputs[name].receivers):
+    design = timing.read_design(module)
+    states = {}
+    for name in names:
+        for receiver in inputs.get(name, report.NetInput(name)).receivers:
+            if "/" not in receiver.key:
                 continue
-            caps = {receiver.sink: split[receiver.key][which] if receiver.key in split else receiver.capacitance
-                    for receiver in inputs[name].receivers}
-            try:
-                circuit, _ = parsed.circuit(name, caps)
-            except WeromError:
-                continue
-            circuits.append(circuit)
-        nets, _ = reduce_all(circuits, args.order, args.s0, args.move_marginal, args.jobs)
-        nets, _ = finite_nets(nets, inputs)
-        document = report.json_document(nets, [], run, inputs)
-        found.append({net["net"]: net for net in document["nets"]})
+            instance_name = receiver.sink.rpartition(parsed.header["*DELIMITER"])[0]
+            instance = module.instances.get(instance_name)
+            if instance is None:
+                raise WeromError(f"net {name}: sink {receiver.sink} is no instance of {module.name}")
+            cell, pin = receiver.key.split("/")
+            tied = {other: design.nets[net].level for other, net in instance.pins.items() if other != pin and net in design.nets}
+            states[receiver.sink] = [(cell, pin, state) for state in receivers.receiver_states(cell, pin, tied)]
+    split = receivers.split_capacitances([item for found in states.values() for item in found], args.build, corner, args.jobs)
+
+    def pick(sink, analysis):
+        values = [split[receivers.split_key(*item)] for item in states[sink]]
+        return (min if analysis == "min" else max)(values, key=sum)
+
+    found = {}
+    for analysis in ("min", "max"):
+        models = []
+        for which in range(2):
+            circuits = []
+            for name in names:
+                if name not in parsed.nets or any(receiver.capacitance is None for receiver in inputs[name].receivers):
+                    continue
+                caps = {receiver.sink: pick(receiver.sink, analysis)[which] if receiver.sink in states else receiver.capacitance
+                        for receiver in inputs[name].receivers}
+                try:
+                    circuit, _ = parsed.circuit(name, caps)
+                except WeromError:
+                    continue
+                circuits.append(circuit)
+            nets, _ = reduce_all(circuits, args.order, args.s0, args.move_marginal, args.jobs)
+            nets, _ = finite_nets(nets, inputs)
+            document = report.json_document(nets, [], run, inputs)
+            models.append({net["net"]: net for net in document["nets"]})
+        found[analysis] = tuple(models)
     return found
 
 
@@ -531,9 +552,13 @@ def write_timing(found, document, out, split):
 
     module, settings, csm = found
     design = timing.read_design(module)
-    early, late = split
-    wires, failures = timing.time_design(design, early, csm, settings, late=late)
-    entries = timing.entries(wires)
+    timed = {}
+    failures = []
+    for analysis, (early, late) in split.items():
+        timed[analysis], missed = timing.time_design(design, early, csm, settings, late=late)
+        failures += [failure for failure in missed if failure not in failures]
+    wires = timed["max"]
+    entries = timing.entries(timed["max"], timed["min"])
     stem = out / f"{design.name}_{settings.corner}"
     header = {"VERSION": f"werom run {document['run']['id']}"}
     sdf.write_sdf(stem.with_suffix(".sdf"), design.name, entries, settings.corner, header)
@@ -585,7 +610,7 @@ def _reduce_and_write(args, run, out, start):
         raise WeromError(f"{out / 'models.json'}: {error}") from None
     timing_failures = []
     if timed is not None:
-        split = split_models(parsed, names, inputs, args, timed[1].corner, run)
+        split = split_models(parsed, names, inputs, args, timed[1].corner, run, timed[0])
         summary, timing_failures = write_timing(timed, document, out, split)
         text += "\n" + summary + "\n" + "".join(f"  {failure['net']}: {failure['message']}\n" for failure in timing_failures)
         print(summary)

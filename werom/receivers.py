@@ -1,6 +1,7 @@
 """Input capacitance of receiver pins from our own ngspice runs on the kit's extracted cells."""
 
 import hashlib
+import itertools
 import json
 import os
 from concurrent.futures import ProcessPoolExecutor
@@ -142,11 +143,14 @@ def _levels_text(levels):
 SPLIT_SLEW_PS = 100.0
 
 
-def measure_split(cell, pin, netlist, root, corner_name):
-    """(before, after) capacitance in fF of a receiver pin: the charge over the half swing up to the
-    input's 50% point and after it, each the mean of a rising and a falling edge."""
+def measure_split(cell, pin, netlist, root, corner_name, levels=None):
+    """(before, after) capacitance in fF of a receiver pin with the other inputs at levels (default
+    the stated side levels): the charge over the half swing up to the input's 50% point and after
+    it, each the mean of a rising and a falling edge."""
     found = spec(cell)
-    levels = side_levels(cell, pin)
+    levels = side_levels(cell, pin) if levels is None else dict(levels)
+    if set(levels) | {pin} != set(found.inputs):
+        raise WeromError(f"{cell} pin {pin}: side levels {levels} do not cover the inputs {', '.join(found.inputs)}")
     corner = find_corner(corner_name)
     setup = decks.Setup(found, corner, Path(netlist), kit.netlist_ports(netlist, cell), Thresholds())
     common = setup.common() | {
@@ -157,7 +161,8 @@ def measure_split(cell, pin, netlist, root, corner_name):
     entries = [setup.edge_point(SPLIT_SLEW_PS, edge, WINDOW_PS) | {"v_middle": f"{corner.vdd / 2:.9g}"} for edge in EDGES]
     deck = decks.Template("receiver_split").fill(common, entries)
     names = [f"{kind}_{k}" for k in range(len(entries)) for kind in ("early", "late", "standing", "middle")]
-    values = ngspice.run(deck, root, f"{cell}.{pin}.split", names)
+    state = "".join(f"{other}{level}" for other, level in sorted(levels.items()))
+    values = ngspice.run(deck, root, f"{cell}.{pin}.{state}.split", names)
     half = corner.vdd / 2
     before, after = [], []
     for k, entry in enumerate(entries):
@@ -177,14 +182,35 @@ def _measure_split(job):
 
 
 def split_capacitances(pins, out, corner_name, jobs=None):
-    """{CELL/PIN: (before, after) fF} of each (cell, pin) at a corner, from our own ngspice runs."""
+    """{CELL/PIN: (before, after) fF} of each (cell, pin) at a corner, from our own ngspice runs; a
+    pin given as (cell, pin, levels) is measured with the other inputs at those levels and keyed
+    CELL/PIN when LEVELS."""
     pins = sorted(set(pins))
-    extract(sorted({cell for cell, _ in pins}), out)
+    extract(sorted({item[0] for item in pins}), out)
     root = str((Path(out) / "steps" / "receivers_split" / corner_name).resolve())
-    work = [(cell, pin, str(runner.netlist_path(out, cell).resolve()), root, corner_name) for cell, pin in pins]
+    work = [(item[0], item[1], str(runner.netlist_path(out, item[0]).resolve()), root, corner_name,
+             dict(item[2]) if len(item) > 2 else None) for item in pins]
     if not work:
         return {}
     workers = min(jobs or len(os.sched_getaffinity(0)), len(work))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         measured = list(pool.map(_measure_split, work))
-    return {f"{cell}/{pin}": value for (cell, pin), value in zip(pins, measured)}
+    return {split_key(*item): value for item, value in zip(pins, measured)}
+
+
+def split_key(cell, pin, levels=None):
+    key = f"{cell}/{pin}"
+    return key if levels is None else f"{key} when {cells.when_text(dict(levels))}"
+
+
+def receiver_states(cell, pin, tied):
+    """Every state of a receiver's other inputs that its ties allow, as sorted (pin, level) tuples;
+    tied maps each other input to its tie level, or to None where logic drives it."""
+    found = spec(cell)
+    others = [name for name in found.inputs if name != pin]
+    free = [name for name in others if tied.get(name) is None]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(free)):
+        state = {name: tied[name] for name in others if tied.get(name) is not None} | dict(zip(free, levels))
+        states.append(tuple(sorted(state.items())))
+    return states

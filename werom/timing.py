@@ -394,20 +394,26 @@ def time_design(design, nets, csm, settings, say=print, late=None):
     return wires, failures
 
 
-def entries(wires):
+def entries(wires, least=None):
     """SDF entries: each edge's delays as (min, median, max) over the arcs and its sink slews as
-    (least, largest) over the same arcs, for OpenSTA's min and max analyses."""
+    (least, largest) over the same arcs, for OpenSTA's min and max analyses. With least, the wires
+    timed with every receiver at its least charge, the min delay and slew come from those instead."""
     from werom.sdf import Entry
 
+    least = wires if least is None else least
     found = []
     for (driver_key, load), wire in wires.items():
+        if (driver_key, load) not in least:
+            raise WeromError(f"wire {driver_key} to {load} was not timed for the min analysis")
         triples, slews = {}, {}
         for edge in ("rise", "fall"):
             items = sorted(wire.edges[edge])
-            if not items:
+            early = sorted(least[(driver_key, load)].edges[edge])
+            if not items or not early:
                 raise WeromError(f"wire {driver_key} to {load} has no {edge} edge")
             middle = items[len(items) // 2][0] if len(items) % 2 else (items[len(items) // 2 - 1][0] + items[len(items) // 2][0]) / 2
-            triples[edge] = (items[0][0], middle, items[-1][0])
-            slews[edge] = (min(item[1] for item in items), max(item[1] for item in items))
+            low = min(early[0][0], items[0][0])
+            triples[edge] = (low, max(middle, low), items[-1][0])
+            slews[edge] = (min(item[1] for item in early + items), max(item[1] for item in items))
         found.append(Entry(driver_key, load, triples["rise"], triples["fall"], slews["rise"], slews["fall"]))
     return found
