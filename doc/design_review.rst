@@ -324,7 +324,7 @@ The findings of the third round of the plan review (W1 to W5) and where each sta
 Review of the wire-timing stage
 -------------------------------
 
-The wire-timing stage as built so far (doc/wire_timing.rst: current-source drivers, receivers at two capacitances stitched at the 50% point, SDF and Tcl, the check against transistor chains) went through a fresh review that saw only the specification, the architecture and that note, and ran transistor-level drivers in ngspice, so none of its errors come from our driver models. All four findings stand open, and the SDF gate stays out of CI (werom:unbuilt:sdf in signoff/pending).
+The wire-timing stage as built so far (doc/wire_timing.rst: current-source drivers, receivers at two capacitances stitched at the 50% point, SDF and Tcl, the check against transistor chains) went through a fresh review that saw only the specification, the architecture and that note, and ran transistor-level drivers in ngspice, so none of its errors come from our driver models. X3 is fixed in what werom writes, the other three findings stand open, and the SDF gate stays out of CI (werom:unbuilt:sdf in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -348,8 +348,8 @@ The wire-timing stage as built so far (doc/wire_timing.rst: current-source drive
    * - X3
      - A receiver whose side inputs are driven by logic can be blocked in one cycle and switching in the next, and the two states draw very different charge (nand3_1 A 4.30 fF against 1.82 fF after the middle of the swing). The SDF triple and the Tcl slews span only the driver's arcs, so the -min slew can be 12% slow and hold look better than it is.
      - medium
-     - Not fixed. Each receiver pin is to be measured in every side state, with the least pair for the min analysis and the largest for the max.
-     - none yet
+     - Each receiver pin is measured in every state its ties allow, and the design is timed twice, with the least charge of each receiver for the min of the triple and the -min slew and the largest for the max. The check's transistor chains still take one state a receiver, so a sample with free side inputs is not run yet.
+     - tests/test_receivers_split.py (the states the ties allow); tests/test_check_sdf.py (the min of an entry from the least-charged run)
    * - X4
      - Each chain of the check runs one arc of each driver, but both the min and the max that OpenSTA reads back are held to it; a nand3_1 whose sink slew is 222.8 ps through A and 319.2 ps through C cannot meet both. The check also runs at typ only, and a nand3_1 on 400 µm that passes at typ misses at fast (11.23 ps against 8.91 ps).
      - medium

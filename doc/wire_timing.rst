@@ -61,6 +61,11 @@ sink slew        max(5%, 2 ps)        60% of the bound
 
 With the real receiver cells on the nets the errors are larger, up to 14% in cell delay on N3 and 4.6 times the bound in wire delay on N1 with a weak driver. That comes from the receivers, whose input charge moves with their own output switching while the reduced net holds a constant pin capacitance, and not from the driver model.
 
+Receivers
+---------
+
+A switching receiver draws little charge until its input passes the middle of the swing, and then the Miller charge of its own output arrives. A sg13g2_inv_4 A pin at typ draws 8.5 fF over the first half of a 100 ps edge and 15.9 fF over the second, against 12.2 fF over the whole swing. One lumped value cannot serve both halves: the full-swing value makes wire delays long on nets with many receivers, and the first-half value makes the slews fast. werom therefore reduces each net twice, with every receiver pin at its charge before the middle of the swing (early) and after it (late), both from our own ngspice runs of the receiver in the side state the ties give it (werom/receivers.py). The driver runs on both models, and each sink's waveform is the early one up to its 50% point, followed by the late one moved in time so that its own 50% point falls there. The wire delay is the early model's, and the slew comes from the stitched waveform. Liberty's receiver_capacitance1 and receiver_capacitance2 describe the same split. A receiver whose side inputs are not all tied is measured in every state they allow, and the design is timed twice: with every such receiver at its least charge for the min of the SDF triple and the -min slew, and at its largest for the max.
+
 Views
 -----
 
