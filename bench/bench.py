@@ -1,4 +1,4 @@
-"""werom reduce beside OpenSTA's prima and arnoldi, whole process on one core (review case V4)."""
+"""werom reduce and the wire timing of werom run beside OpenSTA's prima and arnoldi, on one core (review case V4)."""
 
 import argparse
 import json
@@ -12,6 +12,8 @@ import statistics
 import subprocess
 import sys
 import time
+import tomllib
+from contextlib import redirect_stdout
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
@@ -20,6 +22,7 @@ import nets
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "sta" / "bench.tcl.tmpl"
+WARM_TEMPLATE = ROOT / "sta" / "bench_warm.tcl.tmpl"
 WARM = Path(__file__).with_name("warm.py")
 GCD = ROOT / "tests" / "fixtures" / "gcd"
 WEROM = ROOT / ".venv" / "bin" / "werom"
@@ -36,6 +39,17 @@ TARGET_RATIO = 1.5
 TARGET_GCD = 2.0
 MIB = 1024 * 1024
 
+# wire timing of netbench as make timing runs it, paths from the project root
+NETBENCH_SPEF = Path("tests/cases/netbench.spef")
+NETBENCH_VERILOG = Path("tests/cases/netbench_routed.v")
+NETBENCH_SETTINGS = Path("tests/cases/timing/netbench.toml")
+OUR_LIBERTY = Path("liberty/werom_sg13g2_typ.lib")
+CSM = Path("build/lib/typ/werom_sg13g2_typ.csm.json")
+# the largest net of netbench, buf_8 driving eight receivers
+WIRE_NET = "c1_n1"
+# A warm drive or find_delays takes milliseconds, so these are repeated more often.
+SHORT_REPEAT = 20
+
 
 def kit_liberty():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -51,6 +65,7 @@ class Case:
     pin_caps: list
     nodes: int | None = None
     nets: int = 1
+    liberty: Path | None = None
 
 
 @dataclass
@@ -169,12 +184,13 @@ def werom_command(case, order, core, out):
     return command + ["--out", str(out)]
 
 
-def sta_script(case, calculator, folder):
-    script = folder / f"{case.name}-{calculator}.tcl"
+def sta_script(case, calculator, folder, template=TEMPLATE, repeat=None):
+    kind = "" if template == TEMPLATE else "-warm"
+    script = folder / f"{case.name}-{calculator}{kind}.tcl"
     report = folder / f"{case.name}-{calculator}.rpt"
-    text = TEMPLATE.read_text()
-    for key, value in (("LIBERTY", kit_liberty()), ("VERILOG", case.verilog), ("TOP", case.top), ("SPEF", case.spef),
-                       ("CALCULATOR", calculator), ("REPORT", report)):
+    text = template.read_text()
+    for key, value in (("LIBERTY", case.liberty or kit_liberty()), ("VERILOG", case.verilog), ("TOP", case.top),
+                       ("SPEF", case.spef), ("CALCULATOR", calculator), ("REPORT", report), ("REPEAT", repeat)):
         text = text.replace(f"@{key}@", str(value))
     script.write_text(text)
     return script, report
@@ -218,9 +234,11 @@ def werom_source(commit, source, folder):
         return None
     sha = git("rev-parse", commit)
     target = folder / sha
-    if not (target / "werom").exists():
+    # werom finds its ngspice decks and Tcl templates beside the package
+    parts = ("werom", "decks", "sta")
+    if not all((target / part).exists() for part in parts):
         target.mkdir(parents=True, exist_ok=True)
-        archive = subprocess.run(["git", "archive", sha, "werom"], cwd=ROOT, capture_output=True, check=True).stdout
+        archive = subprocess.run(["git", "archive", sha, *parts], cwd=ROOT, capture_output=True, check=True).stdout
         subprocess.run(["tar", "-x", "-C", str(target)], input=archive, check=True)
     return dict(os.environ, PYTHONPATH=str(target))
 
@@ -270,7 +288,102 @@ def cpu_model():
     return platform.processor() or "unknown"
 
 
-def write_report(path, context, cases, results):
+def milliseconds(value):
+    if value is None or math.isnan(value):
+        return "-"
+    return f"{value * 1e3:.3f}" if value < 0.01 else f"{value * 1e3:.2f}" if value < 0.1 else f"{value * 1e3:.1f}"
+
+
+def times(first, second):
+    if first is None or second is None or math.isnan(first) or math.isnan(second) or second <= 0:
+        return "-"
+    share = first / second
+    return f"{share:.0f}" if share >= 100 else f"{share:.1f}" if share >= 10 else f"{share:.2f}"
+
+
+def wire_section(wire, repeat):
+    lines = ["Wire timing", ""]
+    if "missing" in wire:
+        return lines + [f"Not measured: {wire['missing']}.", ""]
+    case = wire["case"]
+    load = output_load()
+    lines += [
+        f"werom run times netbench ({case.nets} nets of our own layout) into SDF with the current-source drivers,",
+        "as make timing does but on one core:",
+        "",
+        f"    werom run {NETBENCH_SPEF} --liberty {OUR_LIBERTY}",
+        f"        --verilog {NETBENCH_VERILOG} --timing {NETBENCH_SETTINGS}",
+        f"        --csm {CSM} --jobs 1 --out DIR",
+        "",
+        "The run measures the receivers in ngspice every time, because werom caches nothing of that.",
+        "The reduction-only run leaves out --verilog, --timing and --csm and gives every output port its",
+        f"{load:g} fF with --pin-cap, as --timing does from output_load_fF. OpenSTA runs sta/bench.tcl.tmpl on",
+        f"{NETBENCH_VERILOG.name}, our Liberty and the same SPEF. Each figure is the median wall time of {repeat} runs.",
+        "",
+    ]
+
+    timing, reduction, prima = wire["werom"]["timing"], wire["werom"]["reduction"], wire["sta"]["prima"]
+    rows = [[label, seconds(run.wall, run.failed), seconds(prima.wall, prima.failed),
+             "-" if run.failed or prima.failed else times(run.wall, prima.wall)]
+            for label, run in (("werom run with timing", timing), ("werom run, reduction only", reduction))]
+    lines += ["Whole process (s)", "", table(["run", "werom", "prima", "werom/prima"], rows), ""]
+    if not timing.failed and not reduction.failed:
+        added = timing.wall - reduction.wall
+        lines += [f"The timing options add {added:.1f} s, {100 * added / timing.wall:.0f}% of the run.", ""]
+
+    warm, sta = wire["warm"], wire["sta_warm"]
+    if warm.get("error") or sta.get("error"):
+        lines += ["The warm figures were not measured (see Failures).", ""]
+        return lines
+    per_net = sta["seconds"] / case.nets
+    edge = "rising" if warm["rising"] else "falling"
+    lines += [
+        "Warm (ms)",
+        "",
+        "After one more such run inside a Python process, werom's own calls are made again with the",
+        f"arguments the run gave them, the median of {SHORT_REPEAT} for a drive and of {repeat} for the others.",
+        "",
+        f"- one drive: driver.drive of the arc into {WIRE_NET} (sg13g2_buf_8, eight receivers), {edge} input, early",
+        "  receiver charge",
+        f"- one net: the {warm['net_drives']} drives werom run makes for {WIRE_NET} (rise and fall, early and late receivers,",
+        f"  {warm['analyses']} analyses), with every sink stitched and measured",
+        f"- every net: time_design of all {warm['nets']} nets, once for each of the {warm['analyses']} analyses",
+        "",
+        f"OpenSTA's figure is sta::find_delays after sta::delays_invalid on the whole design, the median of {SHORT_REPEAT}",
+        f"(sta/bench_warm.tcl.tmpl), and per net that time over the {case.nets} nets.",
+        "",
+    ]
+    rows = [
+        ["one drive", milliseconds(warm["warm"]["drive"]), milliseconds(per_net), times(warm["warm"]["drive"], per_net)],
+        ["one net", milliseconds(warm["warm"]["net"]), milliseconds(per_net), times(warm["warm"]["net"], per_net)],
+        ["every net", milliseconds(warm["warm"]["design"]), milliseconds(sta["seconds"]),
+         times(warm["warm"]["design"], sta["seconds"])],
+    ]
+    lines += [table(["figure", "werom", "prima", "werom/prima"], rows), ""]
+
+    stages = [
+        ["receiver measurement in ngspice", warm["receivers"], "split_capacitances", warm["receiver_calls"]],
+        ["reduction", warm["reduction"], "reduce_all", warm["reductions"]],
+        ["wire timing", warm["timing"], "time_design", warm["analyses"]],
+        ["  of which driver integration", warm["driving"], "driver.drive", warm["drives"]],
+    ]
+    rest = warm["whole"] - warm["receivers"] - warm["reduction"] - warm["timing"]
+    stages.append(["reading, views and the rest", rest, "", ""])
+    rows = [[label, seconds(value), f"{100 * value / warm['whole']:.0f}%", function, count]
+            for label, value, function, count in stages]
+    rows.append(["whole run after the imports", seconds(warm["whole"]), "100%", "cli.main", 1])
+    lines += [
+        "The timed run stage by stage (s)",
+        "",
+        "The same in-process run, with werom's functions clocked where werom run calls them.",
+        "",
+        table(["stage", "time", "share", "function", "calls"], rows),
+        "",
+    ]
+    return lines
+
+
+def write_report(path, context, cases, results, wire):
     lines = [
         "werom beside OpenSTA: whole-process times on one core",
         "",
@@ -364,6 +477,8 @@ def write_report(path, context, cases, results):
         lines.append(f"- gcd, whole file at order 8 under {TARGET_GCD:g} s: {verdict}")
     lines.append("")
 
+    lines += wire_section(wire, context["repeat"])
+
     lines += ["OpenSTA's prima on this kit", "", *context["prima_note"], ""]
     lines += ["Stack of OpenSTA", "", *context["stack_note"], ""]
     if context["stack_rows"]:
@@ -383,6 +498,16 @@ def write_report(path, context, cases, results):
         for name in ("none",) + CALCULATORS:
             if found["sta"][name].failed:
                 failures.append(f"- {case.name}, OpenSTA {name}: {found['sta'][name].message}")
+    for label, timing in wire["werom"].items():
+        if timing.failed:
+            failures.append(f"- netbench, werom run {label}: {timing.message}")
+    for name, timing in wire["sta"].items():
+        if timing.failed:
+            failures.append(f"- netbench, OpenSTA {name}: {timing.message}")
+    if wire["warm"].get("error"):
+        failures.append(f"- netbench, werom warm: {wire['warm']['error']}")
+    if wire["sta_warm"].get("error"):
+        failures.append(f"- netbench, OpenSTA prima warm: {wire['sta_warm']['error']}")
     lines += ["Failures", "", *(failures or ["None."]), ""]
 
     header = ["case", "run", "median", "min", "cpu", "peak MB"]
@@ -393,6 +518,11 @@ def write_report(path, context, cases, results):
                              [(f"sta {name}", found["sta"][name]) for name in ("none",) + CALCULATORS]:
             rows.append([case.name, label, seconds(timing.wall, timing.failed), seconds(min(timing.walls) if timing.walls else None),
                          seconds(timing.cpu), f"{timing.peak_mb:.0f}"])
+    runs = [(f"werom {label}", timing) for label, timing in wire["werom"].items()] + \
+           [(f"sta {name}", timing) for name, timing in wire["sta"].items()]
+    for label, timing in runs:
+        rows.append(["netbench", label, seconds(timing.wall, timing.failed), seconds(min(timing.walls) if timing.walls else None),
+                     seconds(timing.cpu), f"{timing.peak_mb:.0f}"])
     lines += ["Every run", "", "cpu is user and system time of the last run, peak MB its largest resident set.", "",
               table(header, rows), ""]
     Path(path).write_text("\n".join(lines))
@@ -427,6 +557,160 @@ def stack_text(limit):
     return "unlimited" if limit == resource.RLIM_INFINITY else f"{limit // MIB} MiB"
 
 
+# wire timing
+
+def netbench_case():
+    spef = ROOT / NETBENCH_SPEF
+    return Case("netbench", NETBENCH_SPEF, NETBENCH_VERILOG, "netbench", [], nets=spef.read_text().count("*D_NET"),
+                liberty=OUR_LIBERTY)
+
+
+def output_load():
+    return float(tomllib.loads((ROOT / NETBENCH_SETTINGS).read_text()).get("output_load_fF", 0.0))
+
+
+def wire_words(out, timed=True):
+    """werom run of netbench, with the timing options or for the reduction alone."""
+    words = [str(WEROM), "run", str(NETBENCH_SPEF), "--liberty", str(OUR_LIBERTY)]
+    if timed:
+        words += ["--verilog", str(NETBENCH_VERILOG), "--timing", str(NETBENCH_SETTINGS), "--csm", str(CSM)]
+    else:
+        # --timing puts the output load on every output port, so the reduction alone needs it given
+        for port in (key for key in receiver_keys(ROOT / NETBENCH_SPEF) if "/" not in key):
+            words += ["--pin-cap", f"{port}={output_load():g}"]
+    return words + ["--jobs", "1", "--out", str(out)]
+
+
+def wire_probe(out, repeat):
+    """One werom run of netbench in this process with its stages clocked, then warm repeats of its
+    work, printed as JSON. bench.py starts it in a child on the timed core."""
+    import inspect
+
+    from werom import cli, commands, driver, receivers, timing
+
+    stages = {"split_capacitances": receivers, "reduce_all": commands, "time_design": timing, "drive": driver}
+    originals = {name: getattr(module, name) for name, module in stages.items()}
+    spent = dict.fromkeys(stages, 0.0)
+    calls = {name: [] for name in stages}
+
+    def clocked(name):
+        def run(*args, **keywords):
+            start = time.perf_counter()
+            try:
+                return originals[name](*args, **keywords)
+            finally:
+                spent[name] += time.perf_counter() - start
+                calls[name].append(inspect.signature(originals[name]).bind(*args, **keywords))
+        return run
+
+    for name, module in stages.items():
+        setattr(module, name, clocked(name))
+    start = time.perf_counter()
+    with redirect_stdout(sys.stderr):
+        status = cli.main(wire_words(out)[1:])
+    whole = time.perf_counter() - start
+    for name, module in stages.items():
+        setattr(module, name, originals[name])
+    if status:
+        sys.exit(status)
+
+    analyses = calls["time_design"]
+    if not analyses:
+        sys.exit("Error: werom run called no time_design")
+    design = analyses[0].arguments["design"]
+    if WIRE_NET not in design.nets:
+        sys.exit(f"Error: netbench has no net {WIRE_NET}")
+    sinks = {timing.spef_pin(*load) for load in design.nets[WIRE_NET].loads}
+    drives = [bound for bound in calls["drive"] if set(bound.arguments.get("sinks") or ()) == sinks]
+    # time_design drives each incoming edge with the early receivers and then with the late ones
+    pairs = list(zip(drives[0::2], drives[1::2]))
+    if not drives or len(drives) % 2 or any(early.arguments["input_waveform"] is not late.arguments["input_waveform"]
+                                            for early, late in pairs):
+        sys.exit(f"Error: the drives of {WIRE_NET} do not come in early and late pairs")
+
+    def median_seconds(work, count):
+        times = []
+        for _ in range(count):
+            begin = time.perf_counter()
+            work()
+            times.append(time.perf_counter() - begin)
+        return statistics.median(times)
+
+    def one_drive():
+        driver.drive(*drives[0].args, **drives[0].kwargs)
+
+    def one_net():
+        for early, late in pairs:
+            first = driver.drive(*early.args, **early.kwargs)
+            second = driver.drive(*late.args, **late.kwargs)
+            for sink, wave in first.sinks.items():
+                driver.measure(timing.stitch(wave, second.sinks[sink]))
+
+    def every_net():
+        for bound in analyses:
+            timing.time_design(*bound.args, **bound.kwargs)
+
+    with redirect_stdout(sys.stderr):
+        warm = {"drive": median_seconds(one_drive, SHORT_REPEAT), "net": median_seconds(one_net, repeat),
+                "design": median_seconds(every_net, repeat)}
+    edge = driver.measure(drives[0].arguments["input_waveform"])
+    json.dump({
+        "whole": whole,
+        "receivers": spent["split_capacitances"], "receiver_calls": len(calls["split_capacitances"]),
+        "reduction": spent["reduce_all"], "reductions": len(calls["reduce_all"]),
+        "timing": spent["time_design"], "analyses": len(analyses),
+        "driving": spent["drive"], "drives": len(calls["drive"]),
+        "nets": len(design.nets), "net_drives": len(drives), "rising": edge.rising,
+        "warm": warm,
+    }, sys.stdout)
+
+
+def wire_warm(core, repeat, env, work):
+    command = ["taskset", "-c", str(core), str(PYTHON), str(Path(__file__).resolve()),
+               "--wire-probe", str(work / "out" / "netbench-warm"), "--repeat", str(repeat)]
+    log = work / "logs" / "netbench-warm.log"
+    result = subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT)
+    log.write_text(result.stderr)
+    if result.returncode != 0:
+        return {"error": failure_message(log, result.returncode)}
+    return json.loads(result.stdout)
+
+
+def sta_warm(case, core, work, stack):
+    """Median seconds of find_delays over the whole design in a warm OpenSTA, or the failure."""
+    script, _ = sta_script(case, "prima", work / "sta", WARM_TEMPLATE, SHORT_REPEAT)
+    log = work / "logs" / f"{case.name}-sta-prima-warm.log"
+    _, _, _, status = run_timed(sta_command(script, core), log, stack=stack)
+    if status != 0:
+        return {"error": failure_message(log, status)}
+    found = re.search(r"^find_delays_us ([\d ]+)$", Path(log).read_text(), re.MULTILINE)
+    if not found:
+        return {"error": f"no find_delays_us line in {log}"}
+    return {"seconds": statistics.median(int(word) for word in found.group(1).split()) / 1e6}
+
+
+def wire_timing(core, repeat, env, work, stack):
+    case = netbench_case()
+    found = {"case": case, "werom": {}, "sta": {}, "warm": {}, "sta_warm": {}}
+    if not (ROOT / CSM).exists():
+        found["missing"] = f"no CSM file at {CSM} (make csm writes it)"
+        return found
+    for label, timed in (("timing", True), ("reduction", False)):
+        print(f"netbench: werom run, {label}", flush=True)
+        command = ["taskset", "-c", str(core), *wire_words(work / "out" / f"netbench-{label}", timed)]
+        found["werom"][label] = repeat_timed(command, work / "logs" / f"netbench-werom-{label}.log", repeat, env)
+    print("netbench: werom run and its work again in a warm process", flush=True)
+    found["warm"] = wire_warm(core, repeat, env, work)
+    for name in ("none",) + CALCULATORS:
+        print(f"netbench: OpenSTA {name}", flush=True)
+        script, _ = sta_script(case, name, work / "sta")
+        found["sta"][name] = repeat_timed(sta_command(script, core), work / "logs" / f"netbench-sta-{name}.log",
+                                          repeat, stack=stack)
+    print("netbench: OpenSTA prima in a warm process", flush=True)
+    found["sta_warm"] = sta_warm(case, core, work, stack)
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "reports" / "bench.txt")
@@ -437,7 +721,11 @@ def main():
     parser.add_argument("--no-gcd", action="store_true")
     parser.add_argument("--commit", help="time werom as of this commit, from a git archive, instead of the working tree")
     parser.add_argument("--source", type=Path, help="time the werom package in this folder instead of the working tree")
+    parser.add_argument("--wire-probe", type=Path, help=argparse.SUPPRESS)
     args = parser.parse_args()
+    if args.wire_probe:
+        wire_probe(args.wire_probe, args.repeat)
+        return
 
     work = args.work.resolve()
     for folder in ("nets", "sta", "out", "logs", "src"):
@@ -490,12 +778,14 @@ def main():
             script, _ = sta_script(case, name, work / "sta")
             found["sta"][name] = repeat_timed(sta_command(script, args.core), work / "logs" / f"{case.name}-sta-{name}.log",
                                               args.repeat, stack=hard_stack)
+    wire = wire_timing(args.core, args.repeat, env, work, hard_stack)
 
     # prima against its table fallback, and each calculator once at the default stack
     prima_note = []
-    for case in cases:
-        if case.name != "gcd" and case.nodes != 10000:
-            continue
+    compared_cases = [case for case in cases if case.name == "gcd" or case.nodes == 10000]
+    if "missing" not in wire:
+        compared_cases.append(wire["case"])
+    for case in compared_cases:
         compared = compare_with_dmp(case, work / "sta", args.core, hard_stack)
         if compared:
             count, against_dmp, against_arnoldi = compared
@@ -505,7 +795,8 @@ def main():
         "OpenSTA's prima needs output waveforms (CCS output_current tables) of the driving cell. The kit's Liberty",
         "holds NLDM tables only, so prima fails its argument check on every arc and hands the arc to its table",
         "calculator, dmp_ceff_elmore, which reduces each net to a pi model and Elmore delays. The prima column",
-        "therefore times that fallback, not a PRIMA reduction.",
+        "therefore times that fallback, not a PRIMA reduction. Our Liberty, which netbench is timed with, has",
+        "no output_current tables either.",
     ]
 
     stack_rows = []
@@ -529,7 +820,7 @@ def main():
     context["prima_note"] = prima_note
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    write_report(args.out, context, cases, results)
+    write_report(args.out, context, cases, results, wire)
     print(f"wrote {args.out}")
 
 
