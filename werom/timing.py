@@ -100,9 +100,6 @@ class Design:
     arcs: dict
     cells: dict = field(default_factory=dict)
 
-    def pin(self, instance, pin):
-        return pin if instance == "" else f"{instance}/{pin}"
-
 
 def _spec(cell):
     if cell in TIE_CELLS:
