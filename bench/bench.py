@@ -49,6 +49,8 @@ CSM = Path("build/lib/typ/werom_sg13g2_typ.csm.json")
 WIRE_NET = "c1_n1"
 # A warm drive or find_delays takes milliseconds, so these are repeated more often.
 SHORT_REPEAT = 20
+WIRE_TITLE = "Wire timing"
+WIRE_FOLLOWS = "OpenSTA's prima on this kit"
 
 
 def kit_liberty():
@@ -301,8 +303,20 @@ def times(first, second):
     return f"{share:.0f}" if share >= 100 else f"{share:.1f}" if share >= 10 else f"{share:.2f}"
 
 
-def wire_section(wire, repeat):
-    lines = ["Wire timing", ""]
+def wire_section(wire, context, apart=False):
+    repeat = context["repeat"]
+    lines = [WIRE_TITLE, ""]
+    if apart:
+        lines += [
+            "This section was measured apart from the others, by",
+            "",
+            f"    {context['command']}",
+            "",
+            f"at {context['commit']},",
+            f"{context['started']} on core {context['core']}, with a 1-minute load average of {context['load'][0]:.1f} at the start",
+            f"and {os.getloadavg()[0]:.1f} at the end.",
+            "",
+        ]
     if "missing" in wire:
         return lines + [f"Not measured: {wire['missing']}.", ""]
     case = wire["case"]
@@ -333,8 +347,8 @@ def wire_section(wire, repeat):
 
     warm, sta = wire["warm"], wire["sta_warm"]
     if warm.get("error") or sta.get("error"):
-        lines += ["The warm figures were not measured (see Failures).", ""]
-        return lines
+        lines += ["The warm figures were not measured (see the failures below).", ""]
+        return lines + wire_runs(wire)
     per_net = sta["seconds"] / case.nets
     edge = "rising" if warm["rising"] else "falling"
     lines += [
@@ -380,7 +394,51 @@ def wire_section(wire, repeat):
         table(["stage", "time", "share", "function", "calls"], rows),
         "",
     ]
+    return lines + wire_runs(wire)
+
+
+def wire_runs(wire):
+    lines = []
+    if wire.get("dmp"):
+        count, against_dmp, against_arnoldi = wire["dmp"]
+        lines += [f"On netbench, the {count} numbers of prima's path report differ from those of dmp_ceff_elmore by at most",
+                  f"{against_dmp:.1e} and from arnoldi's by up to {against_arnoldi:.1e} (ns, pF)."]
+        if against_dmp < 1e-4:
+            lines += ["Our Liberty has no output_current tables either, so prima times its fallback here as well",
+                      "(see OpenSTA's prima on this kit)."]
+        lines.append("")
+
+    rows = []
+    runs = [(f"werom {label}", timing) for label, timing in wire["werom"].items()] + \
+           [(f"sta {name}", timing) for name, timing in wire["sta"].items()]
+    for label, timing in runs:
+        rows.append([label, seconds(timing.wall, timing.failed), seconds(min(timing.walls) if timing.walls else None),
+                     seconds(timing.cpu), f"{timing.peak_mb:.0f}"])
+    lines += ["The runs of netbench, with cpu and peak MB as in Every run:", "",
+              table(["run", "median", "min", "cpu", "peak MB"], rows), ""]
+
+    failures = [f"- werom run {label}: {timing.message}" for label, timing in wire["werom"].items() if timing.failed]
+    failures += [f"- OpenSTA {name}: {timing.message}" for name, timing in wire["sta"].items() if timing.failed]
+    if wire["warm"].get("error"):
+        failures.append(f"- werom warm: {wire['warm']['error']}")
+    if wire["sta_warm"].get("error"):
+        failures.append(f"- OpenSTA prima warm: {wire['sta_warm']['error']}")
+    if failures:
+        lines += ["Failures of netbench:", "", *failures, ""]
     return lines
+
+
+def replace_section(path, section):
+    """The report at path with its Wire timing section replaced by section, the rest left as it is."""
+    path = Path(path)
+    if not path.exists():
+        raise SystemExit(f"bench: {path} does not exist, so run the whole bench first")
+    lines = path.read_text().split("\n")
+    if WIRE_FOLLOWS not in lines:
+        raise SystemExit(f"bench: {path} has no section {WIRE_FOLLOWS!r} to put Wire timing before")
+    end = lines.index(WIRE_FOLLOWS)
+    start = lines.index(WIRE_TITLE) if WIRE_TITLE in lines[:end] else end
+    path.write_text("\n".join(lines[:start] + section + lines[end:]))
 
 
 def write_report(path, context, cases, results, wire):
@@ -477,9 +535,9 @@ def write_report(path, context, cases, results, wire):
         lines.append(f"- gcd, whole file at order 8 under {TARGET_GCD:g} s: {verdict}")
     lines.append("")
 
-    lines += wire_section(wire, context["repeat"])
+    lines += wire_section(wire, context)
 
-    lines += ["OpenSTA's prima on this kit", "", *context["prima_note"], ""]
+    lines += [WIRE_FOLLOWS, "", *context["prima_note"], ""]
     lines += ["Stack of OpenSTA", "", *context["stack_note"], ""]
     if context["stack_rows"]:
         lines += [table(["case"] + [f"{name} at {context['default_stack']}" for name in CALCULATORS], context["stack_rows"]), ""]
@@ -498,16 +556,6 @@ def write_report(path, context, cases, results, wire):
         for name in ("none",) + CALCULATORS:
             if found["sta"][name].failed:
                 failures.append(f"- {case.name}, OpenSTA {name}: {found['sta'][name].message}")
-    for label, timing in wire["werom"].items():
-        if timing.failed:
-            failures.append(f"- netbench, werom run {label}: {timing.message}")
-    for name, timing in wire["sta"].items():
-        if timing.failed:
-            failures.append(f"- netbench, OpenSTA {name}: {timing.message}")
-    if wire["warm"].get("error"):
-        failures.append(f"- netbench, werom warm: {wire['warm']['error']}")
-    if wire["sta_warm"].get("error"):
-        failures.append(f"- netbench, OpenSTA prima warm: {wire['sta_warm']['error']}")
     lines += ["Failures", "", *(failures or ["None."]), ""]
 
     header = ["case", "run", "median", "min", "cpu", "peak MB"]
@@ -518,11 +566,6 @@ def write_report(path, context, cases, results, wire):
                              [(f"sta {name}", found["sta"][name]) for name in ("none",) + CALCULATORS]:
             rows.append([case.name, label, seconds(timing.wall, timing.failed), seconds(min(timing.walls) if timing.walls else None),
                          seconds(timing.cpu), f"{timing.peak_mb:.0f}"])
-    runs = [(f"werom {label}", timing) for label, timing in wire["werom"].items()] + \
-           [(f"sta {name}", timing) for name, timing in wire["sta"].items()]
-    for label, timing in runs:
-        rows.append(["netbench", label, seconds(timing.wall, timing.failed), seconds(min(timing.walls) if timing.walls else None),
-                     seconds(timing.cpu), f"{timing.peak_mb:.0f}"])
     lines += ["Every run", "", "cpu is user and system time of the last run, peak MB its largest resident set.", "",
               table(header, rows), ""]
     Path(path).write_text("\n".join(lines))
@@ -708,6 +751,7 @@ def wire_timing(core, repeat, env, work, stack):
                                           repeat, stack=stack)
     print("netbench: OpenSTA prima in a warm process", flush=True)
     found["sta_warm"] = sta_warm(case, core, work, stack)
+    found["dmp"] = compare_with_dmp(case, work / "sta", core, stack)
     return found
 
 
@@ -721,6 +765,9 @@ def main():
     parser.add_argument("--no-gcd", action="store_true")
     parser.add_argument("--commit", help="time werom as of this commit, from a git archive, instead of the working tree")
     parser.add_argument("--source", type=Path, help="time the werom package in this folder instead of the working tree")
+    parser.add_argument("--only-wire", action="store_true",
+                        help="measure the Wire timing section alone and put it into the report at --out, "
+                             "leaving the other sections as they are")
     parser.add_argument("--wire-probe", type=Path, help=argparse.SUPPRESS)
     args = parser.parse_args()
     if args.wire_probe:
@@ -742,7 +789,8 @@ def main():
     elif args.commit:
         state = f"werom from a git archive of {measured}"
     elif local:
-        state = "working tree with local changes in " + ", ".join(line[3:] for line in local.splitlines())
+        # git() strips the output, and with it the blank status column of the first line
+        state = "working tree with local changes in " + ", ".join(line[2:].strip() for line in local.splitlines())
     else:
         state = "clean working tree"
     words = ["bench/bench.py"] + sys.argv[1:]
@@ -759,6 +807,12 @@ def main():
         "sta": sta_version,
         "default_stack": stack_text(default_stack),
     }
+
+    if args.only_wire:
+        wire = wire_timing(args.core, args.repeat, env, work, hard_stack)
+        replace_section(args.out, wire_section(wire, context, apart=True))
+        print(f"wrote the Wire timing section of {args.out}")
+        return
 
     print(f"generating nets into {work / 'nets'}", flush=True)
     cases = synthetic_cases(work / "nets", args.sizes)
@@ -782,10 +836,9 @@ def main():
 
     # prima against its table fallback, and each calculator once at the default stack
     prima_note = []
-    compared_cases = [case for case in cases if case.name == "gcd" or case.nodes == 10000]
-    if "missing" not in wire:
-        compared_cases.append(wire["case"])
-    for case in compared_cases:
+    for case in cases:
+        if case.name != "gcd" and case.nodes != 10000:
+            continue
         compared = compare_with_dmp(case, work / "sta", args.core, hard_stack)
         if compared:
             count, against_dmp, against_arnoldi = compared
@@ -795,8 +848,7 @@ def main():
         "OpenSTA's prima needs output waveforms (CCS output_current tables) of the driving cell. The kit's Liberty",
         "holds NLDM tables only, so prima fails its argument check on every arc and hands the arc to its table",
         "calculator, dmp_ceff_elmore, which reduces each net to a pi model and Elmore delays. The prima column",
-        "therefore times that fallback, not a PRIMA reduction. Our Liberty, which netbench is timed with, has",
-        "no output_current tables either.",
+        "therefore times that fallback, not a PRIMA reduction.",
     ]
 
     stack_rows = []
