@@ -137,7 +137,7 @@ check-extraction: venv
 check-sta-layout: venv
 	$(BIN)/werom check sta --verilog $(ROUTED)/6_final.v --top $(DESIGN) --liberty liberty/werom_sg13g2_typ.lib --spef $(LAYOUT)/$(DESIGN).spef --out build
 
-# werom reduce beside OpenSTA on one core; not a test, and slow (about 15 min)
+# werom reduce and werom run with its wire timing beside OpenSTA on one core; not a test, and slow (about 23 min)
 BENCH_CORE ?= 4
 BENCH_FLAGS ?=
 bench: venv

@@ -349,8 +349,9 @@ def test_help_says_what_each_command_writes():
     choices = build_parser()._subparsers._group_actions[0].choices
     assert "models.json and report.txt" in choices["reduce"].format_help()
     text = " ".join(choices["run"].format_help().split())
-    assert "Today these are models.json and report.txt." in text
-    assert "The SDF, Verilog and plot views are not written by werom run yet." in text
+    assert "writes models.json and report.txt into --out" in text
+    assert "writes DESIGN_CORNER.sdf, the Tcl of its sink slews" in text
+    assert "The Verilog and plot views are not written by werom run yet." in text
 
 
 def test_reduce_writes_models_and_report(tmp_path, monkeypatch):
@@ -399,3 +400,10 @@ def test_nonfinite_value_fails_its_net(tmp_path, capsys, monkeypatch):
     failure, = document["failures"]
     assert failure == {"net": "_102_", "function": "_307_:A", "message": "models.json cannot hold residues[0][0] = nan"}
     assert "net _102_, function _307_:A: models.json cannot hold residues[0][0] = nan" in capsys.readouterr().err
+
+
+def test_the_run_record_holds_the_timing_options():
+    args = build_parser("run").parse_args(["run", "a.spef", "--verilog", "a.v", "--timing", "t.toml", "--csm", "c.json",
+                                           "--pin-cap", "out0=5", "--jobs", "2", "--out", "o"])
+    line = command_line(args)
+    assert "--verilog a.v --timing t.toml --csm c.json" in line and "--pin-cap out0=5" in line

@@ -12,7 +12,7 @@ from werom.errors import WeromError
 # the characterisation, so the line of each command in werom --help is kept here too.
 COMMANDS = {
     "reduce": ("werom.commands", "reduce the nets of a SPEF file into models.json and report.txt"),
-    "run": ("werom.commands", "reduce a SPEF file and write every view of its nets (today models.json and report.txt)"),
+    "run": ("werom.commands", "reduce a SPEF file and write the views of its nets (models.json and report.txt, and SDF with --verilog)"),
     "extract": ("werom.extract", "write Magic's resistance extraction of a routed layout as SPEF"),
     "plot": ("werom.plot", "pole plots and step-response plots (model against ngspice) as PNG"),
     "characterise": ("werom.characterise.command", "characterise the driver cells at one corner in ngspice"),

@@ -42,9 +42,10 @@ COMMANDS = {
         "build/reduce",
     ),
     "run": (
-        "reduce a SPEF file and write every view of its nets (today models.json and report.txt)",
-        "Reduces the nets like werom reduce and writes every view of them into --out. Today these are models.json "
-        "and report.txt. The SDF, Verilog and plot views are not written by werom run yet.",
+        "reduce a SPEF file and write the views of its nets (models.json and report.txt, and SDF with --verilog)",
+        "Reduces the nets like werom reduce and writes models.json and report.txt into --out. With --verilog, --timing "
+        "and --csm it also times the design with current-source drivers and writes DESIGN_CORNER.sdf, the Tcl of its sink "
+        "slews and the record of every wire. The Verilog and plot views are not written by werom run yet.",
         "build/run",
     ),
 }
@@ -228,6 +229,9 @@ def command_line(args):
         words += ["--measure-receivers", "--build", str(args.build)]
     if args.move_marginal:
         words.append("--move-marginal")
+    for option in ("verilog", "timing", "csm"):
+        if getattr(args, option, None):
+            words += [f"--{option}", str(getattr(args, option))]
     words += ["--jobs", str(args.jobs), "--out", str(args.out)]
     return shlex.join(words)
 
@@ -464,11 +468,13 @@ def finite_nets(nets, inputs):
 def run_command(args):
     start = time.monotonic()
     check_settings(args)
+    # the timing settings add the output ports' loads, which the run record must show
+    timed = timing_inputs(args)
     run = run_record(args)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     with OutputLock(out, run):
-        return _reduce_and_write(args, run, out, start)
+        return _reduce_and_write(args, run, out, start, timed)
 
 
 def timing_inputs(args):
@@ -571,8 +577,7 @@ def write_timing(found, document, out, split):
     return "\n".join(text), failures
 
 
-def _reduce_and_write(args, run, out, start):
-    timed = timing_inputs(args)
+def _reduce_and_write(args, run, out, start, timed=None):
     parsed = spef.read_spef(args.spef)
     # SPEF has no end marker, so a cut file can only show as a smaller count
     print(f"{parsed.net_count} nets read from {args.spef}")
