@@ -48,7 +48,7 @@ A file without charge tables, from before they were written, still loads. Its st
 
 The sink waveforms follow from the pin waveform through each H_k. Delay and slew are measured as in werom/response.py. The input of each driver is the waveform werom computed at that pin for the net upstream, and only primary inputs get ramps.
 
-Against ngspice on the lumped loads (20 fF and 200 fF) and on N1 to N4 with their receivers replaced by the Liberty pin capacitance that the reduced nets hold, every arc of the six cells at typ, with 50 ps and 400 ps input slews and both edges, is within these bounds:
+Against ngspice (werom/netrun.py at 22afdbc) on the lumped loads (20 fF and 200 fF) and on N1 to N4 with their receivers replaced by the Liberty pin capacitance that the reduced nets hold, every arc of the six cells at typ, with 50 ps and 400 ps input slews and both edges, is within these bounds:
 
 ===============  ===================  ======================
 Figure           Bound                Largest error
