@@ -231,15 +231,11 @@ def spef_pin(instance, pin):
 
 def ramp(vdd, slew, rising, thresholds=(0.2, 0.8)):
     """A straight ramp whose thresholds[0] to thresholds[1] time is slew ps, sampled finely enough to respond to."""
-    length = slew / (thresholds[1] - thresholds[0])
-    return _levels(vdd, RAMP_START_PS, length, rising)
-
-
-def _levels(vdd, start, length, rising):
     import numpy as np
 
+    length = slew / (thresholds[1] - thresholds[0])
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    t = np.concatenate([[0.0], start + length * np.linspace(0.0, 1.0, 64)])
+    t = np.concatenate([[0.0], RAMP_START_PS + length * np.linspace(0.0, 1.0, 64)])
     v = np.concatenate([[low], low + (high - low) * np.linspace(0.0, 1.0, 64)])
     return t, v
 

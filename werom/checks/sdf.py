@@ -199,7 +199,7 @@ def _wire_case(spef_path, cell, slew, csm_path, models, corner, out, root):
     return found
 
 
-def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root, pin_caps=()):
+def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root):
     from werom import cli, receivers
 
     work = []
@@ -212,8 +212,7 @@ def wire_cases(paths, liberty_path, csm_path, corner, out, jobs, root, pin_caps=
         for which, label in enumerate(("early", "late")):
             folder = Path(root) / Path(path).stem / label
             caps = [word for key, value in split.items() for word in ("--pin-cap", f"{key}={value[which]:.6g}")]
-            extra = [word for item in pin_caps for word in ("--pin-cap", item)]
-            if cli.main(["reduce", str(path), "--liberty", str(liberty_path), *caps, *extra, "--jobs", "1", "--out", str(folder)]) != 0:
+            if cli.main(["reduce", str(path), "--liberty", str(liberty_path), *caps, "--jobs", "1", "--out", str(folder)]) != 0:
                 raise WeromError(f"{path}: the reduction failed; see {folder / 'report.txt'}")
             models.append(str(folder / "models.json"))
         for cell in WIRE_DRIVERS:
@@ -251,7 +250,6 @@ def register(check_subparsers):
     parser.add_argument("--liberty", required=True, help="our Liberty of the settings' corner")
     parser.add_argument("--csm", required=True, help="current-source models of that corner")
     parser.add_argument("--wires", action="append", default=[], metavar="SPEF", help="a wire case, run with single drivers (repeatable)")
-    parser.add_argument("--pin-cap", action="append", default=[], metavar="PIN=FF", help="receiver pin capacitance for werom's side, as werom run takes it")
     parser.add_argument("--out", default="build", help="build folder (default build)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
     parser.set_defaults(handler=run)
@@ -270,7 +268,6 @@ def run(args):
 
     command = ["run", args.spef, "--liberty", args.liberty, "--verilog", args.verilog, "--timing", args.timing,
                "--csm", args.csm, "--order", str(settings.order), "--out", str(views)]
-    command += [word for item in args.pin_cap for word in ("--pin-cap", item)]
     if cli.main(command) != 0:
         raise WeromError(f"werom {' '.join(command)} failed; see {views / 'report.txt'}")
     modules = read_netlist(args.verilog)
@@ -285,7 +282,7 @@ def run(args):
                              stem.with_suffix(".tcl"), root / "opensta")
     reference = reference_chains(design, args.spef, settings, args.out, args.jobs, root / "chains")
     comparisons = compare_design(readback, design, reference)
-    comparisons += wire_cases(args.wires, args.liberty, args.csm, settings.corner, args.out, args.jobs, root / "wires", args.pin_cap)
+    comparisons += wire_cases(args.wires, args.liberty, args.csm, settings.corner, args.out, args.jobs, root / "wires")
     problems = index_problems(entries, design, liberty.read(args.liberty), nets)
 
     failed = [item for item in comparisons if not item.passed]
