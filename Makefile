@@ -32,6 +32,9 @@ SAMPLE_CELLS_typ := sg13g2_xor2_1
 SAMPLE_CELLS_slow := sg13g2_nand3_1
 SAMPLE_CELLS_fast := sg13g2_inv_4
 
+# named points that every check of the tables judges besides its own
+TABLE_CASES := tests/cases/energy_unseen.csv
+
 # Every cell at every corner and the check at every grid-cell centre, about an hour on two
 # cores. It writes the committed libraries under liberty/, their samples and the reports.
 lib: venv
@@ -39,7 +42,7 @@ lib: venv
 
 define build_corner
 	$(BIN)/werom characterise --corner $(1) --out build
-	$(BIN)/werom check tables --corner $(1) --out build
+	$(BIN)/werom check tables --corner $(1) --cases $(TABLE_CASES) --out build
 	cp build/lib/$(1)/werom_sg13g2_$(1).lib build/lib/$(1)/werom_sg13g2_$(1).points.json.gz build/lib/$(1)/werom_sg13g2_$(1).stamps.json liberty/
 	$(BIN)/werom views liberty/werom_sg13g2_$(1).lib --sample liberty/sample/werom_sg13g2_$(1).lib --cells $(SAMPLE_CELLS_$(1))
 	cp build/reports/tables_$(1).txt reports/
@@ -58,7 +61,8 @@ views: venv
 	$(BIN)/werom views liberty/werom_sg13g2_typ.lib --verilog build/verilog
 
 check-tables: extracted
-	$(foreach corner,$(CORNERS),$(BIN)/werom check tables --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --points fixed --out build$(newline))
+	$(foreach corner,$(CORNERS),$(BIN)/werom check tables --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --points fixed \
+		--cases $(TABLE_CASES) --out build$(newline))
 
 check-power: extracted
 	$(foreach corner,$(CORNERS),$(BIN)/werom check power --corner $(corner) --liberty liberty/werom_sg13g2_$(corner).lib --out build$(newline))

@@ -171,3 +171,21 @@ def test_refinement_stops_at_its_limit_along_index_1():
     assert refined.inserted == [("index_1", 500.0), ("index_1", 250.0), ("index_1", 125.0), ("index_1", 62.5)]
     # the fifth round finds 31.25 wanting but has no room left for it
     assert refined.rounds == 4
+
+
+def test_energy_has_no_absolute_floor():
+    # 0.1 off 2.0 is 5% exactly; 2 ps would allow it as a delay at 1.9 as well
+    assert grid.error_ratio(2.1, 2.0, grid.ENERGY_FLOOR) == pytest.approx(1.0)
+    assert grid.error_ratio(2.0, 1.9, grid.ENERGY_FLOOR) > 1.0
+    assert grid.error_ratio(2.0, 1.9) < 1.0
+    assert grid.error_ratio(0.0, 0.0, grid.ENERGY_FLOOR) == 0.0
+    assert grid.error_ratio(1e-9, 0.0, grid.ENERGY_FLOOR) == math.inf
+
+
+def test_refinement_of_small_values_follows_the_floor():
+    """Values near 1 that bow by 3% at the midpoint: within 2 ps, but past 0.3 of 5% with no floor."""
+    def simulate(points):
+        return [(1.0 + 0.12 * (x - 10.0) / 10.0 * (20.0 - x) / 10.0,) for x, y in points]
+
+    assert grid.refine([10.0, 20.0], [1.0, 5.0], simulate).index_1 == [10.0, 20.0]
+    assert grid.refine([10.0, 20.0], [1.0, 5.0], simulate, floor=grid.ENERGY_FLOOR).index_1 == [10.0, 15.0, 20.0]

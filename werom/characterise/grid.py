@@ -15,14 +15,21 @@ MAX_INDEX = 24
 SIGNIFICANT = 4
 
 
-def bound(measured):
-    """The allowed error of a delay or slew in ps: 5% or 2 ps, whichever is larger."""
-    return max(BOUND_PERCENT / 100 * abs(measured), BOUND_PS)
+# Internal energy has no absolute floor: its bound is 5% of the simulated value alone.
+ENERGY_FLOOR = 0.0
 
 
-def error_ratio(table_value, measured):
+def bound(measured, floor=BOUND_PS):
+    """The allowed error: 5% of the measured value or the floor (2 ps for a delay or slew), whichever is larger."""
+    return max(BOUND_PERCENT / 100 * abs(measured), floor)
+
+
+def error_ratio(table_value, measured, floor=BOUND_PS):
     """How much of the bound a table value uses up against its measurement (above 1 fails)."""
-    return abs(table_value - measured) / bound(measured)
+    allowed = bound(measured, floor)
+    if allowed == 0:
+        return 0.0 if table_value == measured else float("inf")
+    return abs(table_value - measured) / allowed
 
 
 def _interval(index, value):
@@ -85,10 +92,11 @@ class Refined:
         return [[self.known[(x, y)][which] for y in self.index_2] for x in self.index_1]
 
 
-def refine(index_1, index_2, simulate, share=AXIS_SHARE, rounds=MAX_ROUNDS, limit=MAX_INDEX):
+def refine(index_1, index_2, simulate, share=AXIS_SHARE, rounds=MAX_ROUNDS, limit=MAX_INDEX, floor=BOUND_PS):
     """Add index values until linear interpolation meets each simulated midpoint to share of the bound.
 
-    simulate(points) gives, for each (x, y) point, a tuple of measured values in ps. A round
+    simulate(points) gives, for each (x, y) point, a tuple of measured values, judged against
+    max(5%, floor): ps with the 2 ps floor for delays and slews, fJ with none for energy. A round
     simulates the midpoint of every interval of one axis at every value of the other, inserts
     the midpoints that interpolation misses, then fills the grid points still unknown.
     """
@@ -105,7 +113,7 @@ def refine(index_1, index_2, simulate, share=AXIS_SHARE, rounds=MAX_ROUNDS, limi
             known.update(zip(fresh, (tuple(result) for result in results)))
 
     def misses(low, middle, high, x_low, x_middle, x_high):
-        return any(abs(linear(x_low, x_high, a, b, x_middle) - m) > share * bound(m) for a, m, b in zip(low, middle, high))
+        return any(abs(linear(x_low, x_high, a, b, x_middle) - m) > share * bound(m, floor) for a, m, b in zip(low, middle, high))
 
     ask([(x, y) for x in index_1 for y in index_2])
     for done in range(rounds):

@@ -1,13 +1,14 @@
-"""werom check tables: every delay and slew table against ngspice at the centres of its grid cells."""
+"""werom check tables: every delay, slew and internal energy table against ngspice at the centres of its grid cells."""
 
+import csv
 import json
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from werom.characterise import decks, grid, kit, runner
+from werom.characterise import decks, grid, kit, liberty, runner
 from werom.characterise.cells import EDGES, ArcSpec, CellSpec
 from werom.characterise.corners import CORNERS, corner as find_corner
 from werom.checks.corner import add_arguments, corner_libraries
@@ -24,6 +25,7 @@ class Point:
     load: float
     table: float
     measured: float
+    floor: float = grid.BOUND_PS
 
     @property
     def error(self):
@@ -31,7 +33,7 @@ class Point:
 
     @property
     def ratio(self):
-        return grid.error_ratio(self.table, self.measured)
+        return grid.error_ratio(self.table, self.measured, self.floor)
 
     @property
     def percent(self):
@@ -44,6 +46,7 @@ class Verdict:
     arc: str
     kind: str
     points: list
+    named: list = field(default_factory=list)
 
     @property
     def worst(self):
@@ -53,19 +56,27 @@ class Verdict:
     def passed(self):
         return self.worst.ratio <= 1.0
 
+    @property
+    def unit(self):
+        return "fJ" if self.kind in liberty.ENERGY_TABLES else "ps"
+
     def record(self):
         point = self.worst
         return {"cell": self.cell, "arc": self.arc, "kind": self.kind, "points": len(self.points), "passed": self.passed,
-                "worst": {"slew_ps": point.slew, "load_fF": point.load, "table_ps": point.table, "ngspice_ps": point.measured,
-                          "error_ps": point.error, "error_pct": point.percent, "share_of_bound": point.ratio}}
+                "worst": {"slew_ps": point.slew, "load_fF": point.load, "unit": self.unit, "table": point.table, "ngspice": point.measured,
+                          "error": point.error, "error_pct": point.percent, "share_of_bound": point.ratio}}
 
-    def line(self):
-        point = self.worst
+    def line(self, point=None, what=None):
+        """The worst point, or the given one, as one line of the report."""
+        point = self.worst if point is None else point
+        what = what or f"worst of {len(self.points)}"
+        if self.unit == "fJ":
+            values = f"table {point.table:.5g} fJ, ngspice {point.measured:.5g} fJ, error {point.error:+.4g} fJ"
+        else:
+            values = f"table {point.table / 1e3:.5g} ns, ngspice {point.measured / 1e3:.5g} ns, error {point.error:+.2f} ps"
         text = (f"{self.cell} {self.arc} {self.kind}: at {point.slew / 1e3:.4g} ns and {point.load / 1e3:.4g} pF, "
-                f"table {point.table / 1e3:.5g} ns, ngspice {point.measured / 1e3:.5g} ns, "
-                f"error {point.error:+.2f} ps ({point.percent:+.2f}%), {100 * point.ratio:.0f}% of the bound, "
-                f"worst of {len(self.points)}")
-        return text if self.passed else f"MISS {text}"
+                f"{values} ({point.percent:+.2f}%), {100 * point.ratio:.0f}% of the bound, {what}")
+        return text if point.ratio <= 1.0 else f"MISS {text}"
 
 
 def register(check_subparsers):
@@ -74,6 +85,8 @@ def register(check_subparsers):
     parser.add_argument("--points", choices=("centres", "fixed"), default="centres",
                         help="centres: every grid cell's centre (default); fixed: the centres of five cells a table, "
                              "its first and last cell, the other two corner cells and one in the middle")
+    parser.add_argument("--cases", metavar="CSV", help="named points to judge besides, one a row: corner, cell, arc, table, slew_ns, load_fF; "
+                                                       "the rows of other corners are left to their own runs")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once (default: one a core)")
     parser.set_defaults(handler=run)
 
@@ -90,7 +103,8 @@ def cell_from_liberty(cell):
 class Group:
     """Tables of one related pin, pin and edge on one grid, with the side states that judge them.
 
-    kinds holds (arc index, table kind); states are unate ArcSpecs, each with its when.
+    kinds holds (arc index, table kind), all delay and slew or all internal energy; states are
+    unate ArcSpecs, each with its when.
     """
 
     cell: str
@@ -106,9 +120,18 @@ class Group:
     def family(self):
         return f"{self.related}->{self.pin}"
 
+    @property
+    def energy(self):
+        return self.kinds[0][1] in liberty.ENERGY_TABLES
+
+    @property
+    def seen_key(self):
+        """The key of the record of simulated points: the edge for timing tables, the table kind for energy."""
+        return f"{self.edge}_power" if self.energy else self.edge
+
 
 def groups(library):
-    """[Group] of every delay and slew table: the tables that an edge of a related pin shares on one grid."""
+    """[Group] of every delay, slew and energy table: the tables of one kind that an edge of a related pin shares on one grid."""
     found = []
     for cell in library.cells:
         spec = cell_from_liberty(cell)
@@ -117,14 +140,15 @@ def groups(library):
             members = [(at, arc) for at, arc in enumerate(cell.arcs) if (arc.related, arc.pin) == (related, pin)]
             states = list(dict.fromkeys(state for at, _ in members for state in spec.arcs[at].states(spec)))
             for edge in EDGES:
-                shared = {}
-                for at, arc in members:
-                    for kind in (f"cell_{edge}", f"{edge}_transition"):
-                        if kind in arc.tables:
-                            table = arc.tables[kind]
-                            shared.setdefault((tuple(table.index_1), tuple(table.index_2)), []).append((at, kind))
-                for (index_1, index_2), kinds in shared.items():
-                    found.append(Group(cell.name, related, pin, edge, list(index_1), list(index_2), kinds, states))
+                for kinds, holder in (((f"cell_{edge}", f"{edge}_transition"), "tables"), ((f"{edge}_power",), "energy")):
+                    shared = {}
+                    for at, arc in members:
+                        for kind in kinds:
+                            if kind in getattr(arc, holder):
+                                table = getattr(arc, holder)[kind]
+                                shared.setdefault((tuple(table.index_1), tuple(table.index_2)), []).append((at, kind))
+                    for (index_1, index_2), found_kinds in shared.items():
+                        found.append(Group(cell.name, related, pin, edge, list(index_1), list(index_2), found_kinds, states))
     return found
 
 
@@ -158,8 +182,30 @@ def _simulate(netlist, ports, thresholds, corner_name, cell, states, edge, table
         return decks.arc_times_states(setup, states, edge, points, lambda slew, load: runner.CALIBRATION_WINDOW_PS, root, name + ".long")
 
 
-def compare(table, points, measured):
-    return [Point(slew, load, table.at(slew, load), value) for (slew, load), value in zip(points, measured)]
+def energy_settling(tables_of):
+    """The Settling that characterisation sized its energy windows by, from the written tables.
+
+    Calibration takes |delay| + transition at the smallest slew, at the lightest and the heaviest
+    load, over the side states; tables_of holds (delay, transition) of each state. The energy of
+    some arcs still moves with the window (a floating stack node of a21oi_1), so the check must
+    measure with the windows the tables were built with.
+    """
+    delay = tables_of[0][0]
+    slew, light_load, heavy_load = delay.index_1[0], delay.index_2[0], delay.index_2[-1]
+    light = max(abs(delay.at(slew, light_load)) + transition.at(slew, light_load) for delay, transition in tables_of)
+    heavy = max(abs(delay.at(slew, heavy_load)) + transition.at(slew, heavy_load) for delay, transition in tables_of)
+    return runner.Settling(light_load, heavy_load, light, heavy)
+
+
+def _simulate_energy(netlist, ports, thresholds, corner_name, cell, states, edge, tables_of, points, root, name):
+    """[[internal energy in fJ] per point] per state, with the windows of characterisation."""
+    setup = decks.Setup(cell, find_corner(corner_name), Path(netlist), list(ports), thresholds)
+    window = energy_settling(tables_of).window(runner.ENERGY_WINDOW)
+    return decks.arc_energies_states(setup, states, edge, points, window, root, name)
+
+
+def compare(table, points, measured, floor=grid.BOUND_PS):
+    return [Point(slew, load, table.at(slew, load), value, floor) for (slew, load), value in zip(points, measured)]
 
 
 def measured_for(arc, spec, states, found):
@@ -170,18 +216,92 @@ def measured_for(arc, spec, states, found):
     return [runner.largest([column[k] for column in columns]) for k in range(len(found[0]))]
 
 
-def check(library, seen, out, corner, jobs, say=print, simulate=_simulate, choose=grid.centres):
-    """[Verdict] of every delay and slew table of the library; simulate runs one group's points in each state."""
+def energy_for(arc, spec, states, found, where):
+    """Energy per point of an arc's own side state; energy is written per state, never for a default over several."""
+    wanted = ArcSpec(arc.related, arc.pin, arc.sense, arc.when).states(spec)
+    if len(wanted) != 1:
+        raise WeromError(f"{where}: internal energy with no when stands for {len(wanted)} side states")
+    return found[states.index(wanted[0])]
+
+
+@dataclass(frozen=True)
+class Case:
+    """A named point of one table, from a --cases file."""
+
+    corner: str
+    cell: str
+    arc: str
+    kind: str
+    slew: float
+    load: float
+    where: str
+
+
+CASE_COLUMNS = ("corner", "cell", "arc", "table", "slew_ns", "load_fF")
+
+
+def read_cases(path):
+    """[Case] of a CSV file with the columns corner, cell, arc, table, slew_ns and load_fF; # starts a comment line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise WeromError(f"cannot read the cases {path}: {error}") from None
+    rows = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.lstrip().startswith("#")]
+    if not rows:
+        raise WeromError(f"{path} holds no case")
+    header = next(csv.reader([rows[0][1]]))
+    if tuple(name.strip() for name in header) != CASE_COLUMNS:
+        raise WeromError(f"{path}:{rows[0][0]}: the header must be {','.join(CASE_COLUMNS)}")
+    tables = (*liberty.TIMING_TABLES, *liberty.ENERGY_TABLES)
+    cases = []
+    for number, line in rows[1:]:
+        where = f"{path}:{number}"
+        fields = [field.strip() for field in next(csv.reader([line]))]
+        if len(fields) != len(CASE_COLUMNS):
+            raise WeromError(f"{where}: {len(fields)} fields, not {len(CASE_COLUMNS)}")
+        corner_name, cell, arc, kind, slew, load = fields
+        if corner_name not in CORNERS:
+            raise WeromError(f"{where}: no corner {corner_name!r}")
+        if kind not in tables:
+            raise WeromError(f"{where}: {kind!r} is none of {', '.join(tables)}")
+        try:
+            slew_ps, load_ff = float(slew) * 1e3, float(load)
+        except ValueError:
+            raise WeromError(f"{where}: slew {slew!r} or load {load!r} is not a number") from None
+        cases.append(Case(corner_name, cell, arc, kind, slew_ps, load_ff, where))
+    if not cases:
+        raise WeromError(f"{path} holds a header but no case")
+    return cases
+
+
+def _inside(index, value):
+    return index[0] < value < index[-1]
+
+
+def check(library, seen, out, corner, jobs, say=print, simulate=_simulate, choose=grid.centres, cases=(), simulate_energy=_simulate_energy):
+    """[Verdict] of every delay, slew and energy table of the library; simulate and simulate_energy run one group's points in each state.
+
+    A case of this corner adds its point to its table's group, and its result goes into the
+    verdict's named list; a case point outside its table's grid fails.
+    """
     root = Path(out) / "check-tables" / corner.name
+    here = [case for case in cases if case.corner == corner.name]
     work = []
     for group in groups(library):
         cell = library.cell(group.cell)
         spec = cell_from_liberty(cell)
+        where = f"{group.cell} {group.family} {group.edge}" + (" energy" if group.energy else "")
         points = choose(group.index_1, group.index_2)
-        where = f"{group.cell} {group.family} {group.edge}"
         if not points:
             raise WeromError(f"{where}: a table of one row or column has no centre to check")
-        recorded = seen.get(group.cell, {}).get(group.family, {}).get(group.edge)
+        named = [case for case in here if case.cell == group.cell
+                 and any(cell.arcs[at].label == case.arc and kind == case.kind for at, kind in group.kinds)]
+        for case in named:
+            if not (_inside(group.index_1, case.slew) and _inside(group.index_2, case.load)):
+                raise WeromError(f"{case.where}: {case.slew:g} ps, {case.load:g} fF lies outside the grid of {case.cell} {case.arc} {case.kind}")
+        points = list(dict.fromkeys(points + [(case.slew, case.load) for case in named]))
+        recorded = seen.get(group.cell, {}).get(group.family, {}).get(group.seen_key)
         if recorded is None:
             raise WeromError(f"the record of simulated points has no {where}")
         if on := coincident(points, recorded):
@@ -189,60 +309,90 @@ def check(library, seen, out, corner, jobs, say=print, simulate=_simulate, choos
         netlist = runner.netlist_path(out, group.cell)
         ports = kit.netlist_ports(netlist, group.cell)
         members = dict.fromkeys(at for at, _ in group.kinds)
-        tables_of = [[cell.arcs[at].tables[kind] for other, kind in group.kinds if other == at] for at in members]
-        name = f"{group.cell}.{group.related}{group.pin}.{group.edge}.{len(work)}.unseen"
-        work.append((group, spec, points, (str(netlist.resolve()), ports, library.thresholds, corner.name, spec, group.states,
-                                           group.edge, tables_of, points, str(root), name)))
+        if group.energy:
+            timing_kinds = (f"cell_{group.edge}", f"{group.edge}_transition")
+            missing = [cell.arcs[at].label for at in members if any(kind not in cell.arcs[at].tables for kind in timing_kinds)]
+            if missing:
+                raise WeromError(f"{where}: {missing[0]} has no {' and '.join(timing_kinds)} to size the windows")
+            tables_of = [[cell.arcs[at].tables[kind] for kind in timing_kinds] for at in members]
+        else:
+            tables_of = [[cell.arcs[at].tables[kind] for other, kind in group.kinds if other == at] for at in members]
+        name = f"{group.cell}.{group.related}{group.pin}.{group.edge}.{len(work)}.{'energy' if group.energy else 'unseen'}"
+        work.append((group, spec, points, named, (str(netlist.resolve()), ports, library.thresholds, corner.name, spec, group.states,
+                                                  group.edge, tables_of, points, str(root), name)))
     verdicts = []
     if not work:
         return verdicts
     with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
-        futures = [(group, spec, points, pool.submit(simulate, *arguments)) for group, spec, points, arguments in work]
-        for group, spec, points, future in futures:
+        futures = [(group, spec, points, named, pool.submit(simulate_energy if group.energy else simulate, *arguments))
+                   for group, spec, points, named, arguments in work]
+        for group, spec, points, named, future in futures:
             found = future.result()
             if len(found) != len(group.states) or any(len(column) != len(points) for column in found):
                 raise SimulationError(f"{group.cell} {group.family} {group.edge}: the run gave {len(found)} states for {len(group.states)}")
             cell = library.cell(group.cell)
             for at, kind in group.kinds:
                 arc = cell.arcs[at]
-                measured = measured_for(arc, spec, group.states, found)
-                which = 0 if kind.startswith("cell_") else 1
-                verdict = Verdict(group.cell, arc.label, kind, compare(arc.tables[kind], points, [value[which] for value in measured]))
+                if group.energy:
+                    values = energy_for(arc, spec, group.states, found, f"{group.cell} {arc.label} {kind}")
+                    verdict = Verdict(group.cell, arc.label, kind, compare(arc.energy[kind], points, values, grid.ENERGY_FLOOR))
+                else:
+                    measured = measured_for(arc, spec, group.states, found)
+                    which = 0 if kind.startswith("cell_") else 1
+                    verdict = Verdict(group.cell, arc.label, kind, compare(arc.tables[kind], points, [value[which] for value in measured]))
+                verdict.named = [(case, verdict.points[points.index((case.slew, case.load))]) for case in named
+                                 if (case.arc, case.kind) == (arc.label, kind)]
                 verdicts.append(verdict)
                 say("werom: " + verdict.line())
     return verdicts
 
 
-def run(args, simulate=_simulate):
+def summary_of(verdicts, what, floor_text):
+    failed = [verdict for verdict in verdicts if not verdict.passed]
+    overall = grid.worst(verdicts, key=lambda verdict: verdict.worst.ratio)
+    return (f"{what}: {len(verdicts)} tables, {sum(len(verdict.points) for verdict in verdicts)} points, "
+            + (f"{len(failed)} miss the bound of {grid.BOUND_PERCENT:g}%{floor_text}" if failed
+               else f"all within {grid.BOUND_PERCENT:g}%{floor_text}")
+            + f"; worst {overall.cell} {overall.arc} {overall.kind} at {100 * overall.worst.ratio:.0f}% of the bound")
+
+
+def run(args, simulate=_simulate, simulate_energy=_simulate_energy):
     started = time.monotonic()
     corner, libraries = corner_libraries(args, "check-tables")
+    cases = read_cases(args.cases) if getattr(args, "cases", None) else []
     paths = [path for path, _ in libraries]
     verdicts, read = [], []
     choose = grid.centres if args.points == "centres" else fixed_points
     for path, library in libraries:
         seen = runner.read_points(runner.points_path(path))
-        verdicts += check(library, seen, args.out, corner, args.jobs, simulate=simulate, choose=choose)
+        verdicts += check(library, seen, args.out, corner, args.jobs, simulate=simulate, choose=choose, cases=cases,
+                          simulate_energy=simulate_energy)
         read.append(path)
-    if not verdicts:
-        raise WeromError(f"{', '.join(map(str, paths))} hold no delay or slew table")
+    timing = [verdict for verdict in verdicts if verdict.unit == "ps"]
+    energy = [verdict for verdict in verdicts if verdict.unit == "fJ"]
+    if not timing or not energy:
+        raise WeromError(f"{', '.join(map(str, paths))} hold no {'delay or slew' if not timing else 'internal energy'} table")
+    judged = {case: (verdict, point) for verdict in verdicts for case, point in verdict.named}
+    named = [(case, *judged[case]) for case in cases if case in judged]
+    if missing := [case for case in cases if case.corner == corner.name and case not in judged]:
+        raise WeromError(f"{missing[0].where}: the library has no {missing[0].kind} table of {missing[0].cell} {missing[0].arc}")
 
     failed = [verdict for verdict in verdicts if not verdict.passed]
-    overall = grid.worst(verdicts, key=lambda verdict: verdict.worst.ratio)
-    summary = (f"{len(verdicts)} tables, {sum(len(verdict.points) for verdict in verdicts)} points: "
-               + (f"{len(failed)} miss the bound of {grid.BOUND_PERCENT:g}% or {grid.BOUND_PS:g} ps" if failed
-                  else f"all within {grid.BOUND_PERCENT:g}% or {grid.BOUND_PS:g} ps")
-               + f"; worst {overall.cell} {overall.arc} {overall.kind} at {100 * overall.worst.ratio:.0f}% of the bound")
+    summaries = [summary_of(timing, "delay and slew", f" or {grid.BOUND_PS:g} ps"), summary_of(energy, "internal energy", "")]
     suffix = "" if args.points == "centres" else f"_{args.points}"
     report = Path(args.out) / "reports" / f"tables_{corner.name}{suffix}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     lines = [f"werom check tables --corner {corner.name} --points {args.points}: Liberty against ngspice at points between grid values",
              f"made at commit {revision()}",
              *(f"library {path}" for path in read), "",
-             *(verdict.line() for verdict in verdicts), "", summary,
-             f"{time.monotonic() - started:.1f} s"]
+             *(verdict.line() for verdict in verdicts), ""]
+    if named:
+        lines += [f"named points of {args.cases}",
+                  *(verdict.line(point, f"row {case.where.rsplit(':', 1)[1]}") for case, verdict, point in named), ""]
+    lines += [*summaries, f"{time.monotonic() - started:.1f} s"]
     report.write_text("\n".join(lines) + "\n")
     record = {"corner": corner.name, "points": args.points, "commit": revision(), "libraries": [str(path) for path in read],
               "tables": [verdict.record() for verdict in verdicts]}
     report.with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"werom: {summary}; report in {report}")
+    print(f"werom: {'; '.join(summaries)}; report in {report}")
     return 1 if failed else 0
