@@ -34,3 +34,34 @@ def test_indexes_reach_six_nanoseconds_and_600_femtofarads():
     assert runner.extend([18.6, 2507.4], runner.EXTENDED_SLEW_PS) == [18.6, 2507.4, 6000.0]
     assert runner.extend([1.0, 1200.0], runner.EXTENDED_LOAD_FF) == [1.0, 1200.0]
     assert runner.extend([1.0, 600.0], runner.EXTENDED_LOAD_FF) == [1.0, 600.0]
+
+
+def test_energy_grid_is_refined_on_both_edges_against_five_percent(monkeypatch, tmp_path):
+    """A rising-output energy that bends between 100 and 400 ps, and a falling one that is linear."""
+    family = runner.families(cells.cell("sg13g2_xor2_1"))[0]
+    asked = []
+
+    def fake(setup, states, edge, points, window, root, name):
+        asked.append((edge, name, window(10.0, 1.0)))
+        if edge == "rise":
+            return [[(2.0 + at) * (10.0 + (slew - 250.0) ** 2 / 1e4) + load for slew, load in points] for at in range(len(states))]
+        return [[(3.0 + at) * (1.0 + slew / 100.0) for slew, load in points] for at in range(len(states))]
+
+    class Job:
+        root = str(tmp_path)
+        cell = "sg13g2_xor2_1"
+
+        def setup(self):
+            return None
+
+    monkeypatch.setattr(runner.decks, "arc_energies_states", fake)
+    settlings = {"rise": runner.Settling(1.0, 100.0, 10.0, 10.0), "fall": runner.Settling(1.0, 100.0, 20.0, 20.0)}
+    result = runner.energy(Job(), family, [100.0, 400.0], [1.0, 100.0], settlings)
+    found = result["refined"]
+    assert found.settled and 250.0 in found.index_1 and found.index_2 == [1.0, 100.0]
+    tables = runner.energy_tables(found, family)
+    assert tables["rise"][1][found.index_1.index(250.0)] == [3.0 * 10.0 + 1.0, 3.0 * 10.0 + 100.0]
+    assert tables["fall"][0][0] == [3.0 * 2.0, 3.0 * 2.0]
+    assert {edge for edge, _, _ in asked} == {"rise", "fall"} and len(result["processes"]) == len(asked)
+    windows = {edge: window for edge, _, window in asked}
+    assert windows == {"rise": runner.ENERGY_WINDOW * 10.0 + runner.WINDOW_FLOOR_PS, "fall": runner.ENERGY_WINDOW * 20.0 + runner.WINDOW_FLOOR_PS}

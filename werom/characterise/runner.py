@@ -147,13 +147,31 @@ def state_tables(refined, family):
     return tables
 
 
-def energy(job, family, edge, index_1, index_2, settling):
-    """Energy rows of each side state on the grid."""
+def energy(job, family, index_1, index_2, settlings):
+    """The refined energy grid of every side state, both output edges on one grid.
+
+    Each point's values are the energy of each state for a rising output, then for a falling
+    one, judged against 5% with no absolute floor. settlings holds the Settling of each edge.
+    """
     setup = job.setup()
-    points = [(slew, load) for slew in index_1 for load in index_2]
-    found = decks.arc_energies_states(setup, list(family.states), edge, points, settling.window(ENERGY_WINDOW), job.root,
-                                      _stem(job, family, edge, "energy"))
-    return [[values[row * len(index_2):(row + 1) * len(index_2)] for row in range(len(index_1))] for values in found]
+    rounds = []
+
+    def simulate(points):
+        rounds.append(len(points))
+        found = [decks.arc_energies_states(setup, list(family.states), edge, points, settlings[edge].window(ENERGY_WINDOW), job.root,
+                                           _stem(job, family, edge, f"energy{len(rounds)}"))
+                 for edge in EDGES]
+        return [tuple(state[at] for edge in found for state in edge) for at in range(len(points))]
+
+    start = time.monotonic()
+    refined = grid.refine(index_1, index_2, simulate, floor=grid.ENERGY_FLOOR)
+    return {"refined": refined, "processes": [count for count in rounds for _ in EDGES], "seconds": time.monotonic() - start}
+
+
+def energy_tables(refined, family):
+    """{edge: [energy rows of each side state]} of a refined energy grid."""
+    count = len(family.states)
+    return {edge: [refined.values(side * count + at) for at in range(count)] for side, edge in enumerate(EDGES)}
 
 
 def capacitance(job, pin, slew, load, settle):
@@ -237,7 +255,8 @@ def characterise(names, corner_name, out, workers, say=print):
             indices[(spec.name, family)] = indices_of(spec, family, kit_cells[spec.name], corner)
 
     settlings, refined, energies, capacitances, leakages = {}, {}, {}, {}, {}
-    simulated = {spec.name: {family.name: {edge: set() for edge in EDGES} for family in groups[spec.name]} for spec in specs}
+    simulated = {spec.name: {family.name: {key: set() for key in (*EDGES, *liberty.ENERGY_TABLES)} for family in groups[spec.name]}
+                 for spec in specs}
     tasks = Tasks(workers)
     started = time.monotonic()
 
@@ -248,7 +267,9 @@ def characterise(names, corner_name, out, workers, say=print):
         index_1, index_2 = indices[(spec.name, family)]
         job = jobs[spec.name]
         tasks.submit(lambda result: timed(spec, family, edge, result), timing, job, family, edge, index_1, index_2, settling)
-        tasks.submit(lambda result: energies.__setitem__((spec.name, family, edge), result), energy, job, family, edge, index_1, index_2, settling)
+        both = {side: settlings.get((spec.name, family, side)) for side in EDGES}
+        if all(both.values()):
+            tasks.submit(lambda result: energised(spec, family, result), energy, job, family, index_1, index_2, both)
         if len([key for key in settlings if key[0] == spec.name]) == len(groups[spec.name]) * len(EDGES):
             for pin in spec.inputs:
                 related = [family for family in groups[spec.name] if family.related == pin]
@@ -261,8 +282,19 @@ def characterise(names, corner_name, out, workers, say=print):
         found = result["refined"]
         refined[(spec.name, family, edge)] = found
         simulated[spec.name][family.name][edge].update(found.known)
+        report(spec, family, edge, result)
+
+    def energised(spec, family, result):
+        found = result["refined"]
+        energies[(spec.name, family)] = found
+        for kind in liberty.ENERGY_TABLES:
+            simulated[spec.name][family.name][kind].update(found.known)
+        report(spec, family, "energy", result)
+
+    def report(spec, family, what, result):
+        found = result["refined"]
         note = "" if found.settled else f", stopped at the limit of {found.rounds} rounds"
-        say(f"werom: {spec.name} {family.name} {edge}: {len(family.states)} states, {len(found.index_1)}x{len(found.index_2)} grid, "
+        say(f"werom: {spec.name} {family.name} {what}: {len(family.states)} states, {len(found.index_1)}x{len(found.index_2)} grid, "
             f"{len(found.known)} points in {len(result['processes'])} runs, {result['seconds']:.1f} s{note}")
 
     # the biggest cells first, since their tables take longest
@@ -289,7 +321,8 @@ def characterise(names, corner_name, out, workers, say=print):
             loads = [indices[(spec.name, family)][1][-1] for family in groups[spec.name] if family.pin == output]
             cell.pins.append(liberty.Pin(output, "output", function=spec.functions[output], max_capacitance=max(loads, default=0.0)))
         for family in groups[spec.name]:
-            energy_1, energy_2 = indices[(spec.name, family)]
+            energy_grid = energies[(spec.name, family)]
+            energy_rows = energy_tables(energy_grid, family)
             written = {}
             for edge in EDGES:
                 grid_of = refined[(spec.name, family, edge)]
@@ -301,10 +334,9 @@ def characterise(names, corner_name, out, workers, say=print):
                     found = written.setdefault(at, liberty.Arc(arc.related, arc.pin, arc.sense, when=arc.when))
                     found.tables[f"cell_{edge}"] = liberty.Table(grid_of.index_1, grid_of.index_2, delays)
                     found.tables[f"{edge}_transition"] = liberty.Table(grid_of.index_1, grid_of.index_2, transitions)
-                rows = energies[(spec.name, family, edge)]
-                for at, values in enumerate(rows):
+                for at, values in enumerate(energy_rows[edge]):
                     key = at if family.conditional else None
-                    written[key].energy[f"{edge}_power"] = liberty.Table(energy_1, energy_2, values)
+                    written[key].energy[f"{edge}_power"] = liberty.Table(energy_grid.index_1, energy_grid.index_2, values)
             cell.arcs += [written[at] for at in range(len(family.states)) if family.conditional] + [written[None]]
         library.cells.append(cell)
     points = {name: {arc: {edge: sorted(found) for edge, found in edges.items()} for arc, edges in arcs.items()}
