@@ -21,7 +21,9 @@ LEAKAGE_BOUND = 2.0
 CAPACITANCE_BOUND = 2.0
 ENERGY_BOUND = 5.0
 
-# The energy tables are checked at this (row, column), input transition by load.
+# The energy tables are checked at this (row, column), input transition by load, a point that
+# characterisation simulated: this check tests the decks and the definition of the energy, and
+# werom check tables tests the energy between grid points.
 ENERGY_POINT = (3, 3)
 
 # the second run against characterisation's: a slower pin ramp, longer windows, finer steps
@@ -452,7 +454,7 @@ def check(library, capacitances, out, corner, jobs, simulate=simulate):
 
 
 def register(check_subparsers):
-    parser = check_subparsers.add_parser("power", help="simulate leakage, pin capacitance and internal energy of the Liberty again")
+    parser = check_subparsers.add_parser("power", help="simulate leakage, pin capacitance and internal energy at one grid point a table again")
     add_arguments(parser, CORNERS)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
     parser.add_argument("--pending", default="signoff/pending", help="file of open items, for listed misses (default signoff/pending)")

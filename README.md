@@ -22,8 +22,8 @@ The six driver cells (sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_1
 | `make lib` | characterises every cell at every corner, checks every table at the centre of each grid cell, and writes liberty/, liberty/sample/ and reports/tables_CORNER.txt (about an hour on two cores) |
 | `make lib-sample` | characterises one cell a corner afresh into build/sample, which signoff compares with liberty/sample |
 | `make views` | writes each cell's Verilog view from the typical library into build/verilog |
-| `make check-tables` | every table of the three libraries at five points a table that the characterisation never simulated |
-| `make check-power` | leakage, pin capacitance and internal energy against a second simulation |
+| `make check-tables` | every delay, slew and internal energy table of the three libraries at five points a table that the characterisation never simulated, and at the named points of tests/cases/energy_unseen.csv |
+| `make check-power` | leakage, pin capacitance, and internal energy at one grid point a table, against a second simulation with a deck of its own |
 | `make check-yosys` | maps a small design of all six cells onto each corner's library |
 | `make drivers-report` | writes reports/drivers.txt from the centre checks and signoff's kit medians |
 
