@@ -42,6 +42,8 @@ Decks
 
 The input is a straight ramp whose 20% to 80% time is the table's input transition (decks/arc.sp.tmpl). One ngspice process runs every point of a refinement round for every side state of an edge. It steps the load, the ramp and the side-input sources with ``alter`` between transients, because starting ngspice and loading the PSP models costs as much as several transients. Each transient runs for the ramp plus twice the settling time of the slowest state, interpolated in load between two calibration runs at the smallest slew. Those runs use a 100 ns window, since a nand3_1 with 600 fF at the smallest slew takes more than 8 ns to settle.
 
+Internal energy comes from the same ramp into the same load (decks/energy.sp.tmpl). The energy of an edge is the mean of the charge that VDD gives and the charge that VSS takes, times VDD, less the leakage of the state it ends in and half the load's C·VDD². The input couples to both rails, and the mean shares that charge fairly between the two edges. Each energy transient runs for the ramp plus eight times the settling time. In most arcs the energy has settled well before then (inv_4 at slow, 1.719 ns and 74.2 fF: 9.087 fJ with 300 ps after the ramp, 9.078 fJ with 20 ns). a21oi_1 A1->Y with a falling output is the exception. Its node between the A1/A2 and B1 pull-ups floats and drains for nanoseconds, so at slow, 236 ps and 7.62 fF it gives 2.78 fJ with 500 ps, 2.95 fJ with 2 ns and 3.18 fJ with 50 ns. Our tables hold the energy within the window, which check tables measures with the same windows, and the dependence stands in signoff/pending.
+
 Pin capacitance is the charge that the pin's source gives over the swing, measured in every state of the other inputs. rise_capacitance and fall_capacitance hold the first side state that lets the pin switch the output, and rise_capacitance_range and fall_capacitance_range run from the least value over every state to the largest over the switching states. A receiver whose output holds still draws much less than one that switches (mux2_1 A1 at typ, about 2.5 fF against 4.1 fF), and OpenSTA's min analysis takes the range's least value. Leakage is the supply current in every input state. It leaves out the gate current of the inputs (a listed miss).
 
 Grids
@@ -51,10 +53,12 @@ Each table starts from the kit's index of that arc, and both indexes are extende
 
 The grid is then refined by midpoints. A round simulates the midpoint of every interval of one index at every value of the other, and inserts the midpoints where linear interpolation misses the simulation by more than 0.3 of the bound of max(5%, 2 ps). The error at a cell centre is roughly the sum of the two axes' errors, so each axis gets well under half the bound. Refinement stops when no midpoint misses, after five rounds, or at 24 values an index.
 
+The energy tables of a related pin have a grid of their own, shared by both output edges and every side state, since they come from other runs than the delays. It starts from the same extended index and is refined by the same rule against 0.3 of 5% of the energy, with no absolute floor. Energy is far from linear between the kit's index values: on the starting grid alone, which our first libraries kept, 24 of the 40 energy tables at typ missed 5% at one of five unseen points (inv_4 rise_power at slow, 1.719 ns and 74.2 fF, by 9.05%).
+
 Libraries in the repository
 ---------------------------
 
-``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. It takes about an hour on two cores, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written table at five unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells and of one cell in the middle. The last cell lies in the extension on both axes.
+``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. It takes about an hour on two cores, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written delay, slew and energy table at five unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells and of one cell in the middle. The last cell lies in the extension on both axes. Every check of the tables also judges the named points of tests/cases/energy_unseen.csv, where the first libraries were found to miss.
 
 Each committed library has a stamps file beside it with a digest per cell of everything the cell was built from: its description in cells.py, its extracted netlist, the characterisation code and deck templates, the kit's model files and Liberty of the corner, and the ngspice version. ``werom check stamps`` recomputes the digests in CI and fails when one no longer matches, so a change that would alter a cell the sample does not cover cannot pass with the old tables.
 

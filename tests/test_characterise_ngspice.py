@@ -144,3 +144,36 @@ def test_production_options_against_a_converged_run(tmp_path, monkeypatch, load)
     converged, = decks.arc_times(setup, arc, "rise", point, window, tmp_path, "converged")
 
     assert found == pytest.approx(converged, rel=0.002)
+
+
+# energy against a longer window
+
+SETTLED = 0.01
+LONGER_PS = 20000.0
+
+
+@pytest.mark.ngspice
+@pytest.mark.needs("ngspice", "signoff", ngspice.models_file(), kit.liberty_path(corner("slow")))
+@pytest.mark.parametrize("name, related, edge, slew, load", [
+    ("sg13g2_inv_4", "A", "rise", 1719.0, 74.2),
+    pytest.param("sg13g2_a21oi_1", "A1", "fall", 236.0, 7.62, marks=pytest.mark.xfail(
+        strict=True, reason="the floating stack node drains for nanoseconds: 2.78 fJ with 500 ps, 3.18 fJ with 50 ns")),
+])
+def test_energy_has_settled_within_the_production_window(tmp_path, name, related, edge, slew, load):
+    subprocess.run(["signoff", "extract", "signoff/drivers.toml", name, "--to", str(tmp_path)],
+                   cwd=REPO, check=True, capture_output=True, text=True)
+    netlist = tmp_path / f"{name}.spice"
+    slow = corner("slow")
+    thresholds, kit_cells = kit.read_liberty(slow, [name])
+    spec = cells.cell(name)
+    setup = decks.Setup(spec, slow, netlist, kit.netlist_ports(netlist, name), thresholds)
+    family, = [family for family in runner.families(spec) if family.related == related]
+    job = runner.Job(name, "slow", str(netlist), tuple(setup.ports), thresholds, str(tmp_path))
+    index_1, index_2 = runner.indices_of(spec, family, kit_cells[name], slow)
+    settling, _ = runner.calibrate(job, family, edge, index_1, index_2)
+    window = settling.window(runner.ENERGY_WINDOW)
+
+    production, = decks.arc_energies_states(setup, list(family.states), edge, [(slew, load)], window, tmp_path, "production")
+    longer, = decks.arc_energies_states(setup, list(family.states), edge, [(slew, load)],
+                                        lambda slew, load: window(slew, load) + LONGER_PS, tmp_path, "longer")
+    assert production[0] == pytest.approx(longer[0], rel=SETTLED)
