@@ -280,6 +280,11 @@ The six-cell, three-corner characterisation (doc/characterisation.rst: side stat
      - medium
      - Every committed cell carries a stamp, a digest of its description, its extracted netlist, the characterisation code and deck templates, the kit's model files and Liberty of the corner, and the ngspice version. werom check stamps fails CI when a stamp no longer matches the tree. The sample stays fixed, because nothing that gates CI may be chosen by a commit.
      - tests/test_characterise_stamps.py (a changed netlist, corner, missing or extra cell); make check-stamps in CI
+   * - Z4
+     - Energy tables kept the starting grid, and no check looked between its points: slow inv_4 rise_power missed by 9.05% at 1.719 ns, 74.2 fF.
+     - high
+     - Energy grids are refined like timing grids and checked between points.
+     - make check-tables with tests/cases/energy_unseen.csv
 
 Third round, on the wire-timing stage
 -------------------------------------
