@@ -53,7 +53,7 @@ Each table starts from the kit's index of that arc, and both indexes are extende
 
 The grid is then refined by midpoints. A round simulates the midpoint of every interval of one index at every value of the other, and inserts the midpoints where linear interpolation misses the simulation by more than 0.3 of the bound of max(5%, 2 ps). The error at a cell centre is roughly the sum of the two axes' errors, so each axis gets well under half the bound. Refinement stops when no midpoint misses, after five rounds, or at 24 values an index.
 
-The energy tables of a related pin have a grid of their own, shared by both output edges and every side state, since they come from other runs than the delays. It starts from the same extended index and is refined by the same rule against 0.3 of 5% of the energy, with no absolute floor. Energy is far from linear between the kit's index values: on the starting grid alone, which our first libraries kept, 24 of the 40 energy tables at typ missed 5% at one of five unseen points (inv_4 rise_power at slow, 1.719 ns and 74.2 fF, by 9.05%).
+The energy tables of a related pin have a grid of their own, shared by both output edges and every side state, since they come from other runs than the delays. It starts from the same extended index and is refined by the same rule against 0.3 of 5% of the energy, with no absolute floor. Energy is far from linear between the kit's index values: on the starting grid alone, which our first libraries kept, 24 of the 40 energy tables at typ missed 5% at one of five unseen points (inv_4 rise_power at slow, 1.719 ns and 74.2 fF, by 9.05%), in ``make check-tables`` on the libraries of 166ca01 with the check of 36f15f0.
 
 Libraries in the repository
 ---------------------------
