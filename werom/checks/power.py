@@ -13,6 +13,7 @@ from werom.characterise.cells import CELLS, EDGES, ArcSpec, CellSpec, when_text
 from werom.characterise.corners import CORNERS, corner as find_corner
 from werom.checks.pending import read_rows
 from werom.checks.corner import add_arguments, corner_libraries
+from werom.checks.tables import written_settling
 from werom.errors import SimulationError, WeromError
 from werom.tools import ngspice
 
@@ -349,10 +350,7 @@ def settling(arc, edge, where):
     delay, transition = arc.tables.get(f"cell_{edge}"), arc.tables.get(f"{edge}_transition")
     if delay is None or transition is None:
         raise WeromError(f"{where}: no cell_{edge} and {edge}_transition to size the windows")
-    slew = delay.index_1[0]
-    light, heavy = delay.index_2[0], delay.index_2[-1]
-    settle = [abs(delay.at(slew, load)) + transition.at(slew, load) for load in (light, heavy)]
-    return runner.Settling(light, heavy, *settle)
+    return written_settling([(delay, transition)])
 
 
 def energy_point(table, where):

@@ -182,7 +182,7 @@ def _simulate(netlist, ports, thresholds, corner_name, cell, states, edge, table
         return decks.arc_times_states(setup, states, edge, points, lambda slew, load: runner.CALIBRATION_WINDOW_PS, root, name + ".long")
 
 
-def energy_settling(tables_of):
+def written_settling(tables_of):
     """The Settling that characterisation sized its energy windows by, from the written tables.
 
     Calibration takes |delay| + transition at the smallest slew, at the lightest and the heaviest
@@ -200,7 +200,7 @@ def energy_settling(tables_of):
 def _simulate_energy(netlist, ports, thresholds, corner_name, cell, states, edge, tables_of, points, root, name):
     """[[internal energy in fJ] per point] per state, with the windows of characterisation."""
     setup = decks.Setup(cell, find_corner(corner_name), Path(netlist), list(ports), thresholds)
-    window = energy_settling(tables_of).window(runner.ENERGY_WINDOW)
+    window = written_settling(tables_of).window(runner.ENERGY_WINDOW)
     return decks.arc_energies_states(setup, states, edge, points, window, root, name)
 
 
