@@ -239,7 +239,7 @@ def test_a_run_short_of_a_state_fails(tmp_path):
 def test_fixed_points_cover_the_first_last_and_middle_cells():
     index_1, index_2 = [10.0, 20.0, 40.0, 80.0, 160.0], [1.0, 3.0, 9.0, 27.0]
     points = tables.fixed_points(index_1, index_2)
-    assert points == [(15.0, 2.0), (120.0, 18.0), (15.0, 18.0), (120.0, 2.0), (30.0, 6.0)]
+    assert points == [(15.0, 2.0), (120.0, 18.0), (15.0, 18.0), (120.0, 2.0), (30.0, 6.0), (30.0, 18.0)]
     assert tables.fixed_points([10.0, 20.0], [1.0, 3.0]) == [(15.0, 2.0)]
 
 
@@ -393,5 +393,59 @@ def test_garbled_cases_fail(tmp_path, text, message):
 
 def test_the_committed_cases_are_read():
     cases = tables.read_cases("tests/cases/energy_unseen.csv")
-    assert len(cases) == 6 and {case.corner for case in cases} == {"typ", "slow", "fast"}
+    assert len(cases) == 11 and {case.corner for case in cases} == {"typ", "slow", "fast"}
     assert cases[0] == tables.Case("slow", "sg13g2_a21oi_1", "A1->Y", "fall_power", 236.0, 7.62, "tests/cases/energy_unseen.csv:4")
+
+
+# the converged reference of the energy tables
+
+def reference(reltol=tables.REFERENCE_RELTOL, steps=tables.REFERENCE_STEPS):
+    spec = tables.cell_from_liberty(library().cells[0])
+    return tables.Reference(spec, corner("typ"), "inv.spice", ["Y", "A", "VDD", "VSS"], liberty.Thresholds(), reltol, steps)
+
+
+def test_the_reference_runs_tighter_than_characterisation():
+    setup = reference()
+    assert "reltol=1e-05" in setup.common()["options"] and "reltol=1e-4" not in setup.common()["options"]
+    point = setup.edge_point(100.0, "rise", 1000.0, 10.0)
+    assert float(point["t_max"]) == pytest.approx(float(point["t_stop"]) / 2000)
+    tighter = setup.tightened()
+    assert "reltol=1e-06" in tighter.common()["options"]
+    assert float(tighter.edge_point(100.0, "rise", 1000.0, 10.0)["t_max"]) == pytest.approx(float(point["t_max"]) / 2)
+
+
+def test_options_with_no_reltol_fail(monkeypatch):
+    monkeypatch.setattr(tables.decks, "OPTIONS", "klu method=gear")
+    with pytest.raises(WeromError, match="no single reltol"):
+        reference().common()
+
+
+def test_a_reference_that_moves_just_past_half_a_percent_has_not_converged():
+    points = [(20.0, 500.0), (40.0, 600.0)]
+    assert tables.unconverged([[2.0, 3.0]], [[2.0, 3.0 * 1.00499]], points, "x") is None
+    message = tables.unconverged([[2.0, 3.0]], [[2.0, 3.0 / (1 - 0.00501)]], points, "x")
+    assert message.startswith("x: the reference has not converged at 1 of 2 points; at 40 ps and 600 fF") and "(0.50%, limit 0.5%)" in message
+
+
+def test_the_largest_move_is_named_in_either_order():
+    points = [(20.0, 500.0), (40.0, 600.0)]
+    first, second = [[2.0, 3.0]], [[2.1, 3.3]]
+    assert "at 40 ps and 600 fF" in tables.unconverged(first, second, points, "x")
+    assert "at 40 ps and 600 fF" in tables.unconverged([[3.0, 2.0]], [[3.3, 2.1]], points[::-1], "x")
+    assert "2 of 2 points" in tables.unconverged(first, second, points, "x")
+
+
+def test_an_energy_check_whose_reference_moves_fails(monkeypatch, tmp_path):
+    runs = []
+
+    def drifting(setup, states, edge, points, window, root, name):
+        runs.append((setup.reltol, setup.steps))
+        return [[3.0 * (1 + 0.01 * (len(runs) - 1))] * len(points) for _ in states]
+
+    monkeypatch.setattr(tables.decks, "arc_energies_states", drifting)
+    spec = tables.cell_from_liberty(library().cells[0])
+    pairs = [[table(10.0), table(5.0)]]
+    with pytest.raises(tables.SimulationError, match="sg13g2_inv_4 A->Y rise energy: the reference has not converged at 1 of 1"):
+        tables._simulate_energy("inv.spice", ["Y", "A", "VDD", "VSS"], liberty.Thresholds(), "typ", spec, list(spec.arcs[0].states(spec)),
+                                "rise", pairs, [(57.6, 47.3)], str(tmp_path), "drift")
+    assert runs == [(1e-5, 2000), (pytest.approx(1e-6), 4000)]

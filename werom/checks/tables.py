@@ -3,6 +3,7 @@
 import csv
 import json
 import os
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -17,6 +18,14 @@ from werom.tools.revision import revision
 
 WINDOW = 2.0
 SAME = 1e-6
+
+# The energy tables are judged against the energy deck run at reltol REFERENCE_RELTOL with a
+# largest step of the transient's stop time over REFERENCE_STEPS. That run counts as converged
+# where tightening reltol tenfold and halving the largest step move the energy by less than
+# CONVERGED, and the check fails at any point where they move it more.
+REFERENCE_RELTOL = 1e-5
+REFERENCE_STEPS = 2000
+CONVERGED = 0.005
 
 
 @dataclass
@@ -83,8 +92,9 @@ def register(check_subparsers):
     parser = check_subparsers.add_parser("tables", help="simulate each Liberty table at points between its grid values")
     add_arguments(parser, CORNERS)
     parser.add_argument("--points", choices=("centres", "fixed"), default="centres",
-                        help="centres: every grid cell's centre (default); fixed: the centres of five cells a table, "
-                             "its first and last cell, the other two corner cells and one in the middle")
+                        help="centres: every grid cell's centre (default); fixed: the centres of six cells a table, "
+                             "its first and last cell, the other two corner cells, one in the middle and the middle "
+                             "input transition's cell in the last load interval")
     parser.add_argument("--cases", metavar="CSV", help="named points to judge besides, one a row: corner, cell, arc, table, slew_ns, load_fF; "
                                                        "the rows of other corners are left to their own runs")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once (default: one a core)")
@@ -153,9 +163,11 @@ def groups(library):
 
 
 def fixed_points(index_1, index_2):
-    """Centres of the first and last grid cell, the other two corner cells and one cell in the middle."""
+    """Centres of the first and last grid cell, the other two corner cells, one cell in the middle and
+    the middle input transition's cell in the last load interval."""
     rows, columns = len(index_1) - 1, len(index_2) - 1
-    cells = [(0, 0), (rows - 1, columns - 1), (0, columns - 1), (rows - 1, 0), ((rows - 1) // 2, (columns - 1) // 2)]
+    cells = [(0, 0), (rows - 1, columns - 1), (0, columns - 1), (rows - 1, 0), ((rows - 1) // 2, (columns - 1) // 2),
+             ((rows - 1) // 2, columns - 1)]
     return [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2) for i, j in dict.fromkeys(cells)]
 
 
@@ -197,11 +209,51 @@ def written_settling(tables_of):
     return runner.Settling(light_load, heavy_load, light, heavy)
 
 
+@dataclass
+class Reference(decks.Setup):
+    """A Setup whose decks run at the given reltol with a largest step of the stop time over steps."""
+
+    reltol: float = REFERENCE_RELTOL
+    steps: float = REFERENCE_STEPS
+
+    def common(self):
+        options, count = re.subn(r"\breltol=\S+", f"reltol={self.reltol:g}", decks.OPTIONS)
+        if count != 1:
+            raise WeromError(f"the deck options {decks.OPTIONS!r} hold no single reltol to tighten")
+        return super().common() | {"options": options}
+
+    def edge_point(self, slew, edge, window, load=None):
+        point = super().edge_point(slew, edge, window, load)
+        largest = float(point["t_stop"]) / self.steps
+        return point | {"t_max": f"{largest:.12g}", "t_step": f"{largest / 10:.12g}"}
+
+    def tightened(self):
+        return Reference(self.cell, self.corner, self.netlist, self.ports, self.thresholds, self.reltol / 10, self.steps * 2)
+
+
+def unconverged(first, second, points, where):
+    """The largest move between the reference and its tightened run, as a message, or None when
+    every point of every state moved by less than CONVERGED."""
+    moves = [(abs(b - a) / abs(b) if b else float("inf"), point, a, b)
+             for column_a, column_b in zip(first, second) for point, a, b in zip(points, column_a, column_b)]
+    late = [move for move in moves if move[0] >= CONVERGED]
+    if not late:
+        return None
+    move, (slew, load), a, b = grid.worst(late, key=lambda move: move[0])
+    return (f"{where}: the reference has not converged at {len(late)} of {len(moves)} points; at {slew:g} ps and {load:g} fF "
+            f"it gave {a:.6g} fJ and {b:.6g} fJ with reltol tightened tenfold and the largest step halved "
+            f"({100 * move:.2f}%, limit {100 * CONVERGED:g}%)")
+
+
 def _simulate_energy(netlist, ports, thresholds, corner_name, cell, states, edge, tables_of, points, root, name):
-    """[[internal energy in fJ] per point] per state, with the windows of characterisation."""
-    setup = decks.Setup(cell, find_corner(corner_name), Path(netlist), list(ports), thresholds)
+    """[[internal energy in fJ] per point] per state from the converged reference, with the windows of characterisation."""
+    setup = Reference(cell, find_corner(corner_name), Path(netlist), list(ports), thresholds)
     window = written_settling(tables_of).window(runner.ENERGY_WINDOW)
-    return decks.arc_energies_states(setup, states, edge, points, window, root, name)
+    first = decks.arc_energies_states(setup, states, edge, points, window, root, name)
+    second = decks.arc_energies_states(setup.tightened(), states, edge, points, window, root, name + ".tightened")
+    if message := unconverged(first, second, points, f"{cell.name} {states[0].related}->{states[0].pin} {edge} energy"):
+        raise SimulationError(message)
+    return second
 
 
 def compare(table, points, measured, floor=grid.BOUND_PS):

@@ -22,7 +22,7 @@ The six driver cells (sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_1
 | `make lib` | characterises every cell at every corner, checks every table at the centre of each grid cell, and writes liberty/, liberty/sample/ and reports/tables_CORNER.txt (about an hour on two cores) |
 | `make lib-sample` | characterises one cell a corner afresh into build/sample, which signoff compares with liberty/sample |
 | `make views` | writes each cell's Verilog view from the typical library into build/verilog |
-| `make check-tables` | every delay, slew and internal energy table of the three libraries at five points a table that the characterisation never simulated, and at the named points of tests/cases/energy_unseen.csv |
+| `make check-tables` | every delay, slew and internal energy table of the three libraries at six points a table that the characterisation never simulated, and at the named points of tests/cases/energy_unseen.csv; energy against a converged run of the energy deck |
 | `make check-power` | leakage, pin capacitance, and internal energy at one grid point a table, against a second simulation with a deck of its own |
 | `make check-yosys` | maps a small design of all six cells onto each corner's library. ABC cannot start on one of our libraries alone (`abc -liberty` aborts in Nf_ManCutMatch), because none of its cells is a two-input AND, NAND, OR or NOR, so a two-input NAND must go beside the library. The check gives ABC a large, slow one, which must stay unused in the mapped netlist |
 | `make drivers-report` | writes reports/drivers.txt from the centre checks and signoff's kit medians |
