@@ -8,11 +8,12 @@ xdut ${ports} ${cell}
 ${supplies}
 vin ${input} 0 pwl(0 0 1 0)
 ${side_inputs}
-cload ${output} 0 1f
+vload ${output} output_load 0
+cload output_load 0 1f
 
 .control
 set num_threads=1
-save i(vvdd) i(vvss)
+save i(vvdd) i(vvss) i(vload)
 *@ each point
 ${side_levels}
 alter cload = ${load}
@@ -22,6 +23,7 @@ meas tran supply_${k} integ i(vvdd) from=0 to=${t_last}
 meas tran supply_end_${k} find i(vvdd) at=${t_last}
 meas tran ground_${k} integ i(vvss) from=0 to=${t_last}
 meas tran ground_end_${k} find i(vvss) at=${t_last}
+meas tran load_${k} integ i(vload) from=0 to=${t_last}
 destroy all
 *@ end
 quit

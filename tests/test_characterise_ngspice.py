@@ -8,6 +8,7 @@ from werom.characterise import cells, decks, kit, runner
 from werom.characterise.cells import ArcSpec, CellSpec
 from werom.characterise.corners import corner
 from werom.characterise.liberty import Thresholds
+from werom.checks import power
 from werom.errors import SimulationError
 from werom.tools import ngspice
 
@@ -177,3 +178,37 @@ def test_energy_has_settled_within_the_production_window(tmp_path, name, related
     longer, = decks.arc_energies_states(setup, list(family.states), edge, [(slew, load)],
                                         lambda slew, load: window(slew, load) + LONGER_PS, tmp_path, "longer")
     assert production[0] == pytest.approx(longer[0], rel=SETTLED)
+
+
+# energy at heavy loads against check power's deck
+
+SECOND_DECK = 0.005
+SECOND_STEPS = 10000
+HEAVY_WINDOW_PS = 60000.0
+
+
+@pytest.mark.ngspice
+@pytest.mark.needs("ngspice", "signoff", ngspice.models_file(), kit.liberty_path(corner("typ")))
+@pytest.mark.parametrize("name, label, edge, slew, load", [
+    ("sg13g2_inv_4", "A->Y", "fall", 18.6, 1200.0),
+    ("sg13g2_inv_4", "A->Y", "rise", 1263.0, 1200.0),
+    ("sg13g2_a21oi_1", "B1->Y when !A1&!A2", "rise", 796.0, 525.0),
+])
+def test_energy_at_heavy_loads_against_a_second_deck(tmp_path, monkeypatch, name, label, edge, slew, load):
+    """Characterisation's energy deck against check power's, which runs one pulse with the trapezoidal
+    rule at reltol 1e-6 and subtracts the load's CV^2 / 2 as written, not as measured. At 1200 fF
+    that deck needs ten times its own steps to come within 0.1% of a run with half as many."""
+    subprocess.run(["signoff", "extract", "signoff/drivers.toml", name, "--to", str(tmp_path)],
+                   cwd=REPO, check=True, capture_output=True, text=True)
+    netlist = tmp_path / f"{name}.spice"
+    typ = corner("typ")
+    thresholds, _ = kit.read_liberty(typ, [name])
+    spec = cells.cell(name)
+    setup = decks.Setup(spec, typ, netlist, kit.netlist_ports(netlist, name), thresholds)
+    state, = {state for arc in spec.arcs for state in arc.states(spec) if state.label == label}
+
+    production, = decks.arc_energies_states(setup, [state], edge, [(slew, load)], lambda slew, load: HEAVY_WINDOW_PS,
+                                            tmp_path, "production")
+    monkeypatch.setattr(power, "STEPS", SECOND_STEPS)
+    second = power.simulate_energy(setup, state, slew, load, (HEAVY_WINDOW_PS, HEAVY_WINDOW_PS), tmp_path, "second")
+    assert production[0] == pytest.approx(second[edge], rel=SECOND_DECK)

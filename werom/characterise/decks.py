@@ -176,22 +176,26 @@ def arc_energies_states(setup, states, output_edge, points, window, root, name):
     """[[internal energy in fJ] per point] per state, from one ngspice process.
 
     An edge's energy is the mean of what the supply gives and what ground takes, times vdd, less
-    leakage and half the load's CV^2. The input's coupling to the rails moves charge between the
+    leakage and the load's share. The input's coupling to the rails moves charge between the
     two edges, and the mean shares it fairly; over a rise and a fall the sum is the supply's
     energy less the load's CV^2 either way.
+
+    The load's share is the charge through the load's zero-volt source times vdd / 2, which is
+    half the load's CV^2 once the output has settled. It is integrated over the same time points
+    as the rails' charges, so that the integration error of the load current cancels. At 500 fF
+    the supply gives the load some 250 times the internal energy.
     """
     common, entries = _state_entries(setup, states, output_edge, points, window)
     deck = Template("energy").fill(common, entries)
-    expected = [f"{kind}_{k}" for k in range(len(entries)) for kind in ("supply", "supply_end", "ground", "ground_end")]
+    expected = [f"{kind}_{k}" for k in range(len(entries)) for kind in ("supply", "supply_end", "ground", "ground_end", "load")]
     found = ngspice.run(deck, root, name, expected)
     vdd = setup.corner.vdd
     results = []
     for k, entry in enumerate(entries):
-        load = float(entry["load"]) / FF
         last = float(entry["t_last"])
         given = -(found[f"supply_{k}"] - found[f"supply_end_{k}"] * last)
         taken = found[f"ground_{k}"] - found[f"ground_end_{k}"] * last
-        results.append((vdd * (given + taken) / 2 - load * FF * vdd ** 2 / 2) / FF)
+        results.append(vdd * (given + taken - abs(found[f"load_{k}"])) / 2 / FF)
     return [results[at * len(points):(at + 1) * len(points)] for at in range(len(states))]
 
 
