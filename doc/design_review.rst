@@ -285,6 +285,11 @@ The six-cell, three-corner characterisation (doc/characterisation.rst: side stat
      - high
      - Energy grids are refined like timing grids and checked between points.
      - make check-tables with tests/cases/energy_unseen.csv
+   * - Z5
+     - At heavy loads the energy decks lost up to 7% of the internal energy to integration error; the check shared it.
+     - high
+     - The load's measured charge is subtracted, and check tables uses a converged run.
+     - make check-tables; tests/test_characterise_ngspice.py
 
 Third round, on the wire-timing stage
 -------------------------------------

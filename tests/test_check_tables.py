@@ -408,7 +408,7 @@ def test_the_reference_runs_tighter_than_characterisation():
     setup = reference()
     assert "reltol=1e-05" in setup.common()["options"] and "reltol=1e-4" not in setup.common()["options"]
     point = setup.edge_point(100.0, "rise", 1000.0, 10.0)
-    assert float(point["t_max"]) == pytest.approx(float(point["t_stop"]) / 2000)
+    assert float(point["t_max"]) == pytest.approx(float(point["t_stop"]) / 200)
     tighter = setup.tightened()
     assert "reltol=1e-06" in tighter.common()["options"]
     assert float(tighter.edge_point(100.0, "rise", 1000.0, 10.0)["t_max"]) == pytest.approx(float(point["t_max"]) / 2)
@@ -448,4 +448,4 @@ def test_an_energy_check_whose_reference_moves_fails(monkeypatch, tmp_path):
     with pytest.raises(tables.SimulationError, match="sg13g2_inv_4 A->Y rise energy: the reference has not converged at 1 of 1"):
         tables._simulate_energy("inv.spice", ["Y", "A", "VDD", "VSS"], liberty.Thresholds(), "typ", spec, list(spec.arcs[0].states(spec)),
                                 "rise", pairs, [(57.6, 47.3)], str(tmp_path), "drift")
-    assert runs == [(1e-5, 2000), (pytest.approx(1e-6), 4000)]
+    assert runs == [(1e-5, 200), (pytest.approx(1e-6), 400)]

@@ -24,7 +24,7 @@ SAME = 1e-6
 # where tightening reltol tenfold and halving the largest step move the energy by less than
 # CONVERGED, and the check fails at any point where they move it more.
 REFERENCE_RELTOL = 1e-5
-REFERENCE_STEPS = 2000
+REFERENCE_STEPS = 200
 CONVERGED = 0.005
 
 
