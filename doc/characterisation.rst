@@ -42,7 +42,7 @@ Decks
 
 The input is a straight ramp whose 20% to 80% time is the table's input transition (decks/arc.sp.tmpl). One ngspice process runs every point of a refinement round for every side state of an edge. It steps the load, the ramp and the side-input sources with ``alter`` between transients, because starting ngspice and loading the PSP models costs as much as several transients. Each transient runs for the ramp plus twice the settling time of the slowest state, interpolated in load between two calibration runs at the smallest slew. Those runs use a 100 ns window, since a nand3_1 with 600 fF at the smallest slew takes more than 8 ns to settle.
 
-Internal energy comes from the same ramp into the same load (decks/energy.sp.tmpl). The energy of an edge is the mean of the charge that VDD gives and the charge that VSS takes, times VDD, less the leakage of the state it ends in and half the load's C·VDD². The input couples to both rails, and the mean shares that charge fairly between the two edges. The load's share is measured rather than written as C·VDD²/2: a zero-volt source in series with the load carries its charge, which is integrated over the same time points as the rails' charges and counted at VDD/2. Once the output has settled that is C·VDD²/2, and the integration error of the load current cancels. This matters at heavy loads, where the supply gives the load some 250 times the internal energy (500 fF), so an error of 2.5e-4 in the load's charge is 6% of the internal energy. Each energy transient runs for the ramp plus eight times the settling time. For inv_4 at slow, 1.719 ns and 74.2 fF the energy has settled well before then (9.087 fJ with 300 ps after the ramp, 9.078 fJ with 20 ns). a21oi_1 A1->Y with a falling output does not settle. Its node between the A1/A2 and B1 pull-ups floats and drains for nanoseconds, so at slow, 236 ps and 7.62 fF it gives 2.78 fJ with 500 ps, 2.95 fJ with 2 ns and 3.18 fJ with 50 ns. These figures come from single runs of the energy deck at each window, at commit 36f15f0, and tests/test_characterise_ngspice.py holds both cases against a window 20 ns longer. Our tables hold the energy within the window, which check tables measures with the same windows, and the dependence stands in signoff/pending.
+Internal energy comes from the same ramp into the same load (decks/energy.sp.tmpl). The energy of an edge is the mean of the charge that VDD gives and the charge that VSS takes, times VDD, less the leakage of the state it ends in and half the load's C·VDD². The input couples to both rails, and the mean shares that charge fairly between the two edges. The load's share is measured rather than written as C·VDD²/2: a zero-volt source in series with the load carries its charge, which is integrated over the same time points as the rails' charges and counted at VDD/2. Once the output has settled that is C·VDD²/2, and the integration error of the load current cancels. This matters at heavy loads, where the supply gives the load some 250 times the internal energy (500 fF), so an error of 2.5e-4 in the load's charge is 6% of the internal energy. Each energy transient runs for the ramp plus eight times the settling time. For inv_4 at slow, 1.719 ns and 74.2 fF the energy has settled well before then (9.087 fJ with 300 ps after the ramp, 9.078 fJ with 20 ns). Some arcs with a falling output do not settle (a21oi_1 A1->Y, A2->Y and xor2_1). In a21oi_1 the node between the A1/A2 and B1 pull-ups floats and drains for nanoseconds, so A1->Y at slow, 236 ps and 7.62 fF gives 2.78 fJ with 500 ps, 2.95 fJ with 2 ns and 3.18 fJ with 50 ns. These figures come from single runs of the energy deck at each window, at commit 36f15f0, and tests/test_characterise_ngspice.py holds both cases against a window 20 ns longer. Our tables hold the energy within the window, which check tables measures with the same windows, and the dependence stands in signoff/pending.
 
 Pin capacitance is the charge that the pin's source gives over the swing, measured in every state of the other inputs. rise_capacitance and fall_capacitance hold the first side state that lets the pin switch the output, and rise_capacitance_range and fall_capacitance_range run from the least value over every state to the largest over the switching states. A receiver whose output holds still draws much less than one that switches (mux2_1 A1 at typ, about 2.5 fF against 4.1 fF), and OpenSTA's min analysis takes the range's least value. Leakage is the supply current in every input state. It leaves out the gate current of the inputs (a listed miss).
 
@@ -73,4 +73,4 @@ The committed libraries (commit f047ead) come from three ``werom characterise`` 
 
 Signoff's kit medians (typ 3.20%, slow 2.79%, fast 3.19%, from signoff run in .ci/run at e80ec91 and at 2b1bf9d, and from signoff run at f047ead) do not move with the extension. We derived copies of the three libraries of 2d075a1 with every index value past the kit's last one removed and ran ``signoff run --only reference`` on them beside the libraries themselves. The medians agree to every printed digit, and the comparison files (build/signoff/NAME/models/reference.CORNER.csv) hold the same rows in both runs, 11375 at typ. The comparison is made at our own grid points inside the kit's range, whose values are the same simulations in both libraries, so the extension adds nothing to it. The extension is judged by our own check at the centres, which includes the last interval of each axis.
 
-Three figures miss our own bounds. The fall_capacitance of a21oi_1 pin A1 at typ is 2.05% above check power's second run against its 2% bound (make check-power in .ci/run). With A2 high, the node between the A1/A2 and B1 pull-ups floats after A1 rises and drains over nanoseconds, so the pin's charge depends on its history, and characterisation starts each edge from a DC point where the check runs one pulse. The same node makes the energy of A1->Y with a falling output depend on the window (Decks). Leakage counts the supply current only. All three stand in signoff/pending.
+Three figures miss our own bounds. The fall_capacitance of a21oi_1 pin A1 at typ is 2.05% above check power's second run against its 2% bound (make check-power in .ci/run). With A2 high, the node between the A1/A2 and B1 pull-ups floats after A1 rises and drains over nanoseconds, so the pin's charge depends on its history, and characterisation starts each edge from a DC point where the check runs one pulse. The same node makes the energy of A1->Y and A2->Y with a falling output depend on the window (Decks). Leakage counts the supply current only. All three stand in signoff/pending.
