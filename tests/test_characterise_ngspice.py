@@ -106,13 +106,7 @@ CONVERGED_OPTIONS = "klu method=gear reltol=1e-6 chgtol=1e-16 abstol=1e-12"
 
 
 def inv_4_setup(folder):
-    subprocess.run(["signoff", "extract", "signoff/drivers.toml", INV_4, "--to", str(folder)],
-                   cwd=REPO, check=True, capture_output=True, text=True)
-    netlist = folder / f"{INV_4}.spice"
-    typ = corner("typ")
-    thresholds, kit_cells = kit.read_liberty(typ, [INV_4])
-    setup = decks.Setup(cells.cell(INV_4), typ, netlist, kit.netlist_ports(netlist, INV_4), thresholds)
-    return setup, kit_cells[INV_4]
+    return extracted_setup(folder, INV_4, "typ")
 
 
 def timing_window(setup, kit_cell, root):
@@ -147,6 +141,16 @@ def test_production_options_against_a_converged_run(tmp_path, monkeypatch, load)
     assert found == pytest.approx(converged, rel=0.002)
 
 
+def extracted_setup(folder, name, corner_name):
+    """(Setup, the kit's Liberty cell) of a cell extracted by signoff into folder."""
+    subprocess.run(["signoff", "extract", "signoff/drivers.toml", name, "--to", str(folder)],
+                   cwd=REPO, check=True, capture_output=True, text=True)
+    netlist = folder / f"{name}.spice"
+    found = corner(corner_name)
+    thresholds, kit_cells = kit.read_liberty(found, [name])
+    return decks.Setup(cells.cell(name), found, netlist, kit.netlist_ports(netlist, name), thresholds), kit_cells[name]
+
+
 # energy against a longer window
 
 SETTLED = 0.01
@@ -161,16 +165,11 @@ LONGER_PS = 20000.0
         strict=True, reason="the floating stack node drains for nanoseconds: 2.78 fJ with 500 ps, 3.18 fJ with 50 ns")),
 ])
 def test_energy_has_settled_within_the_production_window(tmp_path, name, related, edge, slew, load):
-    subprocess.run(["signoff", "extract", "signoff/drivers.toml", name, "--to", str(tmp_path)],
-                   cwd=REPO, check=True, capture_output=True, text=True)
-    netlist = tmp_path / f"{name}.spice"
-    slow = corner("slow")
-    thresholds, kit_cells = kit.read_liberty(slow, [name])
-    spec = cells.cell(name)
-    setup = decks.Setup(spec, slow, netlist, kit.netlist_ports(netlist, name), thresholds)
+    setup, kit_cell = extracted_setup(tmp_path, name, "slow")
+    spec = setup.cell
     family, = [family for family in runner.families(spec) if family.related == related]
-    job = runner.Job(name, "slow", str(netlist), tuple(setup.ports), thresholds, str(tmp_path))
-    index_1, index_2 = runner.indices_of(spec, family, kit_cells[name], slow)
+    job = runner.Job(name, "slow", str(setup.netlist), tuple(setup.ports), setup.thresholds, str(tmp_path))
+    index_1, index_2 = runner.indices_of(spec, family, kit_cell, setup.corner)
     settling, _ = runner.calibrate(job, family, edge, index_1, index_2)
     window = settling.window(runner.ENERGY_WINDOW)
 
@@ -198,13 +197,8 @@ def test_energy_at_heavy_loads_against_a_second_deck(tmp_path, monkeypatch, name
     """Characterisation's energy deck against check power's, which runs one pulse with the trapezoidal
     rule at reltol 1e-6 and subtracts the load's CV^2 / 2 as written, not as measured. At 1200 fF
     that deck needs ten times its own steps to come within 0.1% of a run with half as many."""
-    subprocess.run(["signoff", "extract", "signoff/drivers.toml", name, "--to", str(tmp_path)],
-                   cwd=REPO, check=True, capture_output=True, text=True)
-    netlist = tmp_path / f"{name}.spice"
-    typ = corner("typ")
-    thresholds, _ = kit.read_liberty(typ, [name])
-    spec = cells.cell(name)
-    setup = decks.Setup(spec, typ, netlist, kit.netlist_ports(netlist, name), thresholds)
+    setup, _ = extracted_setup(tmp_path, name, "typ")
+    spec = setup.cell
     state, = {state for arc in spec.arcs for state in arc.states(spec) if state.label == label}
 
     production, = decks.arc_energies_states(setup, [state], edge, [(slew, load)], lambda slew, load: HEAVY_WINDOW_PS,
