@@ -427,6 +427,12 @@ def test_a_reference_that_moves_just_past_half_a_percent_has_not_converged():
     assert message.startswith("x: the reference has not converged at 1 of 2 points; at 40 ps and 600 fF") and "(0.50%, limit 0.5%)" in message
 
 
+@pytest.mark.parametrize("first, second", [([[2.0, 3.0]], [[2.0]]), ([[2.0, 3.0]], []), ([[2.0, 3.0]], [[2.0, 3.0], [2.0, 3.0]])])
+def test_runs_of_other_shapes_fail(first, second):
+    with pytest.raises(tables.SimulationError, match="do not both give 2 points a state"):
+        tables.unconverged(first, second, [(20.0, 500.0), (40.0, 600.0)], "x")
+
+
 def test_the_largest_move_is_named_in_either_order():
     points = [(20.0, 500.0), (40.0, 600.0)]
     first, second = [[2.0, 3.0]], [[2.1, 3.3]]

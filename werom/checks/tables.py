@@ -234,6 +234,8 @@ class Reference(decks.Setup):
 def unconverged(first, second, points, where):
     """The largest move between the reference and its tightened run, as a message, or None when
     every point of every state moved by less than CONVERGED."""
+    if len(first) != len(second) or any(len(column) != len(points) for column in (*first, *second)):
+        raise SimulationError(f"{where}: the reference and its tightened run do not both give {len(points)} points a state")
     moves = [(abs(b - a) / abs(b) if b else float("inf"), point, a, b)
              for column_a, column_b in zip(first, second) for point, a, b in zip(points, column_a, column_b)]
     late = [move for move in moves if move[0] >= CONVERGED]
