@@ -35,7 +35,7 @@ SAMPLE_CELLS_fast := sg13g2_inv_4
 # named points that every check of the tables judges besides its own
 TABLE_CASES := tests/cases/energy_unseen.csv
 
-# Every cell at every corner and the check at every grid-cell centre, about an hour on two
+# Every cell at every corner and the check at every grid-cell centre, several hours on two
 # cores. It writes the committed libraries under liberty/, their samples and the reports.
 lib: venv
 	$(foreach corner,$(CORNERS),$(call build_corner,$(corner)))

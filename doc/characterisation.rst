@@ -58,7 +58,7 @@ The energy tables of a related pin have a grid of their own, shared by both outp
 Libraries in the repository
 ---------------------------
 
-``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. It takes about an hour on two cores, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written delay, slew and energy table at six unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells, of one cell in the middle and of the middle input transition's cell in the last load interval. The last cell lies in the extension on both axes. Every check of the tables also judges the named points of tests/cases/energy_unseen.csv, where earlier libraries were found to miss.
+``make lib`` characterises every cell at every corner, checks each table at the centre of every grid cell it has, and copies the libraries, their record of simulated points and the check reports into liberty/ and reports/. Characterisation and the centre checks of the libraries of f047ead took 49 minutes on eight cores with the three corners side by side, several hours of processor time, so CI does not run it. CI characterises one cell per corner afresh (xor2_1 at typ, nand3_1 at slow and inv_4 at fast, ``make lib-sample``), and signoff's ``[[rebuilt]]`` entries compare those with liberty/sample/, which ``make lib`` writes from the committed libraries with ``werom views --sample``. CI also checks every written delay, slew and energy table at six unseen points (``werom check tables --points fixed``): the centres of its first and last grid cell, of the two other corner cells, of one cell in the middle and of the middle input transition's cell in the last load interval. The last cell lies in the extension on both axes. Every check of the tables also judges the named points of tests/cases/energy_unseen.csv, where earlier libraries were found to miss.
 
 The check judges delays and slews with the characterisation's own arc deck, and energy with the energy deck run tighter, at reltol 1e-5 and a largest step of a 200th of the transient. That run counts as converged only where the same deck at reltol 1e-6 with half the step moves the energy by less than 0.5%, and the check fails at any point where it moves more. Its windows are those of characterisation.
 

@@ -19,7 +19,7 @@ The six driver cells (sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_1
 
 | Command | What it does |
 |---|---|
-| `make lib` | characterises every cell at every corner, checks every table at the centre of each grid cell, and writes liberty/, liberty/sample/ and reports/tables_CORNER.txt (about an hour on two cores) |
+| `make lib` | characterises every cell at every corner, checks every table at the centre of each grid cell, and writes liberty/, liberty/sample/ and reports/tables_CORNER.txt (49 minutes on eight cores with the three corners side by side, for the libraries of f047ead) |
 | `make lib-sample` | characterises one cell a corner afresh into build/sample, which signoff compares with liberty/sample |
 | `make views` | writes each cell's Verilog view from the typical library into build/verilog |
 | `make check-tables` | every delay, slew and internal energy table of the three libraries at six points a table that the characterisation never simulated, and at the named points of tests/cases/energy_unseen.csv; energy against a converged run of the energy deck |
