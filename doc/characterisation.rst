@@ -42,7 +42,7 @@ Decks
 
 The input is a straight ramp whose 20% to 80% time is the table's input transition (decks/arc.sp.tmpl). One ngspice process runs every point of a refinement round for every side state of an edge. It steps the load, the ramp and the side-input sources with ``alter`` between transients, because starting ngspice and loading the PSP models costs as much as several transients. Each transient runs for the ramp plus twice the settling time of the slowest state, interpolated in load between two calibration runs at the smallest slew. Those runs use a 100 ns window, since a nand3_1 with 600 fF at the smallest slew takes more than 8 ns to settle.
 
-Internal energy comes from the same ramp into the same load (decks/energy.sp.tmpl). The energy of an edge is the mean of the charge that VDD gives and the charge that VSS takes, times VDD, less the leakage of the state it ends in and half the load's C·VDD². The input couples to both rails, and the mean shares that charge fairly between the two edges. The load's share is measured rather than written as C·VDD²/2: a zero-volt source in series with the load carries its charge, which is integrated over the same time points as the rails' charges and counted at VDD/2. Once the output has settled that is C·VDD²/2, and the integration error of the load current cancels. This matters at heavy loads, where the supply gives the load some 250 times the internal energy (500 fF), so an error of 2.5e-4 in the load's charge is 6% of the internal energy. Each energy transient runs for the ramp plus eight times the settling time. For inv_4 at slow, 1.719 ns and 74.2 fF the energy has settled well before then (9.087 fJ with 300 ps after the ramp, 9.078 fJ with 20 ns). Some arcs with a falling output do not settle (a21oi_1 A1->Y, A2->Y and xor2_1). In a21oi_1 the node between the A1/A2 and B1 pull-ups floats and drains for nanoseconds, so A1->Y at slow, 236 ps and 7.62 fF gives 2.78 fJ with 500 ps, 2.95 fJ with 2 ns and 3.18 fJ with 50 ns. These figures come from single runs of the energy deck at each window, at commit 36f15f0, and tests/test_characterise_ngspice.py holds both cases against a window 20 ns longer. Our tables hold the energy within the window, which check tables measures with the same windows, and the dependence stands in signoff/pending.
+Internal energy comes from the same ramp into the same load (decks/energy.sp.tmpl). The energy of an edge is the mean of the charge that VDD gives and the charge that VSS takes, times VDD, less the leakage of the state it ends in and half the load's C·VDD². The input couples to both rails, and the mean shares that charge fairly between the two edges. The load's share is measured rather than written as C·VDD²/2: a zero-volt source in series with the load carries its charge, which is integrated over the same time points as the rails' charges and counted at VDD/2. Once the output has settled that is C·VDD²/2, and the integration error of the load current cancels. This matters at heavy loads, where the supply gives some 250 times the internal energy (a21oi_1 B1 at typ into 559 fF), so an error of 2.5e-4 in what it gives is 6% of the internal energy. Each energy transient runs for the ramp plus eight times the settling time. For inv_4 at slow, 1.719 ns and 74.2 fF the energy has settled well before then (9.087 fJ with 300 ps after the ramp, 9.078 fJ with 20 ns). Some arcs with a falling output do not settle (a21oi_1 A1->Y, A2->Y and xor2_1). In a21oi_1 the node between the A1/A2 and B1 pull-ups floats and drains for nanoseconds, so A1->Y at slow, 236 ps and 7.62 fF gives 2.78 fJ with 500 ps, 2.95 fJ with 2 ns and 3.18 fJ with 50 ns. These figures come from single runs of the energy deck at each window, at commit 36f15f0, and tests/test_characterise_ngspice.py holds both cases against a window 20 ns longer. Our tables hold the energy within the window, which check tables measures with the same windows, and the dependence stands in signoff/pending.
 
 Pin capacitance is the charge that the pin's source gives over the swing, measured in every state of the other inputs. rise_capacitance and fall_capacitance hold the first side state that lets the pin switch the output, and rise_capacitance_range and fall_capacitance_range run from the least value over every state to the largest over the switching states. A receiver whose output holds still draws much less than one that switches (mux2_1 A1 at typ, about 2.5 fF against 4.1 fF), and OpenSTA's min analysis takes the range's least value. Leakage is the supply current in every input state. It leaves out the gate current of the inputs (a listed miss).
 
