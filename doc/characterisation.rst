@@ -69,7 +69,7 @@ The Verilog view of each cell is written from the typical library by ``werom vie
 Measured
 --------
 
-The committed libraries (commit f047ead) come from three ``werom characterise`` runs of three workers each, side by side on one machine of eight cores, from the tree of 4c5e3df. They took 1050 s (slow), 1117 s (typ) and 1178 s (fast). Their delay, slew, pin capacitance and leakage values equal those of the libraries of 0e46831 digit for digit, so only the energy tables changed. The energy runs take about as long as the timing runs of a cell (xor2_1 at typ: 414 s against 342 s of worker time). In .ci/run on a clean clone of 2b1bf9d on two cores the three one-cell samples that CI builds took 392 s, 137 s and 89 s (xor2_1 at typ, nand3_1 at slow, inv_4 at fast), and the whole liberty stage 625 s. reports/drivers.txt gives the grids, the worst error at an unseen point and the kit median for every cell and corner. At the centre of every grid cell each delay and slew table lies within 55% of its bound and each energy table within 55% of its bound against the converged reference (reports/tables_CORNER.txt, made at a84cb75 on the libraries of f047ead). At the five heavy-load points of tests/cases/energy_unseen.csv the tables lie within 0.21%.
+The committed libraries (commit f047ead) come from three ``werom characterise`` runs of three workers each, side by side on one machine of eight cores, from the tree of 4c5e3df. They took 1050 s (slow), 1117 s (typ) and 1178 s (fast). Their delay, slew, pin capacitance and leakage values equal those of the libraries of 0e46831 digit for digit, so only the energy tables changed. The energy runs take about as long as the timing runs of a cell (xor2_1 at typ: 414 s against 342 s of worker time). In .ci/run on a clean clone of 1a5a7e6 on two cores the three one-cell samples that CI builds took 508 s, 168 s and 105 s (xor2_1 at typ, nand3_1 at slow, inv_4 at fast), the whole liberty stage 782 s, and check tables at the fixed points about 110 s a corner. reports/drivers.txt gives the grids, the worst error at an unseen point and the kit median for every cell and corner. At the centre of every grid cell each delay and slew table lies within 55% of its bound and each energy table within 55% of its bound against the converged reference (reports/tables_CORNER.txt, made at a84cb75 on the libraries of f047ead). At the five heavy-load points of tests/cases/energy_unseen.csv the tables lie within 0.21%.
 
 Signoff's kit medians (typ 3.20%, slow 2.79%, fast 3.19%, from signoff run in .ci/run at e80ec91 and at 2b1bf9d, and from signoff run at f047ead) do not move with the extension. We derived copies of the three libraries of 2d075a1 with every index value past the kit's last one removed and ran ``signoff run --only reference`` on them beside the libraries themselves. The medians agree to every printed digit, and the comparison files (build/signoff/NAME/models/reference.CORNER.csv) hold the same rows in both runs, 11375 at typ. The comparison is made at our own grid points inside the kit's range, whose values are the same simulations in both libraries, so the extension adds nothing to it. The extension is judged by our own check at the centres, which includes the last interval of each axis.
 
