@@ -196,7 +196,7 @@ HEAVY_WINDOW_PS = 60000.0
 def test_energy_at_heavy_loads_against_a_second_deck(tmp_path, monkeypatch, name, label, edge, slew, load):
     """Characterisation's energy deck against check power's, which runs one pulse with the trapezoidal
     rule at reltol 1e-6 and subtracts the load's CV^2 / 2 as written, not as measured. At 1200 fF
-    that deck needs ten times its own steps to come within 0.1% of a run with half as many."""
+    its own 1000 steps are 0.5% to 0.7% off, and 10000 agree with 20000 within 0.01%."""
     setup, _ = extracted_setup(tmp_path, name, "typ")
     spec = setup.cell
     state, = {state for arc in spec.arcs for state in arc.states(spec) if state.label == label}
